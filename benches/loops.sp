@@ -1,0 +1,98 @@
+* loops: phase margin of the class-C bias and headroom loops
+
+.include spice/stiltstack.spice
+.include spice/core.spice
+.include spice/coils.spice
+
+* the cell as spice/stiltstack.spice wires it, with a loop probe at each ota output
+xcore tp tn ct pa_d tail vg vgpa nb en pwr0 pwr1 bank0 bank1 bank2 div0 div1 div2 vtune vmod vdd 0 core
+xltank tp tn ct 0 ltank
+xlpa vdd pa_d 0 lpa
+xcm pa_d rfout sky130_fd_pr__cap_mim_m3_1 W=18 L=18 MF=1 m=1
+
+xbias iref en nb vtref vctref ib1 ib2 vg vgpa vdd 0 bias
+xotab vtref tail_ota vg_ota ib1 vdd 0 ota_bias
+xotah vctref ct_ota vgpa_ota ib2 vdd 0 ota_headroom
+
+rsense_tail tail tail_ota 20
+csense_tail tail_ota 0 6f
+rsense_ct ct ct_ota 20
+csense_ct ct_ota 0 6f
+cvg vg 0 6f
+cvgpa vgpa 0 6f
+cnb nb 0 6f
+cvtref vtref 0 6f
+cvctref vctref 0 6f
+cpad rfout 0 120f
+
+* probes: series voltage and shunt current injection on the load side
+vprobe_bias vg vg_ota dc 0 ac 1
+iprobe_bias 0 vg dc 0 ac 0
+vprobe_headroom vgpa vgpa_ota dc 0 ac 0
+iprobe_headroom 0 vgpa dc 0 ac 0
+
+* supply, reference and load
+vdd vdd 0 {vdd}
+iiref vdd iref 10u
+rload rfout 0 50
+
+* enable, top power code, bank 4, divider 4
+ren vdd en 1k
+rpwr0 vdd pwr0 1k
+rpwr1 vdd pwr1 1k
+rbank0 bank0 0 1k
+rbank1 bank1 0 1k
+rbank2 vdd bank2 1k
+rdiv0 div0 0 1k
+rdiv1 div1 0 1k
+rdiv2 vdd div2 1k
+vvtune vtune_drive 0 {vdd/2}
+rvtune vtune_drive vtune 1k
+vvmod vmod_drive 0 0.6
+rvmod vmod_drive vmod 1k
+
+.control
+ac dec 40 10k 3g
+alter @vprobe_bias[acmag]=0
+alter @iprobe_bias[acmag]=1
+ac dec 40 10k 3g
+alter @iprobe_bias[acmag]=0
+alter @vprobe_headroom[acmag]=1
+ac dec 40 10k 3g
+alter @vprobe_headroom[acmag]=0
+alter @iprobe_headroom[acmag]=1
+ac dec 40 10k 3g
+
+* loop gain from both injections
+* t = (tv*ti - 1)/(tv + ti + 2) with ti = a/(1 - a) is written without the division,
+* because a is exactly 1 when the load side draws no current
+let tv = -ac1.v(vg_ota)/ac1.v(vg)
+let a = ac2.i(vprobe_bias)
+let gain_bias = (a*(tv + 1) - 1)/(tv + 2 - a*(tv + 1))
+let tv = -ac3.v(vgpa_ota)/ac3.v(vgpa)
+let a = ac4.i(vprobe_headroom)
+let gain_headroom = (a*(tv + 1) - 1)/(tv + 2 - a*(tv + 1))
+
+let mag_bias = mag(gain_bias)
+let phase_bias = 180/pi*cph(gain_bias)
+let mag_headroom = mag(gain_headroom)
+let phase_headroom = 180/pi*cph(gain_headroom)
+meas ac ugf_bias when mag_bias=1 fall=1
+meas ac ugf_headroom when mag_headroom=1 fall=1
+meas ac phase_ugf_bias find phase_bias at=ugf_bias
+meas ac phase_ugf_headroom find phase_headroom at=ugf_headroom
+
+* a loop whose gain is negative at dc has no margin
+let pm_bias_deg = 180 + phase_ugf_bias
+let pm_headroom_deg = 180 + phase_ugf_headroom
+if real(gain_bias[0]) < 0
+  let pm_bias_deg = 0
+end
+if real(gain_headroom[0]) < 0
+  let pm_headroom_deg = 0
+end
+print pm_bias_deg
+print pm_headroom_deg
+.endc
+
+.end

@@ -1,0 +1,99 @@
+stiltstack tx: whole cell from enable at the top power code
+.include spice/stiltstack.spice
+.include spice/core.spice
+.include spice/coils.spice
+
+* bank codes are stepped in the search run, then held at the chosen code
+.param search=1 best=0
+.param vtune_mid={vdd/2} vmod_mid=0.9
+
+vsup vdd 0 {vdd}
+iref vdd iref 10u
+rload rfout 0 50
+
+* control pins through 1 kohm with 100 ps edges
+ven en_s 0 pwl(0 0 10n 0 10.1n {vdd})
+ren en_s en 1k
+vp0 p0_s 0 {vdd}
+rp0 p0_s pwr0 1k
+vp1 p1_s 0 {vdd}
+rp1 p1_s pwr1 1k
+vd0 d0_s 0 0
+rd0 d0_s div0 1k
+vd1 d1_s 0 0
+rd1 d1_s div1 1k
+vd2 d2_s 0 0
+rd2 d2_s div2 1k
+vtn vt_s 0 {vtune_mid}
+rtn vt_s vtune 1k
+vmd vm_s 0 {vmod_mid}
+rmd vm_s vmod 1k
+
+* bank code k from 250 ns + 40 ns k in the search run
+vb0 b0_s 0 pwl(0 0 289.9n 0 290n {vdd*search}
++ 329.9n {vdd*search} 330n 0 369.9n 0 370n {vdd*search} 409.9n {vdd*search} 410n 0
++ 449.9n 0 450n {vdd*search} 489.9n {vdd*search} 490n 0 529.9n 0 530n {vdd*search}
++ 569.9n {vdd*search} 570n 0)
+vb0h b0_h b0_s {vdd*(1-search)*(best-2*floor(best/2))}
+rb0 b0_h bank0 1k
+vb1 b1_s 0 pwl(0 0 329.9n 0 330n {vdd*search} 409.9n {vdd*search} 410n 0
++ 489.9n 0 490n {vdd*search} 569.9n {vdd*search} 570n 0)
+vb1h b1_h b1_s {vdd*(1-search)*(floor(best/2)-2*floor(best/4))}
+rb1 b1_h bank1 1k
+vb2 b2_s 0 pwl(0 0 409.9n 0 410n {vdd*search} 569.9n {vdd*search} 570n 0)
+vb2h b2_h b2_s {vdd*(1-search)*floor(best/4)}
+rb2 b2_h bank2 1k
+
+* start-up kick, 1 fC into one tank node
+ikick 0 xcell.tp pulse(0 10u 10n 10p 10p 80p 1)
+
+xcell vdd 0 en iref pwr0 pwr1 bank0 bank1 bank2 div0 div1 div2 vtune vmod rfout stiltstack
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+
+* coarse tuning: the code whose carrier is nearest 2.44 GHz
+save v(xcell.tp) v(xcell.tn)
+tran 20p 570n 0 20p
+let tank = v(xcell.tp) - v(xcell.tn)
+let best = 0
+let error = 1e12
+let code = 0
+while code < 8
+  let from = 250e-9 + 40e-9*code + 15e-9
+  let to = from + 24e-9
+  meas tran tfirst when tank=0 rise=1 from=$&from
+  meas tran tlast when tank=0 rise=21 from=$&from
+  let fout = 2*20/(tlast - tfirst)
+  echo "search code $&code fout $&fout"
+  if abs(fout - 2.44e9) < error
+    let error = abs(fout - 2.44e9)
+    let best = code
+  end
+  let code = code + 1
+end
+echo "bank_code = $&best"
+set chosen = $&best
+destroy all
+
+* transmit at the chosen code
+alterparam search=0
+alterparam best=$chosen
+reset
+save v(vdd) v(rfout) i(vsup) v(xcell.tp) v(xcell.tn) v(xcell.ct) v(xcell.tail) v(xcell.pa_d) v(xcell.xcore.tp_pair) v(xcell.xcore.tn_pair)
+tran 10p 1u 0 10p
+let rfout = v(rfout)
+let vsup = v(vdd)
+let isup = -i(vsup)
+let tank = v(xcell.tp) - v(xcell.tn)
+let ct = v(xcell.ct)
+let tail = v(xcell.tail)
+let pa_d = v(xcell.pa_d)
+let vds1 = v(xcell.xcore.tp_pair) - v(xcell.tail)
+let vds2 = v(xcell.xcore.tn_pair) - v(xcell.tail)
+wrdata tx.txt rfout vsup isup tank ct tail pa_d vds1 vds2
+.endc
+.end

@@ -1,0 +1,30 @@
+* stiltstack cell: core, loops, bias, coils and match
+* outer wire loads are estimates: 150 um of met3 for each bias and sense net,
+* and a 60 um x 60 um pad with its esd at rfout.
+
+.subckt stiltstack vdd vss en iref pwr0 pwr1 bank0 bank1 bank2 div0 div1 div2 vtune vmod rfout
+xcore tp tn ct pa_d tail vg vgpa nb en pwr0 pwr1 bank0 bank1 bank2 div0 div1 div2 vtune vmod vdd vss core
+xltank tp tn ct vss ltank
+xlpa vdd pa_d vss lpa
+xcm pa_d rfout sky130_fd_pr__cap_mim_m3_1 W=13.3 L=13.3 MF=1 m=1
+
+xbias iref en nb vtref vctref ib1 ib2 vg vgpa vdd vss bias
+xotab vtref tail_ota vg ib1 vdd vss ota_bias
+xotah vctref ct_ota vgpa ib2 vdd vss ota_headroom
+
+* sense lines to the ota inputs
+rsense_tail tail tail_ota 20
+csense_tail tail_ota vss 6f
+rsense_ct ct ct_ota 20
+csense_ct ct_ota vss 6f
+
+* bias lines
+cvg vg vss 6f
+cvgpa vgpa vss 6f
+cnb nb vss 6f
+cvtref vtref vss 6f
+cvctref vctref vss 6f
+
+* rfout pad
+cpad rfout vss 120f
+.ends stiltstack
