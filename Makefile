@@ -3,7 +3,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 CONFIG := signoff/stiltstack.toml
 
-.PHONY: all netlist tx settle tune loops check clean
+.PHONY: all netlist tx settle tune loops check signoff clean
 
 all: netlist
 
@@ -19,6 +19,11 @@ tx settle tune loops: netlist
 
 check: netlist
 	python3 -m pytest -q tests
+
+signoff: netlist
+	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -4,26 +4,8 @@
 .include spice/core.spice
 .include spice/coils.spice
 
-* the cell as spice/stiltstack.spice wires it, with a loop probe at each ota output
-xcore tp tn ct pa_d tail vg vgpa nb en pwr0 pwr1 bank0 bank1 bank2 div0 div1 div2 vtune vmod vdd 0 core
-xltank tp tn ct 0 ltank
-xlpa vdd pa_d 0 lpa
-xcm pa_d rfout sky130_fd_pr__cap_mim_m3_1 W=18 L=18 MF=1 m=1
-
-xbias iref en nb vtref vctref ib1 ib2 vg vgpa vdd 0 bias
-xotab vtref tail_ota vg_ota ib1 vdd 0 ota_bias
-xotah vctref ct_ota vgpa_ota ib2 vdd 0 ota_headroom
-
-rsense_tail tail tail_ota 20
-csense_tail tail_ota 0 6f
-rsense_ct ct ct_ota 20
-csense_ct ct_ota 0 6f
-cvg vg 0 6f
-cvgpa vgpa 0 6f
-cnb nb 0 6f
-cvtref vtref 0 6f
-cvctref vctref 0 6f
-cpad rfout 0 120f
+xcell vdd 0 en iref pwr0 pwr1 bank0 bank1 bank2 div0 div1 div2 vtune vmod rfout
++ vg_ota vg vgpa_ota vgpa stiltstack_open
 
 * probes: series voltage and shunt current injection on the load side
 vprobe_bias vg vg_ota dc 0 ac 1
@@ -36,7 +18,7 @@ vdd vdd 0 {vdd}
 iiref vdd iref 10u
 rload rfout 0 50
 
-* enable, top power code, bank 4, divider 4
+* enable, top power code, bank 4, divider 0, as in tx
 ren vdd en 1k
 rpwr0 vdd pwr0 1k
 rpwr1 vdd pwr1 1k
@@ -45,13 +27,14 @@ rbank1 bank1 0 1k
 rbank2 vdd bank2 1k
 rdiv0 div0 0 1k
 rdiv1 div1 0 1k
-rdiv2 vdd div2 1k
+rdiv2 div2 0 1k
 vvtune vtune_drive 0 {vdd/2}
 rvtune vtune_drive vtune 1k
 vvmod vmod_drive 0 0.6
 rvmod vmod_drive vmod 1k
 
 .control
+set num_threads=1
 ac dec 40 10k 3g
 alter @vprobe_bias[acmag]=0
 alter @iprobe_bias[acmag]=1

@@ -35,7 +35,7 @@ vmd vm_s 0 {vmod_mid}
 rmd vm_s vmod 1k
 
 * the only start-up stimulus: 1 fC into one tank node at the enable edge
-ikick 0 xcell.tp pulse(0 10u 10n 10p 10p 80p 1)
+ikick 0 xcell.xc.tp pulse(0 10u 10n 10p 10p 80p 1)
 
 xcell vdd 0 en iref pwr0 pwr1 bank0 bank1 bank2 div0 div1 div2 vtune vmod rfout stiltstack
 

@@ -17,28 +17,28 @@ rpwr1 vdd pwr1 1k
 rdiv0 div0 0 1k
 rdiv1 div1 0 1k
 rdiv2 vdd div2 1k
-* gfsk varactor's steepest point at typical
+* vmod at the steepest point of the gfsk varactor
 vvmod vmod_drive 0 1.05
 rvmod vmod_drive vmod 1k
 
 * start-up kick, 1 fC into one tank node
-ikick 0 xcell.tp pulse(0 1u 20n 100p 100p 0.9n 1)
+ikick 0 xcell.xc.tp pulse(0 1u 20n 100p 100p 0.9n 1)
 
-* bank code and vtune steps, 100 ns a hold after 600 ns of start-up
-vbank0 bank0_drive 0 pwl(0 0 700n 0 700.1n {vdd} 900n {vdd} 900.1n 0 1100n 0 1100.1n {vdd} 1300n {vdd} 1300.1n 0 1500n 0 1500.1n {vdd} 1700n {vdd} 1700.1n 0 1900n 0 1900.1n {vdd})
-vbank1 bank1_drive 0 pwl(0 0 900n 0 900.1n {vdd} 1300n {vdd} 1300.1n 0 1700n 0 1700.1n {vdd})
-vbank2 bank2_drive 0 pwl(0 0 1300n 0 1300.1n {vdd})
-vvtune vtune_drive 0 pwl(0 0.3 600n 0.3 600.1n {vdd-0.3} 800n {vdd-0.3} 800.1n 0.3 1000n 0.3 1000.1n {vdd-0.3} 1200n {vdd-0.3} 1200.1n 0.3 1400n 0.3 1400.1n {vdd-0.3} 1600n {vdd-0.3} 1600.1n 0.3 1800n 0.3 1800.1n {vdd-0.3} 2000n {vdd-0.3} 2000.1n 0.3)
+* bank code and vtune steps, 150 ns a hold after 600 ns of start-up
+vbank0 bank0_drive 0 pwl(0 0 750n 0 750.1n {vdd} 1050n {vdd} 1050.1n 0 1350n 0 1350.1n {vdd} 1650n {vdd} 1650.1n 0 1950n 0 1950.1n {vdd} 2250n {vdd} 2250.1n 0 2550n 0 2550.1n {vdd})
+vbank1 bank1_drive 0 pwl(0 0 1050n 0 1050.1n {vdd} 1650n {vdd} 1650.1n 0 2250n 0 2250.1n {vdd})
+vbank2 bank2_drive 0 pwl(0 0 1650n 0 1650.1n {vdd})
+vvtune vtune_drive 0 pwl(0 0.3 600n 0.3 600.1n {vdd-0.3} 900n {vdd-0.3} 900.1n 0.3 1200n 0.3 1200.1n {vdd-0.3} 1500n {vdd-0.3} 1500.1n 0.3 1800n 0.3 1800.1n {vdd-0.3} 2100n {vdd-0.3} 2100.1n 0.3 2400n 0.3 2400.1n {vdd-0.3} 2700n {vdd-0.3} 2700.1n 0.3)
 rbank0 bank0_drive bank0 1k
 rbank1 bank1_drive bank1 1k
 rbank2 bank2_drive bank2 1k
 rvtune vtune_drive vtune 1k
 
 .control
-save v(xcell.tp) v(xcell.tn) v(bank0_drive) v(bank1_drive) v(bank2_drive) v(vtune_drive)
-tran 10p 2.1u 0 10p
+save v(xcell.xc.tp) v(xcell.xc.tn) v(bank0_drive) v(bank1_drive) v(bank2_drive) v(vtune_drive)
+tran 10p 3u 0 10p
 
-let tank = v(xcell.tp) - v(xcell.tn)
+let tank = v(xcell.xc.tp) - v(xcell.xc.tn)
 let bank0 = v(bank0_drive)
 let bank1 = v(bank1_drive)
 let bank2 = v(bank2_drive)

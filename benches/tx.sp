@@ -45,7 +45,7 @@ vb2h b2_h b2_s {vdd*(1-search)*floor(best/4)}
 rb2 b2_h bank2 1k
 
 * start-up kick, 1 fC into one tank node
-ikick 0 xcell.tp pulse(0 10u 10n 10p 10p 80p 1)
+ikick 0 xcell.xc.tp pulse(0 10u 10n 10p 10p 80p 1)
 
 xcell vdd 0 en iref pwr0 pwr1 bank0 bank1 bank2 div0 div1 div2 vtune vmod rfout stiltstack
 
@@ -56,9 +56,9 @@ set wr_vecnames
 option numdgt=8
 
 * coarse tuning: the code whose carrier is nearest 2.44 GHz
-save v(xcell.tp) v(xcell.tn)
+save v(xcell.xc.tp) v(xcell.xc.tn)
 tran 20p 570n 0 20p
-let tank = v(xcell.tp) - v(xcell.tn)
+let tank = v(xcell.xc.tp) - v(xcell.xc.tn)
 let best = 0
 let error = 1e12
 let code = 0
@@ -83,17 +83,17 @@ destroy all
 alterparam search=0
 alterparam best=$chosen
 reset
-save v(vdd) v(rfout) i(vsup) v(xcell.tp) v(xcell.tn) v(xcell.ct) v(xcell.tail) v(xcell.pa_d) v(xcell.xcore.tp_pair) v(xcell.xcore.tn_pair)
+save v(vdd) v(rfout) i(vsup) v(xcell.xc.tp) v(xcell.xc.tn) v(xcell.xc.ct) v(xcell.xc.tail) v(xcell.xc.pa_d) v(xcell.xc.xcore.tp_pair) v(xcell.xc.xcore.tn_pair)
 tran 10p 1u 0 10p
 let rfout = v(rfout)
 let vsup = v(vdd)
 let isup = -i(vsup)
-let tank = v(xcell.tp) - v(xcell.tn)
-let ct = v(xcell.ct)
-let tail = v(xcell.tail)
-let pa_d = v(xcell.pa_d)
-let vds1 = v(xcell.xcore.tp_pair) - v(xcell.tail)
-let vds2 = v(xcell.xcore.tn_pair) - v(xcell.tail)
+let tank = v(xcell.xc.tp) - v(xcell.xc.tn)
+let ct = v(xcell.xc.ct)
+let tail = v(xcell.xc.tail)
+let pa_d = v(xcell.xc.pa_d)
+let vds1 = v(xcell.xc.xcore.tp_pair) - v(xcell.xc.tail)
+let vds2 = v(xcell.xc.xcore.tn_pair) - v(xcell.xc.tail)
 wrdata tx.txt rfout vsup isup tank ct tail pa_d vds1 vds2
 .endc
 .end

@@ -123,11 +123,11 @@ C {lab_pin.sym} 2020 510 0 1 {name=l65 lab=vss}
 C {lab_pin.sym} 2020 480 0 1 {name=l66 lab=vss}
 T {plates to ground when on} 2060 460 0 0 0.3 0.3 {}
 T {fixed} 2800 -420 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -300 0 0 {name=Cfix1 model=cap_mim_m3_1 W=23.7 L=23.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -300 0 0 {name=Cfix1 model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2800 -330 0 1 {name=l67 lab=tp}
 C {lab_pin.sym} 2800 -270 0 1 {name=l68 lab=tn}
 T {1.27 pf, centres the range on 1.8 pf fixed load} 2840 -320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3100 -300 0 0 {name=Cfix2 model=cap_mim_m3_1 W=23.7 L=23.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3100 -300 0 0 {name=Cfix2 model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3100 -330 0 1 {name=l69 lab=tn}
 C {lab_pin.sym} 3100 -270 0 1 {name=l70 lab=tp}
 T {mirror of cfix1 for equal plate loading} 3140 -320 0 0 0.3 0.3 {}

@@ -1,0 +1,65 @@
+Design notes
+============
+
+Failures met while the first cut was designed, each with its cause and fix.
+Figures are from the schematic in ngspice at tt unless a note says otherwise.
+
+Second-harmonic current lost at the centre tap
+-----------------------------------------------
+
+With the tank of the plan (Ldiff 3 nH), a PA of 2 x 100 um nfet_01v8_lvt at
+L 0.15 um and a 0.4 pF series divider, the PA carried a second-harmonic
+current of only 0.42 times the stack current, against the 1.3 of the plan,
+and the output was near -10 dBm. With the centre tap held by an ideal source
+(a scratch run, not a bench) the same oscillator delivered 0.94 times the
+stack current, so the loss was in the PA and not in the pair. The PA's input
+impedance at 2f sat in series with Ctail and spread the pair's pulses, which
+is the g2 > 2 wLO Ctail condition of the current-reuse paper (Section II.B)
+failing. The fix raised the boost rather than the width: the series divider
+capacitor went to 1.6 pF, so the PA gates see about 85 % of the tank swing,
+and the PA length went to 0.25 um for output resistance. A wider PA was
+worse, because its capacitance at the centre tap took the current instead.
+
+Tank amplitude against headroom
+-------------------------------
+
+The class-C pulses narrow only when the gate swing is large against the
+pair's overdrive, and the headroom between V(ct) = 0.6 V and V(tail) = 0.2 V
+caps that swing. With Ldiff 3 nH the tank reached 0.45 V differential and the
+second-harmonic ratio stayed near 0.5. The coil went to Ldiff 4.8 nH (Q 10 at
+1.22 GHz), which gives about 0.67 V differential at tt. The cost is the
+slow_cold corner, where the coil's resistance is lower and the pair's least
+VDS falls to a few millivolts (see the design review table, R2).
+
+Tail mirror out of its model bins
+---------------------------------
+
+A single 1225 um nfet_01v8 at L 0.5 um stopped ngspice with "could not find a
+valid modelname", because the kit's bins end at a total width of 1000 um. The
+tail is split into one segment for each power bit, each under that width.
+
+Tail current 10 % low
+---------------------
+
+The mirror drain sits at 0.2 V while the reference diode sits at its VGS, so
+the first tail gave 2.52 mA for a 2.8 mA design. The mirror ratio went from
+160 to 176 for every segment.
+
+Output network tuned by hand from the wrong side
+------------------------------------------------
+
+With Lpa 6 nH and Cm 0.65 pF the PA saw a real load of about 150 ohm and a
+network efficiency of 0.45, because the PA's own output resistance and the
+pad capacitance were left out of the hand design. An AC run of the network
+with the biased PA in place gave the product of load resistance and network
+efficiency for each pair of values; Lpa 10 nH and Cm 0.36 pF raise it from 68
+to about 150 ohm, which is the choice used.
+
+Collapse with a strong divider and a low tail
+---------------------------------------------
+
+In scratch runs with V(tail) held at 0.12 V, series divider capacitors of 1.0
+to 1.5 pF made the tail node fall to a few millivolts and the output to
+-20 dBm, a slow parasitic mode through the PA gates. At the plan's 0.2 V the
+same 1.6 pF divider is stable at every corner run so far. vtref stays at
+0.2 V.
