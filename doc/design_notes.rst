@@ -63,3 +63,28 @@ to 1.5 pF made the tail node fall to a few millivolts and the output to
 -20 dBm, a slow parasitic mode through the PA gates. At the plan's 0.2 V the
 same 1.6 pF divider is stable at every corner run so far. vtref stays at
 0.2 V.
+
+Output power at fast_hot and efficiency: three attempts
+-------------------------------------------------------
+
+The first full run (stack 2.8 mA, Lpa 10 nH, Cm 0.36 pF) gave -3.34 dBm and
+8.9 % at tt, -1.79 dBm and 13.2 % at slow_cold, and -6.09 dBm and 4.6 % at
+fast_hot. At 85 C the tank coil and the PA coil lose 17 % of their parallel
+resistance, so the tank amplitude fell to 0.55 V and the drain swing with it.
+Each attempt below is a tx run at the three corners without mismatch samples
+(signoff sim, schematic).
+
+1. Top code raised to 3.5 mA, so that the tank at fast_hot reaches the
+   headroom limit that slow_cold already meets: -2.04, -1.14 and -3.93 dBm,
+   9.7, 12.4 and 6.1 %. The PA's peak VDS rose to 2.26 V at slow_cold.
+2. PA coil 7.5 nH with Cm 0.46 pF, a lower load for a smaller drain swing and a
+   better network efficiency: -1.77, -0.28 and -3.98 dBm, 10.3, 15.1 and
+   6.0 %, and the peak VDS back to 1.99 V at tt.
+3. Top code raised to 3.8 mA (7.07 mW at tt against the 7.5 mW limit) with
+   Ctail at 1.5 pF per mA: -1.12, -0.08 and -3.22 dBm, 10.9, 14.4 and 6.5 %.
+
+The output power now holds at every corner. The efficiency rows do not: the
+PA's drain swing is capped near 0.85 V by the 2.0 V limit on its peak VDS, and
+the second-harmonic current stays below the stack current, so the PA's drain
+efficiency is near 26 % against the 35 % of the plan. The rows stay in the
+pending list with these figures.

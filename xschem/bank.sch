@@ -15,27 +15,27 @@ T {bit 0} 0 -420 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=Cp0 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -330 0 1 {name=l1 lab=tp}
 C {lab_pin.sym} 0 -270 0 1 {name=l2 lab=plate_p0}
-T {0.55 pf, 0.25 pf differential step} 40 -320 0 0 0.3 0.3 {}
+T {0.35 pf, 0.16 pf differential step} 40 -320 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 450 -300 0 0 {name=Cn0 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
 C {lab_pin.sym} 450 -330 0 1 {name=l3 lab=tn}
 C {lab_pin.sym} 450 -270 0 1 {name=l4 lab=plate_n0}
-T {0.55 pf, 0.25 pf differential step} 490 -320 0 0 0.3 0.3 {}
+T {0.35 pf, 0.16 pf differential step} 490 -320 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=Msw0 L=0.15 W=64 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -130 0 1 {name=l5 lab=plate_p0}
 C {lab_pin.sym} 180 -100 0 0 {name=l6 lab=bank0}
 C {lab_pin.sym} 220 -70 0 1 {name=l7 lab=plate_n0}
 C {lab_pin.sym} 220 -100 0 1 {name=l8 lab=vss}
-T {9 ohm on, q 50 with the lsb caps} 260 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 120 0 0 {name=Rp0 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+T {14 ohm on, q 50 with the lsb caps} 260 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 0 120 0 0 {name=Rp0 W=0.35 L=21 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 90 0 1 {name=l9 lab=plate_p0}
 C {lab_pin.sym} 0 150 0 1 {name=l10 lab=bias0}
 C {lab_pin.sym} -20 120 0 0 {name=l11 lab=vss}
-T {11k, plates settle in 25 ns} 40 100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 450 120 0 0 {name=Rn0 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+T {22k, off plates load the tank under 1 %} 40 100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 450 120 0 0 {name=Rn0 W=0.35 L=21 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 450 90 0 1 {name=l12 lab=plate_n0}
 C {lab_pin.sym} 450 150 0 1 {name=l13 lab=bias0}
 C {lab_pin.sym} 430 120 0 0 {name=l14 lab=vss}
-T {11k, plates settle in 25 ns} 490 100 0 0 0.3 0.3 {}
+T {22k, off plates load the tank under 1 %} 490 100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 320 0 0 {name=Mup0 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 290 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 180 320 0 0 {name=l16 lab=bank0}
@@ -63,16 +63,16 @@ C {lab_pin.sym} 1080 -100 0 0 {name=l28 lab=bank1}
 C {lab_pin.sym} 1120 -70 0 1 {name=l29 lab=plate_n1}
 C {lab_pin.sym} 1120 -100 0 1 {name=l30 lab=vss}
 T {two lsb switches} 1160 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 900 120 0 0 {name=Rp1 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 120 0 0 {name=Rp1 W=0.35 L=21 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 90 0 1 {name=l31 lab=plate_p1}
 C {lab_pin.sym} 900 150 0 1 {name=l32 lab=bias1}
 C {lab_pin.sym} 880 120 0 0 {name=l33 lab=vss}
-T {11k, plates settle in 25 ns} 940 100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 1350 120 0 0 {name=Rn1 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+T {22k, off plates load the tank under 1 %} 940 100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 1350 120 0 0 {name=Rn1 W=0.35 L=21 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1350 90 0 1 {name=l34 lab=plate_n1}
 C {lab_pin.sym} 1350 150 0 1 {name=l35 lab=bias1}
 C {lab_pin.sym} 1330 120 0 0 {name=l36 lab=vss}
-T {11k, plates settle in 25 ns} 1390 100 0 0 0.3 0.3 {}
+T {22k, off plates load the tank under 1 %} 1390 100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 320 0 0 {name=Mup1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 290 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 1080 320 0 0 {name=l38 lab=bank1}
@@ -100,16 +100,16 @@ C {lab_pin.sym} 1980 -100 0 0 {name=l50 lab=bank2}
 C {lab_pin.sym} 2020 -70 0 1 {name=l51 lab=plate_n2}
 C {lab_pin.sym} 2020 -100 0 1 {name=l52 lab=vss}
 T {four lsb switches} 2060 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 120 0 0 {name=Rp2 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 120 0 0 {name=Rp2 W=0.35 L=21 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 90 0 1 {name=l53 lab=plate_p2}
 C {lab_pin.sym} 1800 150 0 1 {name=l54 lab=bias2}
 C {lab_pin.sym} 1780 120 0 0 {name=l55 lab=vss}
-T {11k, plates settle in 25 ns} 1840 100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 2250 120 0 0 {name=Rn2 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+T {22k, off plates load the tank under 1 %} 1840 100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 2250 120 0 0 {name=Rn2 W=0.35 L=21 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2250 90 0 1 {name=l56 lab=plate_n2}
 C {lab_pin.sym} 2250 150 0 1 {name=l57 lab=bias2}
 C {lab_pin.sym} 2230 120 0 0 {name=l58 lab=vss}
-T {11k, plates settle in 25 ns} 2290 100 0 0 0.3 0.3 {}
+T {22k, off plates load the tank under 1 %} 2290 100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 320 0 0 {name=Mup2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 290 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 1980 320 0 0 {name=l60 lab=bank2}
@@ -126,8 +126,8 @@ T {fixed} 2800 -420 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -300 0 0 {name=Cfix1 model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2800 -330 0 1 {name=l67 lab=tp}
 C {lab_pin.sym} 2800 -270 0 1 {name=l68 lab=tn}
-T {1.27 pf, centres the range on 1.8 pf fixed load} 2840 -320 0 0 0.3 0.3 {}
+T {1.11 pf, centres the range on the fixed load} 2840 -320 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3100 -300 0 0 {name=Cfix2 model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3100 -330 0 1 {name=l69 lab=tn}
 C {lab_pin.sym} 3100 -270 0 1 {name=l70 lab=tp}
-T {mirror of cfix1 for equal plate loading} 3140 -320 0 0 0.3 0.3 {}
+T {mirror of cfix1, one bottom plate a side} 3140 -320 0 0 0.3 0.3 {}

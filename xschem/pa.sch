@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {halves on opposite tank phases, L 0.25 for output resistance} 0 -200 0 0 0.2 0.2 {}
-T {150 um each, g2 above 2 w ctail at the top code} 0 60 0 0 0.2 0.2 {}
+T {150 um each, a wider pa loads the centre tap with its own capacitance} 0 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M3a L=0.25 W=150 nf=30 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=pa_d}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ga}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {wide lvt devices conduct in short pulses on a 0.3 v gate swing} -120 -260 0 0 0.25 0.25 {}
+T {wide lvt devices, so the tank swing at the gates gives short pulses} -120 -260 0 0 0.25 0.25 {}
 T {5 pf, so the gate sees 90 % of the opposite drain} 80 -200 0 0 0.2 0.2 {}
 T {15 k, about 100 x the tank Rp} 80 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.15 W=200 nf=40 mult=1 model=nfet_01v8_lvt spiceprefix=X}
