@@ -3,7 +3,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 CONFIG := signoff/stiltstack.toml
 
-.PHONY: all netlist tx settle tune loops check signoff clean
+.PHONY: all netlist tx settle tune loops check signoff times crossings clean
 
 all: netlist
 
@@ -24,6 +24,22 @@ signoff: netlist
 	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# cpu time of each bench at each corner, one run at a time, mismatch samples left out
+times: netlist
+	@for bench in tx settle tune loops; do \
+	  for corner in tt slow_cold fast_hot; do \
+	    /usr/bin/time -f "$$bench $$corner %U s user %S s system %e s wall" \
+	      signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 > /dev/null || exit 1; \
+	  done; \
+	done
+
+# the crossings of the specification's ranges, run once outside CI; the three
+# corners of the sign-off are run again with them
+crossings: netlist
+	@for bench in tx settle tune loops; do \
+	  signoff sim crossings/stiltstack.toml $$bench --samples 0 || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -30,7 +30,7 @@ rdiv1 div1 0 1k
 rdiv2 div2 0 1k
 vvtune vtune_drive 0 {vdd/2}
 rvtune vtune_drive vtune 1k
-vvmod vmod_drive 0 0.6
+vvmod vmod_drive 0 1.05
 rvmod vmod_drive vmod 1k
 
 .control

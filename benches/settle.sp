@@ -4,7 +4,7 @@ stiltstack settle: output amplitude from enable at power code {pcode}
 .include spice/coils.spice
 
 .param pcode=3
-.param vtune_mid={vdd/2} vmod_mid=0.9 bank_mid=4
+.param vtune_mid={vdd/2} vmod_mid=1.05 bank_mid=4
 
 vsup vdd 0 {vdd}
 iref vdd iref 10u

@@ -16,7 +16,7 @@ rpwr0 vdd pwr0 1k
 rpwr1 vdd pwr1 1k
 rdiv0 div0 0 1k
 rdiv1 div1 0 1k
-rdiv2 vdd div2 1k
+rdiv2 div2 0 1k
 * vmod at the steepest point of the gfsk varactor
 vvmod vmod_drive 0 1.05
 rvmod vmod_drive vmod 1k

@@ -5,7 +5,7 @@ stiltstack tx: whole cell from enable at the top power code
 
 * bank codes are stepped in the search run, then held at the chosen code
 .param search=1 best=0
-.param vtune_mid={vdd/2} vmod_mid=0.9
+.param vtune_mid={vdd/2} vmod_mid=1.05
 
 vsup vdd 0 {vdd}
 iref vdd iref 10u
