@@ -25,21 +25,22 @@ signoff: netlist
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-# cpu time of each bench at each corner, one run at a time, mismatch samples left out
+# cpu time of each bench at each corner, one run at a time, mismatch samples left out;
+# a bench whose rows miss exits 1, which time reports beside its figures
 times: netlist
 	@for bench in tx settle tune loops; do \
 	  for corner in tt slow_cold fast_hot; do \
-	    /usr/bin/time -f "$$bench $$corner %U s user %S s system %e s wall" \
-	      signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 > /dev/null || exit 1; \
+	    /usr/bin/time -f "$$bench $$corner %U s user %S s system %e s wall, exit %x" \
+	      signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 > /dev/null; \
 	  done; \
 	done
 
 # the crossings of the specification's ranges, run once outside CI; the three
 # corners of the sign-off are run again with them
 crossings: netlist
-	@for bench in tx settle tune loops; do \
-	  signoff sim crossings/stiltstack.toml $$bench --samples 0 || exit 1; \
-	done
+	@status=0; for bench in tx settle tune loops; do \
+	  signoff sim crossings/stiltstack.toml $$bench --samples 0 || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

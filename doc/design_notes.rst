@@ -2,7 +2,11 @@ Design notes
 ============
 
 Failures met while the first cut was designed, each with its cause and fix.
-Figures are from the schematic in ngspice at tt unless a note says otherwise.
+Every figure here is from the schematic at tt unless a note says otherwise.
+The early notes come from scratch decks of the stack in ngspice, with ideal
+stand-ins for the loops and the tank capacitance, which are not kept. The later
+ones come from ``signoff sim`` runs of the benches or from the runs S1 and X1
+that the README names.
 
 Second-harmonic current lost at the centre tap
 -----------------------------------------------
@@ -88,3 +92,32 @@ PA's drain swing is capped near 0.85 V by the 2.0 V limit on its peak VDS, and
 the second-harmonic current stays below the stack current, so the PA's drain
 efficiency is near 26 % against the 35 % of the plan. The rows stay in the
 pending list with these figures.
+
+Gap at the top of the range at slow_cold
+----------------------------------------
+
+The bank and varactors were first centred with the divider at code 4. With the
+tune bench moved to code 0, the code that tx uses, the range rose by about 2 %
+and at slow_cold the step from bank code 0 to code 1 grew to 4.6 %, against
+2.7 % elsewhere, which left a 7.8 MHz gap between the two codes. The tank
+swung 1.5 V differential in that hold against 1.0 V in the next, so an
+amplitude-dependent capacitance is the likely cause; it was not isolated
+further. The fixed bank capacitors went from 22.2 to 23.0 um a side, which
+lowers the range by about 2.5 %. The step is then regular and the least
+overlap is 18.9 MHz at slow_cold.
+
+Squegging with fast devices and high passives when cold
+-------------------------------------------------------
+
+The crossing run X1 (README, Crossings) put fast devices with high passives at
+-40 C and 1.89 V. There the cold coils have about 30 % more parallel
+resistance than at tt and the fast pair needs less gate drive, so at the high
+bank codes the tank swings past the pair's headroom: in a scratch rerun at
+bank code 2 the tank reached 1.2 V differential, the centre tap swung 0.4 V
+peak to peak at 2f and the stack drew 4.4 mA. In the tx bench the same case
+fell into squegging, with the oscillation dying and restarting every 700 ns,
+and the output was -64.6 dBm. Nothing limits the amplitude except the pair
+running into triode, which is the case that finding R2 of the design review
+warned of. It is not mended in this cut. An amplitude control, or a tank sized
+for the cold corners with the power made up elsewhere, is a change of the plan
+and needs its own review, so the case is listed as an open item.

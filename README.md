@@ -1,0 +1,178 @@
+# stiltstack
+
+stiltstack is a 2.44 GHz transmit cell for a BLE beacon in SKY130. A class-C
+VCO at 1.22 GHz is stacked under a boosted common-gate PA, and one DC current
+serves both. The PA takes the second harmonic of the oscillator's current
+pulses from the tank coil's centre tap and drives a high-pass L-match into a
+50 ohm antenna from one 1.8 V rail (1.71 to 1.89 V, -40 to 85 C). The two PA
+halves take opposite tank phases through a 3-bit capacitive divider, which
+raises the PA's second-harmonic transconductance at no extra current.
+
+This is the first cut on transistors: every block is an xschem schematic
+simulated with junction areas and estimated wire loads. The core is not drawn
+yet, and the Python model is not written yet.
+
+```
+ vdd ─┬──────────────┬─────────────────────────── Lpa 7.5 nH ──┐
+      │              │                                         pa_d ── Cm 0.46 pF ── rfout ── 50 ohm
+      │       ota_headroom ── vgpa ── divider[2:0] ── ga, gb ── pa (M3a, M3b)
+      │       − ct  + vctref                                    │ ct, 0.6 V
+      │                                              Ltank 4.8 nH centre tap
+      │                                            tp ──────────┴────────── tn
+      │                          bank[2:0], varactors (vtune, vmod) on tp and tn
+      │                                              pair (M1, M2, Cc, Rb)
+      │       ota_bias ── vg ─────────────────────────────┘     │ tail, 0.2 V
+      │       − tail  + vtref                            tail mirror, Ctail (pwr[1:0], en)
+      └── bias (iref 10 uA, en) ── nb, vtref, vctref, OTA currents
+```
+
+Both loops drive source followers (tail follows vg, ct follows vgpa), so each
+OTA senses its node on the inverting input.
+
+## Results
+
+All figures come from the schematic. Run S1 is `signoff run
+signoff/stiltstack.toml` on this commit, 2026-12-21: the three corners of the
+specification, ten fixed-seed mismatch samples at tt for feedthrough, and
+power codes 0 and 3 for settling. Run X1 is `make crossings` on the same
+design (see Crossings below).
+
+| row | limit | figure | corner | source | run |
+|---|---|---|---|---|---|
+| function_pout_tt | ≥ −4 dBm | −1.12 dBm | tt | schematic | S1 |
+| function_fout_tt | 2.40 to 2.4835 GHz | 2.460 GHz | tt | schematic | S1 |
+| pout | ≥ −4 dBm | −3.39 dBm | fast_hot (−1.12 tt, −0.06 slow_cold) | schematic | S1 |
+| eff_typical | ≥ 12 % | 10.9 %, not met | tt | schematic | S1 |
+| eff | ≥ 8 % | 6.3 %, not met | fast_hot (14.5 slow_cold) | schematic | S1 |
+| eff_stretch | ≥ 15 % (stretch) | 10.9 %, not met | tt | schematic | S1 |
+| pdc_typical | ≤ 7.5 mW | 7.07 mW | tt | schematic | S1 |
+| tune_low | ≤ 2.39 GHz | 2.323 GHz | fast_hot | schematic | S1 |
+| tune_high | ≥ 2.50 GHz | 2.538 GHz | slow_cold | schematic | S1 |
+| tune_overlap | ≥ 0 MHz | 18.9 MHz | slow_cold | schematic | S1 |
+| settle | ≤ 10 % | 0.012 % | slow_cold, code 3 | schematic | S1 |
+| feedthrough | ≤ −30 dBc | −52.8 dBc | tt, worst of 10 samples | schematic | S1 |
+| pm_bias | ≥ 45° | 72.4° | fast_hot | schematic | S1 |
+| pm_headroom | ≥ 45° | 58.2° | slow_cold | schematic | S1 |
+| phase_noise | ≤ −120 dBc/Hz | not measured, the model is not written | tt | model | — |
+| pn_stretch | ≤ −126 dBc/Hz (stretch) | not measured | tt | model | — |
+| model_agreement | ≤ 1 dB | not measured | tt | model | — |
+
+Open items, each with its figure and reason, are listed in `signoff/pending`,
+which CI prints. The signoff verdict is SIGNOFF FAIL while efficiency is missed
+and the model is missing.
+
+Operating point from tx in run S1, for the design review:
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| bank code chosen | 3 | 1 | 6 |
+| tank amplitude, differential peak | 0.93 V | 1.03 V | 0.75 V |
+| pair least VDS | 0.007 V | −0.025 V | 0.054 V |
+| V(ct) | 0.598 V | 0.546 V | 0.636 V |
+| PA peak VDS | 2.09 V | 2.24 V | 1.94 V |
+| least V(tail) | 0.177 V | 0.144 V | 0.197 V |
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V rail and ground |
+| iref | in | 10 uA reference current, sunk by the cell |
+| en | in | enable, CMOS level; low pulls nb, vg and vgpa to ground |
+| pwr0, pwr1 | in | power code, CMOS levels |
+| bank0 to bank2 | in | coarse tuning code, binary, bank0 the smallest step |
+| div0 to div2 | in | PA divider code; each bit adds 0.1, 0.2 or 0.4 pF of shunt capacitance at both PA gates |
+| vtune | in | channel varactor control, 0.3 V to vdd − 0.3 V |
+| vmod | in | GFSK varactor control, held at 1.05 V (its steepest point at tt) ± 0.2 V |
+| rfout | out | to the 50 ohm antenna through the on-chip series capacitor Cm |
+
+The tail mirror copies the 10 uA reference with ratios of 242 for the base
+segment, 61 for pwr0 and 121 for pwr1, so the four codes carry about 2.2,
+2.75, 3.3 and 3.8 mA. Divider code 0 gives the largest PA drive and is the code
+used by every bench. The cell has no logic. Local inverters bias the bank
+switches and drive the enable pull-downs, and a detector in the bias cell
+speeds nb up at enable until it is within about 90 mV of its final value.
+vtref and vctref come from a resistor string as vdd/9 and vdd/3.
+
+## Tools
+
+The project needs, on the PATH: ngspice 45, xschem 3.4, GNU make, Python 3
+with numpy and pytest, and the SKY130 PDK at `$PDK_ROOT/sky130A`. Sign-off is
+made by `signoff`, a tool that the project needs but does not contain. Only a
+last line of SIGNOFF PASS from `signoff run` means signed off.
+
+## Use
+
+| command | what it does |
+|---|---|
+| `make tx` | netlists the leaf cells from xschem and runs the whole cell at tt, printing its figures |
+| `make check` | netlists the leaf cells and runs the pytest cases of the measurement scripts |
+| `make signoff` | `signoff run` on every configuration in `signoff/` |
+| `make settle`, `make tune`, `make loops` | one bench at tt |
+| `make crossings` | every bench once at the crossings of the specification's ranges, outside CI |
+| `make times` | CPU time of every bench at every corner, one run at a time |
+
+The test command, which CI runs after installing what it needs, is
+`make check && make signoff`.
+
+## Benches
+
+Each bench is a plain ngspice deck in `benches/` that instantiates the whole
+cell with its real loads: 50 ohm at rfout, an ideal 10 uA into iref from vdd,
+and every control pin through 1 kohm with 100 ps edges. Python post scripts
+read the waveforms that a deck writes and use the measurement scripts in
+`scripts/`.
+
+| bench | run | figures |
+|---|---|---|
+| tx | Enable at 10 ns, then every bank code in turn at mid vtune, 40 ns each, and the code whose carrier is nearest 2.44 GHz is kept. A second transient in the same ngspice run starts from enable again at that code and lasts 1 us. Power, frequency, efficiency and feedthrough come from 600 ns to 1 us. | pout_dbm, fout_ghz, eff_pct, pdc_mw, ft_dbc, and bank_code, tank_amp_v, pair_vds_min_v, ct_v, pa_vds_max_v, tail_min_v |
+| settle | Enable at 10 ns with a 1 fC kick into tp and no initial condition, 2 us, at bank code 4 and power code `{pcode}`. | err_pct |
+| tune | One start-up, then all 8 bank codes at both vtune ends, 150 ns each. | fmin_ghz, fmax_ghz, overlap_mhz |
+| loops | AC loop gain of each loop at the DC operating point (the oscillator is not running there), broken at the OTA output by a probe with voltage and current injection. | pm_bias_deg, pm_headroom_deg |
+
+Output power is the carrier's power into 50 ohm from a DFT at the measured
+carrier frequency over a whole number of periods of half that frequency.
+Efficiency is that power over all DC power drawn from the rail in the same
+window, including the OTAs, the bias and the reference's source. Feedthrough
+is the power at half the carrier frequency against the carrier. The settling
+error is |A(500 ns after enable) − A(final)| / A(final), with A the carrier
+amplitude at rfout over 24 periods and A(final) taken at the end of the run.
+The overlap is the least overlap between the frequency ranges of adjacent bank
+codes, negative for a gap.
+
+## Crossings
+
+Run X1 is `make crossings`: every bench once, without mismatch samples, at
+four crossings of the specification's ranges besides the three sign-off
+corners. They are defined in `crossings/stiltstack.toml` and are not part of
+CI.
+
+| crossing | process, supply, temperature, passives | tx pout, eff | settle (worst code) | tune fmin, fmax, overlap | pm bias, headroom |
+|---|---|---|---|---|---|
+| slow_hot | ss, 1.71 V, 85 C, high | −2.96 dBm, 7.5 % | 0.045 % | 2.092, 2.576 GHz, 23.0 MHz | 74.1°, 61.2° |
+| fast_hot_low_supply | ff, 1.71 V, 85 C, low | −3.78 dBm, 6.4 % | 0.003 % | 2.317, 2.827 GHz, 39.9 MHz | 71.1°, 60.7° |
+| slow_devices_low_passives | ss, 1.71 V, 85 C, low | −3.71 dBm, 6.3 % | 0.004 % | 2.312, 2.810 GHz, 39.5 MHz | 73.0°, 63.2° |
+| fast_devices_high_passives | ff, 1.89 V, −40 C, high | −64.6 dBm, the cell fails | 0.002 % | 2.089, 2.596 GHz, 24.8 MHz | 74.5°, 54.5° |
+
+At fast devices with high passives and cold, the tank overdrives at the high
+bank codes: in tx at bank code 2 the oscillator falls into squegging and stops
+transmitting, although it settles at bank code 4 in settle. Both this and the
+low efficiency at the crossings are listed in `signoff/pending`.
+
+## CPU time
+
+`make times` on 2026-12-21 ran each bench alone at each corner, without
+mismatch samples, on this design. The figures are user CPU seconds of one core
+for the whole `signoff sim` call, ngspice and post script included; settle
+covers its two power codes.
+
+| bench | tt | slow_cold | fast_hot | budget |
+|---|---|---|---|---|
+| tx | 76 s | 79 s | 63 s | 5 min |
+| settle | 107 s | 107 s | 103 s | 5 min |
+| tune | 175 s | 171 s | 163 s | 8 min |
+| loops | 2 s | 2 s | 2 s | 1 min |
+
+A whole `signoff run` (run S1: 13 tx runs with the mismatch samples, 6 settle,
+3 tune, 3 loops and the planted fault) took 27 min of CPU and 3 min 51 s of
+wall time on 8 cores.
