@@ -3,24 +3,30 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 CONFIG := signoff/stiltstack.toml
 
-.PHONY: all netlist tx settle tune loops check signoff times crossings clean
+PYTHON := python3
+
+.PHONY: all netlist pydeps tx settle tune loops check signoff times crossings clean
 
 all: netlist
 
 netlist: $(NETLISTS)
+
+# numpy for the post scripts, pytest for the tests
+pydeps:
+	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
 
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/netlist $(HOME)/.xschem
 	cd xschem && $(XSCHEM) -o ../build/netlist $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no subckt in $@"; rm -f $@; exit 1; }
 
-tx settle tune loops: netlist
+tx settle tune loops: netlist pydeps
 	signoff sim $(CONFIG) $@ --corner tt
 
-check: netlist
-	python3 -m pytest -q tests
+check: netlist pydeps
+	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist pydeps
 	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status

@@ -56,26 +56,31 @@ let tv = -ac3.v(vgpa_ota)/ac3.v(vgpa)
 let a = ac4.i(vprobe_headroom)
 let gain_headroom = (a*(tv + 1) - 1)/(tv + 2 - a*(tv + 1))
 
-let mag_bias = mag(gain_bias)
-let phase_bias = 180/pi*cph(gain_bias)
-let mag_headroom = mag(gain_headroom)
-let phase_headroom = 180/pi*cph(gain_headroom)
-meas ac ugf_bias when mag_bias=1 fall=1
-meas ac ugf_headroom when mag_headroom=1 fall=1
-meas ac phase_ugf_bias find phase_bias at=ugf_bias
-meas ac phase_ugf_headroom find phase_headroom at=ugf_headroom
-
-* a loop whose gain is negative at dc has no margin
-let pm_bias_deg = 180 + phase_ugf_bias
-let pm_headroom_deg = 180 + phase_ugf_headroom
-if real(gain_bias[0]) < 0
-  let pm_bias_deg = 0
+* phase margin at the first unity-gain crossing, interpolated in log magnitude;
+* a loop with no crossing, or with negative gain at dc, has no margin
+foreach loop bias headroom
+  let gain = gain_$loop
+  let magnitude = mag(gain)
+  let phase = 180/pi*cph(gain)
+  let n = length(magnitude)
+  let margin = 0
+  let k = 1
+  if magnitude[0] > 1
+    while k < n
+      if magnitude[k] < 1
+        let x = log(magnitude[k-1])/(log(magnitude[k-1]) - log(magnitude[k]))
+        let margin = 180 + phase[k-1] + x*(phase[k] - phase[k-1])
+        break
+      end
+      let k = k + 1
+    end
+  end
+  if real(gain[0]) < 0
+    let margin = 0
+  end
+  let pm_{$loop}_deg = margin
+  print pm_{$loop}_deg
 end
-if real(gain_headroom[0]) < 0
-  let pm_headroom_deg = 0
-end
-print pm_bias_deg
-print pm_headroom_deg
 .endc
 
 .end

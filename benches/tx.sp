@@ -62,13 +62,36 @@ let tank = v(xcell.xc.tp) - v(xcell.xc.tn)
 let best = 0
 let error = 1e12
 let code = 0
+let n = length(tank)
+let i = 1
+
+* rising zero crossings of the tank, interpolated, over 24 ns of each hold;
+* counted in a loop rather than with meas, so that only figures are printed
 while code < 8
   let from = 250e-9 + 40e-9*code + 15e-9
   let to = from + 24e-9
-  meas tran tfirst when tank=0 rise=1 from=$&from
-  meas tran tlast when tank=0 rise=21 from=$&from
-  let fout = 2*20/(tlast - tfirst)
-  echo "search code $&code fout $&fout"
+  let count = 0
+  let first = 0
+  let last = 0
+  while i < n
+    if time[i] > to
+      break
+    end
+    if time[i] > from
+      if tank[i-1] < 0
+        if tank[i] >= 0
+          let crossing = time[i-1] - tank[i-1]*(time[i] - time[i-1])/(tank[i] - tank[i-1])
+          if count = 0
+            let first = crossing
+          end
+          let last = crossing
+          let count = count + 1
+        end
+      end
+    end
+    let i = i + 1
+  end
+  let fout = 2*(count - 1)/(last - first)
   if abs(fout - 2.44e9) < error
     let error = abs(fout - 2.44e9)
     let best = code

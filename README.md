@@ -176,3 +176,6 @@ covers its two power codes.
 A whole `signoff run` (run S1: 13 tx runs with the mismatch samples, 6 settle,
 3 tune, 3 loops and the planted fault) took 27 min of CPU and 3 min 51 s of
 wall time on 8 cores.
+
+`.ci/run` on a clean clone with an empty HOME (exit 0, SIGNOFF OPEN) took
+5 min 20 s of wall time on 8 cores on 2026-12-21.
