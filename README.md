@@ -32,8 +32,8 @@ OTA senses its node on the inverting input.
 ## Results
 
 All figures come from the schematic. Run S1 is `signoff run
-signoff/stiltstack.toml` on this commit, 2026-12-21: the three corners of the
-specification, ten fixed-seed mismatch samples at tt for feedthrough, and
+signoff/stiltstack.toml` on this design, made by `.ci/run` on a clean clone on
+2026-12-21: the three corners of the specification, ten fixed-seed mismatch samples at tt for feedthrough, and
 power codes 0 and 3 for settling. Run X1 is `make crossings` on the same
 design (see Crossings below).
 
@@ -174,8 +174,7 @@ covers its two power codes.
 | loops | 2 s | 2 s | 2 s | 1 min |
 
 A whole `signoff run` (run S1: 13 tx runs with the mismatch samples, 6 settle,
-3 tune, 3 loops and the planted fault) took 27 min of CPU and 3 min 51 s of
-wall time on 8 cores.
+3 tune, 3 loops and the planted fault) takes about 30 min of CPU.
 
 `.ci/run` on a clean clone with an empty HOME (exit 0, SIGNOFF OPEN) took
-5 min 20 s of wall time on 8 cores on 2026-12-21.
+4 min 26 s of wall time and 30 min of CPU on 8 cores on 2026-12-21.
