@@ -38,7 +38,8 @@ the full ``signoff run`` of ``signoff/stiltstack.toml`` named in the README.
      - major
      - A small tank loses 17 % of Rp at 85 C, so the lowest code may not
        start there.
-     - The lowest code carries about 2.2 mA, above the plan's 1.6 mA.
+     - The lowest code's mirror ratio is 242 to the 10 uA reference (about
+       2.2 mA by design), above the plan's 1.6 mA.
      - settle at pcode 0 at every corner, from enable and a 1 fC kick.
    * - R4
      - major
@@ -52,7 +53,9 @@ the full ``signoff run`` of ``signoff/stiltstack.toml`` named in the README.
      - With nfet_01v8 PA devices vgpa must exceed what ota_headroom can give
        at slow_cold, and ct sags.
      - PA devices are nfet_01v8_lvt, and ota_headroom has a native input pair
-       and an lvt mirror that reach above 1.45 V at 1.71 V.
+       and an lvt mirror load, so that its output can rise above 1.45 V at
+       1.71 V. In run S1 vgpa did not need to: ct held 0.546 V at slow_cold,
+       where vctref is vdd/3.
      - tx prints ``ct_v`` at every corner; pout at slow_cold.
    * - R6
      - major
