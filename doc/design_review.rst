@@ -54,8 +54,8 @@ the full ``signoff run`` of ``signoff/stiltstack.toml`` named in the README.
        at slow_cold, and ct sags.
      - PA devices are nfet_01v8_lvt, and ota_headroom has a native input pair
        and an lvt mirror load, so that its output can rise above 1.45 V at
-       1.71 V. In run S1 vgpa did not need to: ct held 0.546 V at slow_cold,
-       where vctref is vdd/3.
+       1.71 V. In run S1 ct sits at 0.546 V at slow_cold, 24 mV under
+       vctref (vdd/3); vgpa itself is not saved by tx.
      - tx prints ``ct_v`` at every corner; pout at slow_cold.
    * - R6
      - major
