@@ -33,7 +33,7 @@ signoff: netlist pydeps
 
 # cpu time of each bench at each corner, one run at a time, mismatch samples left out;
 # a bench whose rows miss exits 1, which time reports beside its figures
-times: netlist
+times: netlist pydeps
 	@for bench in tx settle tune loops; do \
 	  for corner in tt slow_cold fast_hot; do \
 	    /usr/bin/time -f "$$bench $$corner %U s user %S s system %e s wall, exit %x" \
@@ -43,7 +43,7 @@ times: netlist
 
 # the crossings of the specification's ranges, run once outside CI; the three
 # corners of the sign-off are run again with them
-crossings: netlist
+crossings: netlist pydeps
 	@status=0; for bench in tx settle tune loops; do \
 	  signoff sim crossings/stiltstack.toml $$bench --samples 0 || status=1; \
 	done; exit $$status

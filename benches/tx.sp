@@ -91,6 +91,10 @@ while code < 8
     end
     let i = i + 1
   end
+  if count < 3
+    echo "tx: bank code $&code shows no oscillation in its hold"
+    quit 1
+  end
   let fout = 2*(count - 1)/(last - first)
   if abs(fout - 2.44e9) < error
     let error = abs(fout - 2.44e9)
