@@ -5,6 +5,9 @@ CONFIG := signoff/stiltstack.toml
 
 PYTHON := python3
 
+# the kit's xschemrc is sourced through PDK, and xschem exits 10 without a word when it is unset
+export PDK ?= sky130A
+
 .PHONY: all netlist pydeps tx settle tune loops check signoff times crossings clean
 
 all: netlist

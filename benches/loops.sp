@@ -4,7 +4,7 @@
 .include spice/core.spice
 .include spice/coils.spice
 
-xcell vdd 0 en iref pwr0 pwr1 bank0 bank1 bank2 div0 div1 div2 vtune vmod rfout
+xcell vdd 0 en iref pwr0 pwr1 bank0 bank1 bank2 bank3 div0 div1 div2 vtune vmod rfout
 + vg_ota vg vgpa_ota vgpa stiltstack_open
 
 * probes: series voltage and shunt current injection on the load side
@@ -18,16 +18,22 @@ vdd vdd 0 {vdd}
 iiref vdd iref 10u
 rload rfout 0 50
 
-* enable, top power code, bank 4, divider 0, as in tx
+* enable, top power code with its divider code, bank 8
+.include spice/codes.spice
+.param div={divcode(3)}
 ren vdd en 1k
 rpwr0 vdd pwr0 1k
 rpwr1 vdd pwr1 1k
 rbank0 bank0 0 1k
 rbank1 bank1 0 1k
-rbank2 vdd bank2 1k
-rdiv0 div0 0 1k
-rdiv1 div1 0 1k
-rdiv2 div2 0 1k
+rbank2 bank2 0 1k
+rbank3 vdd bank3 1k
+vdiv0 div0_s 0 {vdd*(div-2*floor(div/2))}
+rdiv0 div0_s div0 1k
+vdiv1 div1_s 0 {vdd*(floor(div/2)-2*floor(div/4))}
+rdiv1 div1_s div1 1k
+vdiv2 div2_s 0 {vdd*floor(div/4)}
+rdiv2 div2_s div2 1k
 vvtune vtune_drive 0 {vdd/2}
 rvtune vtune_drive vtune 1k
 vvmod vmod_drive 0 1.05

@@ -12,7 +12,7 @@ from frequency import carrier_frequency, least_overlap  # noqa: E402
 from waveforms import WaveformError, read_table  # noqa: E402
 
 WAVES = "tune_waves.txt"
-CODES = 8
+CODES = 16
 MEASURE = 40e-9
 GUARD = 1e-9
 LEAST_AMPLITUDE = 0.05
@@ -47,9 +47,9 @@ def holds(t, bits, vtune):
 
 
 def measure(directory):
-    waves = read_table(directory / WAVES, ["tank", "bank0", "bank1", "bank2", "vtune"])
+    waves = read_table(directory / WAVES, ["tank", "bank0", "bank1", "bank2", "bank3", "vtune"])
     t = waves["time"]
-    spans = holds(t, [waves["bank0"], waves["bank1"], waves["bank2"]], waves["vtune"])
+    spans = holds(t, [waves[f"bank{bit}"] for bit in range(4)], waves["vtune"])
 
     found = sorted((code, tune_high) for code, tune_high, _, _ in spans)
     expected = [(code, tune_high) for code in range(CODES) for tune_high in (False, True)]

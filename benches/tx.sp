@@ -3,8 +3,11 @@ stiltstack tx: whole cell from enable at the top power code
 .include spice/core.spice
 .include spice/coils.spice
 
+.include spice/codes.spice
+
 * bank codes are stepped in the search run, then held at the chosen code
-.param search=1 best=0
+.param search=1 best=0 pcode=3
+.param div={divcode(pcode)}
 .param vtune_mid={vdd/2} vmod_mid=1.05
 
 vsup vdd 0 {vdd}
@@ -14,40 +17,39 @@ rload rfout 0 50
 * control pins through 1 kohm with 100 ps edges
 ven en_s 0 pwl(0 0 10n 0 10.1n {vdd})
 ren en_s en 1k
-vp0 p0_s 0 {vdd}
+vp0 p0_s 0 {vdd*(pcode-2*floor(pcode/2))}
 rp0 p0_s pwr0 1k
-vp1 p1_s 0 {vdd}
+vp1 p1_s 0 {vdd*floor(pcode/2)}
 rp1 p1_s pwr1 1k
-vd0 d0_s 0 0
+vd0 d0_s 0 {vdd*(div-2*floor(div/2))}
 rd0 d0_s div0 1k
-vd1 d1_s 0 0
+vd1 d1_s 0 {vdd*(floor(div/2)-2*floor(div/4))}
 rd1 d1_s div1 1k
-vd2 d2_s 0 0
+vd2 d2_s 0 {vdd*floor(div/4)}
 rd2 d2_s div2 1k
 vtn vt_s 0 {vtune_mid}
 rtn vt_s vtune 1k
 vmd vm_s 0 {vmod_mid}
 rmd vm_s vmod 1k
 
-* bank code k from 250 ns + 40 ns k in the search run
-vb0 b0_s 0 pwl(0 0 289.9n 0 290n {vdd*search}
-+ 329.9n {vdd*search} 330n 0 369.9n 0 370n {vdd*search} 409.9n {vdd*search} 410n 0
-+ 449.9n 0 450n {vdd*search} 489.9n {vdd*search} 490n 0 529.9n 0 530n {vdd*search}
-+ 569.9n {vdd*search} 570n 0)
+* bank code k from 250 ns + 40 ns k in the search run, a binary count
+vb0 b0_s 0 pulse(0 {vdd*search} 289.9n 100p 100p 39.9n 80n)
 vb0h b0_h b0_s {vdd*(1-search)*(best-2*floor(best/2))}
 rb0 b0_h bank0 1k
-vb1 b1_s 0 pwl(0 0 329.9n 0 330n {vdd*search} 409.9n {vdd*search} 410n 0
-+ 489.9n 0 490n {vdd*search} 569.9n {vdd*search} 570n 0)
+vb1 b1_s 0 pulse(0 {vdd*search} 329.9n 100p 100p 79.9n 160n)
 vb1h b1_h b1_s {vdd*(1-search)*(floor(best/2)-2*floor(best/4))}
 rb1 b1_h bank1 1k
-vb2 b2_s 0 pwl(0 0 409.9n 0 410n {vdd*search} 569.9n {vdd*search} 570n 0)
-vb2h b2_h b2_s {vdd*(1-search)*floor(best/4)}
+vb2 b2_s 0 pulse(0 {vdd*search} 409.9n 100p 100p 159.9n 320n)
+vb2h b2_h b2_s {vdd*(1-search)*(floor(best/4)-2*floor(best/8))}
 rb2 b2_h bank2 1k
+vb3 b3_s 0 pulse(0 {vdd*search} 569.9n 100p 100p 319.9n 640n)
+vb3h b3_h b3_s {vdd*(1-search)*floor(best/8)}
+rb3 b3_h bank3 1k
 
 * start-up kick, 1 fC into one tank node
 ikick 0 xcell.xc.tp pulse(0 10u 10n 10p 10p 80p 1)
 
-xcell vdd 0 en iref pwr0 pwr1 bank0 bank1 bank2 div0 div1 div2 vtune vmod rfout stiltstack
+xcell vdd 0 en iref pwr0 pwr1 bank0 bank1 bank2 bank3 div0 div1 div2 vtune vmod rfout stiltstack
 
 .control
 set num_threads=1
@@ -57,7 +59,7 @@ option numdgt=8
 
 * coarse tuning: the code whose carrier is nearest 2.44 GHz
 save v(xcell.xc.tp) v(xcell.xc.tn)
-tran 20p 570n 0 20p
+tran 20p 890n 0 20p
 let tank = v(xcell.xc.tp) - v(xcell.xc.tn)
 let best = 0
 let error = 1e12
@@ -67,7 +69,7 @@ let i = 1
 
 * rising zero crossings of the tank, interpolated, over 24 ns of each hold;
 * counted in a loop rather than with meas, so that only figures are printed
-while code < 8
+while code < 16
   let from = 250e-9 + 40e-9*code + 15e-9
   let to = from + 24e-9
   let count = 0

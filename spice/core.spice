@@ -3,10 +3,10 @@
 * tank rails on met5, 10 um wide, 0.03 ohm/sq and 0.10 fF/um to substrate;
 * signal nets on met2/met3, 1 um wide, 0.125 ohm/sq and 0.04 fF/um.
 
-.subckt core tp tn ct pa_d tail vg vgpa nb en pwr0 pwr1 bank0 bank1 bank2 div0 div1 div2 vtune vmod vdd vss
+.subckt core tp tn ct pa_d tail vg vgpa nb en pwr0 pwr1 bank0 bank1 bank2 bank3 div0 div1 div2 vtune vmod vdd vss
 xpair tp_pair tn_pair vg_pair tail vss pair
 xtail tail_tail nb en pwr0 pwr1 vss tail
-xbank tp_bank tn_bank bank0 bank1 bank2 vdd vss bank
+xbank tp_bank tn_bank bank0 bank1 bank2 bank3 vdd vss bank
 xvar tp_var tn_var vtune vmod vdd vss varactors
 xpa pa_d ct_pa ga gb vss pa
 xdiv tp_div tn_div ga gb vgpa div0 div1 div2 vss divider

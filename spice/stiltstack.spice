@@ -2,15 +2,15 @@
 * outer wire loads are estimates: 150 um of met3 for each bias and sense net,
 * and a 60 um x 60 um pad with its esd at rfout.
 
-.subckt stiltstack vdd vss en iref pwr0 pwr1 bank0 bank1 bank2 div0 div1 div2 vtune vmod rfout
-xc vdd vss en iref pwr0 pwr1 bank0 bank1 bank2 div0 div1 div2 vtune vmod rfout vg vg vgpa vgpa stiltstack_open
+.subckt stiltstack vdd vss en iref pwr0 pwr1 bank0 bank1 bank2 bank3 div0 div1 div2 vtune vmod rfout
+xc vdd vss en iref pwr0 pwr1 bank0 bank1 bank2 bank3 div0 div1 div2 vtune vmod rfout vg vg vgpa vgpa stiltstack_open
 .ends stiltstack
 
 * the cell with each ota output on its own port, so that a testbench can break the loops;
 * the cell above ties vg_ota to vg and vgpa_ota to vgpa
-.subckt stiltstack_open vdd vss en iref pwr0 pwr1 bank0 bank1 bank2 div0 div1 div2 vtune vmod rfout
+.subckt stiltstack_open vdd vss en iref pwr0 pwr1 bank0 bank1 bank2 bank3 div0 div1 div2 vtune vmod rfout
 + vg_ota vg vgpa_ota vgpa
-xcore tp tn ct pa_d tail vg vgpa nb en pwr0 pwr1 bank0 bank1 bank2 div0 div1 div2 vtune vmod vdd vss core
+xcore tp tn ct pa_d tail vg vgpa nb en pwr0 pwr1 bank0 bank1 bank2 bank3 div0 div1 div2 vtune vmod vdd vss core
 xltank tp tn ct vss ltank
 xlpa vdd pa_d vss lpa
 xcm pa_d rfout sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1
