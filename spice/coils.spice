@@ -15,10 +15,10 @@ cn tn vss 50f
 cc ct vss 25f
 .ends ltank
 
-* pa shunt coil: 7.5 nH, Q 8 at 2.44 GHz
+* pa shunt coil: 7.2 nH, Q 8 at 2.44 GHz
 .subckt lpa top bot vss
-l1 top a 7.5n
-r1 a bot 14.4 tc1=3.5e-3
+l1 top a 7.2n
+r1 a bot 13.8 tc1=3.5e-3
 ct top vss 35f
 cb bot vss 35f
 .ends lpa
