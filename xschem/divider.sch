@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=CSA W=28.1 L=28.1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=CSA W=34.4 L=34.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 -330 0 0 {name=lCSAt lab=tp}
 C {lab_pin.sym} 0 -270 0 0 {name=lCSAb lab=ga}
-T {1.6 pf, about 85 % of the tank swing at the gate with code 0} 40 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -300 0 0 {name=CSB W=28.1 L=28.1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {2.4 pf, about 90 % of the tank swing at the gate with code 0} 40 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -300 0 0 {name=CSB W=34.4 L=34.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 400 -330 0 0 {name=lCSBt lab=tn}
 C {lab_pin.sym} 400 -270 0 0 {name=lCSBb lab=gb}
 C {sky130_fd_pr/res_high_po.sym} 0 -100 0 0 {name=RA W=0.35 L=18.5 model=res_high_po spiceprefix=X mult=1}

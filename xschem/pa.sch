@@ -5,13 +5,13 @@ V {}
 S {}
 E {}
 T {halves on opposite tank phases, L 0.25 for output resistance} 0 -200 0 0 0.2 0.2 {}
-T {150 um each, a wider pa loads the centre tap with its own capacitance} 0 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M3a L=0.25 W=150 nf=30 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {200 um each, sized with the 2.4 pf divider for the most second-harmonic current} 0 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M3a L=0.25 W=200 nf=40 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=pa_d}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ga}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=ct}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=M3b L=0.25 W=150 nf=30 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=M3b L=0.25 W=200 nf=40 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l5 lab=pa_d}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=gb}
 C {lab_pin.sym} 220 30 0 1 {name=l7 lab=ct}
