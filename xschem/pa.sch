@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {halves on opposite tank phases, L 0.25 for output resistance} 0 -200 0 0 0.2 0.2 {}
-T {200 um each, sized with the 2.4 pf divider for the most second-harmonic current} 0 60 0 0 0.2 0.2 {}
+T {200 um each, sized with the divider for the most second-harmonic current} 0 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M3a L=0.25 W=200 nf=40 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=pa_d}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ga}
