@@ -1,4 +1,4 @@
-stiltstack settle: output amplitude from enable at power code {pcode}
+stiltstack settle: output amplitude from enable at power code {pcode}, then a step into each loop
 .include spice/stiltstack.spice
 .include spice/core.spice
 .include spice/coils.spice
@@ -8,9 +8,13 @@ stiltstack settle: output amplitude from enable at power code {pcode}
 .param pcode=3
 .param div={divcode(pcode)}
 .param vtune_mid={vdd/2} vmod_mid=1.05 bank_mid=8
+.param iref_scale=1
+
+* loop steps, each small enough to move its loop by a few percent
+.param step_vg=3u step_vgpa=1u
 
 vsup vdd 0 {vdd}
-iref vdd iref 10u
+iref vdd iref {10u*iref_scale}
 rload rfout 0 50
 
 * control pins through 1 kohm with 100 ps edges
@@ -42,6 +46,11 @@ rmd vm_s vmod 1k
 * the only start-up stimulus: 1 fC into one tank node at the enable edge
 ikick 0 xcell.xc.tp pulse(0 10u 10n 10p 10p 80p 1)
 
+* loop steps once the settling window has closed; vg and vgpa are nets of the outer cell,
+* so xcell.xc.vg would be a new floating node
+istep_vg 0 xcell.vg pulse(0 {step_vg} 2050n 100p 100p 10u 20u)
+istep_vgpa 0 xcell.vgpa pulse(0 {step_vgpa} 2550n 100p 100p 10u 20u)
+
 xcell vdd 0 en iref pwr0 pwr1 bank0 bank1 bank2 bank3 div0 div1 div2 vtune vmod rfout stiltstack
 
 .control
@@ -49,9 +58,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-save v(rfout)
-tran 25p 2010n 0 25p
+save v(rfout) v(xcell.xc.tp) v(xcell.xc.tn) v(xcell.xc.tail) v(xcell.xc.ct)
+tran 25p 3050n 0 25p
 let rfout = v(rfout)
-wrdata settle.txt rfout
+let tank = v(xcell.xc.tp) - v(xcell.xc.tn)
+let tail = v(xcell.xc.tail)
+let ct = v(xcell.xc.ct)
+wrdata settle.txt rfout tank tail ct
 .endc
 .end

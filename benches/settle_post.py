@@ -5,22 +5,54 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 from efficiency import settling_error_pct
 from frequency import carrier_frequency
-from spectrum import amplitude_at
+from spectrum import amplitude_at, class_c_ratio, tone
+from steps import step_figures, worst_ripple_pct
 from waveforms import read_table
 
 ENABLE = 10e-9
 EARLY = ENABLE + 500e-9
 END = ENABLE + 2000e-9
 
+# loop steps, as placed in the deck
+VG_STEP = 2050e-9
+VGPA_STEP = 2550e-9
+STOP = 3050e-9
+
 # 10 ns of carrier for each amplitude
 PERIODS = 24
 
+# the sensed nodes are smoothed over 6 tank periods, which removes f and 2f
+TANK_PERIODS = 6
+
+# envelope ripple is read over the last 100 ns before each step ends
+RIPPLE_SPAN = 100e-9
+
 run = os.environ.get("SIGNOFF_DIR", ".")
-wave = read_table(os.path.join(run, "settle.txt"), ["rfout"])
+wave = read_table(os.path.join(run, "settle.txt"), ["rfout", "tank", "tail", "ct"])
 t, rfout = wave["time"], wave["rfout"]
 
-# frequency from the last 200 ns, final amplitude from the last whole window
+# settling: frequency from the last 200 ns, final amplitude from the last whole window
 f_out = carrier_frequency(t, rfout, END - 200e-9, END)
 a_final = amplitude_at(t, rfout, f_out, END - PERIODS / (2 * f_out), PERIODS)
 a_early = amplitude_at(t, rfout, f_out, EARLY, PERIODS)
 print(f"err_pct = {settling_error_pct(a_early, a_final):.3f}")
+
+# settled oscillator before the steps
+settled = (END - 200e-9, END)
+tank_periods = int((settled[1] - settled[0]) * f_out / 2)
+print(f"fout_ghz = {f_out / 1e9:.5f}")
+print(f"tank_amp_v = {abs(tone(t, wave['tank'], f_out / 2, settled[0], tank_periods)):.4f}")
+print(f"class_c_ratio = {class_c_ratio(t, wave['tail'], wave['ct'], f_out, *settled):.4f}")
+
+# loop steps
+width = TANK_PERIODS * 2 / f_out
+shift, overshoot, ring = step_figures(t, wave["tail"], VG_STEP, VGPA_STEP, width)
+print(f"tail_step_mv = {shift * 1e3:.3f}")
+print(f"vg_overshoot_pct = {overshoot:.2f}")
+print(f"vg_ring_pct = {ring:.2f}")
+shift, overshoot, ring = step_figures(t, wave["ct"], VGPA_STEP, STOP, width)
+print(f"ct_step_mv = {shift * 1e3:.3f}")
+print(f"vgpa_overshoot_pct = {overshoot:.2f}")
+print(f"vgpa_ring_pct = {ring:.2f}")
+windows = [(VGPA_STEP - RIPPLE_SPAN, VGPA_STEP), (STOP - RIPPLE_SPAN, STOP)]
+print(f"ripple_pct = {worst_ripple_pct(t, rfout, f_out, windows, PERIODS):.4f}")

@@ -113,6 +113,7 @@ alterparam search=0
 alterparam best=$chosen
 reset
 save v(vdd) v(rfout) i(vsup) v(xcell.xc.tp) v(xcell.xc.tn) v(xcell.xc.ct) v(xcell.xc.tail) v(xcell.xc.pa_d) v(xcell.xc.xcore.tp_pair) v(xcell.xc.xcore.tn_pair)
+save l.xcell.xc.xltank.l1#branch l.xcell.xc.xltank.l2#branch
 tran 10p 1u 0 10p
 let rfout = v(rfout)
 let vsup = v(vdd)
@@ -123,6 +124,9 @@ let tail = v(xcell.xc.tail)
 let pa_d = v(xcell.xc.pa_d)
 let vds1 = v(xcell.xc.xcore.tp_pair) - v(xcell.xc.tail)
 let vds2 = v(xcell.xc.xcore.tn_pair) - v(xcell.xc.tail)
-wrdata tx.txt rfout vsup isup tank ct tail pa_d vds1 vds2
+
+* pa current as it leaves the centre tap into both coil halves; the coils stay outside the core
+let ipa = i(l.xcell.xc.xltank.l2) - i(l.xcell.xc.xltank.l1)
+wrdata tx.txt rfout vsup isup tank ct tail pa_d vds1 vds2 ipa
 .endc
 .end

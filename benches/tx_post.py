@@ -6,7 +6,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 from efficiency import dc_power, efficiency_pct
 from frequency import carrier_frequency
-from spectrum import carrier_power, feedthrough_dbc, tone
+from spectrum import carrier_power, feedthrough_dbc, harmonic_ratio, tone
 from waveforms import read_table
 
 # enable at 10 ns; the window starts once the loops have settled
@@ -14,7 +14,7 @@ WINDOW = (600e-9, 1000e-9)
 
 run = os.environ.get("SIGNOFF_DIR", ".")
 wave = read_table(os.path.join(run, "tx.txt"),
-                  ["rfout", "vsup", "isup", "tank", "ct", "tail", "pa_d", "vds1", "vds2"])
+                  ["rfout", "vsup", "isup", "tank", "ct", "tail", "pa_d", "vds1", "vds2", "ipa"])
 t = wave["time"]
 start, stop = WINDOW
 inside = (t >= start) & (t <= stop)
@@ -37,3 +37,4 @@ print(f"pair_vds_min_v = {min(wave['vds1'][inside].min(), wave['vds2'][inside].m
 print(f"ct_v = {wave['ct'][inside].mean():.4f}")
 print(f"pa_vds_max_v = {(wave['pa_d'] - wave['ct'])[inside].max():.4f}")
 print(f"tail_min_v = {wave['tail'][inside].min():.4f}")
+print(f"i2f_ratio = {harmonic_ratio(t, wave['ipa'], f_out, start, stop):.4f}")

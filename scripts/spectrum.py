@@ -90,3 +90,34 @@ def feedthrough_dbc(t, v, f, start, stop):
 def amplitude_at(t, v, f, center, periods):
     start = center - periods / (2 * f)
     return abs(tone(t, v, f, start, periods))
+
+
+def class_c_ratio(t, v_tail, v_ct, f, start, stop, floor=1e-3):
+    # The same 2f current leaves the pa sources at ct and ends in Ctail, so the ratio of the
+    # two node voltages at f is g2 / (2 wLO Ctail) with the boost included. Below the floor
+    # at ct the tank is dead and the ratio would compare two numerical residues.
+    if not (np.all(np.isfinite(v_tail)) and np.all(np.isfinite(v_ct))):
+        raise ValueError("a node voltage is not finite")
+    periods = subharmonic_periods(f, start, stop)
+    tail = abs(tone(t, v_tail, f, start, 2 * periods))
+    ct = abs(tone(t, v_ct, f, start, 2 * periods))
+    if ct < floor:
+        raise ValueError(f"no {f:g} Hz at the centre tap ({ct:g} V, under {floor:g} V)")
+    return tail / ct
+
+
+def harmonic_ratio(t, i, f, start, stop):
+    periods = subharmonic_periods(f, start, stop)
+    t = np.asarray(t, dtype=float)
+    i = np.asarray(i, dtype=float)
+    if not np.all(np.isfinite(i)):
+        raise ValueError("the current is not finite")
+    harmonic = abs(tone(t, i, f, start, 2 * periods))
+
+    # dc over the same whole periods
+    grid = np.linspace(start, start + 2 * periods / f, 2 * periods * POINTS_PER_PERIOD + 1)
+    samples = resample(t, i, grid)
+    dc = np.sum((samples[1:] + samples[:-1]) / 2) / (len(grid) - 1)
+    if dc <= 0:
+        raise ValueError(f"dc current {dc:g} A is not positive (check the sign of the branch currents)")
+    return harmonic / dc

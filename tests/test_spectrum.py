@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from spectrum import amplitude_at, carrier_power, feedthrough_dbc, power_dbm, tone
+from spectrum import amplitude_at, carrier_power, class_c_ratio, feedthrough_dbc, harmonic_ratio, power_dbm, tone
 
 F_OUT = 2.44e9
 GRIDS = [(1e-12, 1e-12), (20e-12, 20e-12), (1e-12, 20e-12)]
@@ -93,3 +93,53 @@ def test_fractional_periods_rejected(time_grid):
     t = time_grid(1e-12, 20e-12, 10e-9)
     with pytest.raises(ValueError, match="whole number"):
         tone(t, np.cos(2 * np.pi * F_OUT * t), F_OUT, 0.0, 2.5)
+
+
+def test_class_c_ratio_both_ways(time_grid):
+    t = time_grid(1e-12, 20e-12, 200e-9)
+    tail = 0.2 + 0.025 * np.cos(2 * np.pi * F_OUT * t + 2.1) + 0.01 * np.cos(np.pi * F_OUT * t)
+    ct = 0.6 + 0.02 * np.cos(2 * np.pi * F_OUT * t - 0.7) + 0.05 * np.cos(np.pi * F_OUT * t + 1.0)
+
+    assert class_c_ratio(t, tail, ct, F_OUT, 5.3e-9, 195.1e-9) == pytest.approx(1.25, rel=1e-3)
+    assert class_c_ratio(t, ct, tail, F_OUT, 5.3e-9, 195.1e-9) == pytest.approx(0.8, rel=1e-3)
+
+
+def test_class_c_ratio_rejects_missing_tone(time_grid):
+    t = time_grid(1e-12, 20e-12, 200e-9)
+    tail = 0.2 + 0.025 * np.cos(2 * np.pi * F_OUT * t)
+    with pytest.raises(ValueError, match="no .* Hz at the centre tap"):
+        class_c_ratio(t, tail, np.full_like(t, 0.6), F_OUT, 5e-9, 195e-9)
+
+    # a dead tank leaves residues at both nodes, whose ratio would pass
+    with pytest.raises(ValueError, match="no .* Hz at the centre tap"):
+        class_c_ratio(t, 2e-6 * tail, 1e-6 * tail, F_OUT, 5e-9, 195e-9)
+    damaged = tail.copy()
+    damaged[300] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        class_c_ratio(t, damaged, tail, F_OUT, 5e-9, 195e-9)
+    with pytest.raises(ValueError, match="runs past the data"):
+        class_c_ratio(t, tail, tail, F_OUT, 100e-9, 300e-9)
+
+
+@pytest.mark.parametrize("shortest, longest", GRIDS)
+def test_harmonic_ratio(time_grid, shortest, longest):
+    t = time_grid(shortest, longest, 200e-9)
+    current = 3.8e-3 + 2.75e-3 * np.cos(2 * np.pi * F_OUT * t + 0.4) + 0.3e-3 * np.cos(np.pi * F_OUT * t)
+
+    assert harmonic_ratio(t, current, F_OUT, 3.3e-9, 197.7e-9) == pytest.approx(2.75 / 3.8, rel=1e-3)
+
+    # the tone at f/2 must not count
+    assert harmonic_ratio(t, current, F_OUT / 2, 3.3e-9, 197.7e-9) == pytest.approx(0.3 / 3.8, rel=1e-3)
+
+
+def test_harmonic_ratio_rejects_bad_current(time_grid):
+    t = time_grid(1e-12, 20e-12, 200e-9)
+    current = 3.8e-3 + 2.75e-3 * np.cos(2 * np.pi * F_OUT * t)
+    with pytest.raises(ValueError, match="not positive"):
+        harmonic_ratio(t, -current, F_OUT, 3e-9, 197e-9)
+    damaged = current.copy()
+    damaged[1000] = np.inf
+    with pytest.raises(ValueError, match="not finite"):
+        harmonic_ratio(t, damaged, F_OUT, 3e-9, 197e-9)
+    with pytest.raises(ValueError, match="runs past the data"):
+        harmonic_ratio(t, current, F_OUT, 150e-9, 250e-9)
