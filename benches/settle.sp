@@ -10,7 +10,7 @@ stiltstack settle: output amplitude from enable at power code {pcode}, then a st
 .param vtune_mid={vdd/2} vmod_mid=1.05 bank_mid=8
 .param iref_scale=1
 
-* loop steps, each small enough to move its loop by a few percent
+* loop steps: 3 uA moves V(tail) by about 6 mV and 1 uA moves V(ct) by about 10 mV at tt
 .param step_vg=3u step_vgpa=1u
 
 vsup vdd 0 {vdd}
