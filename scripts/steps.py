@@ -32,7 +32,7 @@ def step_figures(t, v, step_time, stop, width, before=100e-9):
         raise ValueError(f"step at {step_time:g} s leaves no room for the windows before {stop:g} s")
 
     # initial and final levels over whole smoothing windows, so that no ripple leaks in
-    before = max(1, round(before / width)) * width
+    before = max(1, int(before / width)) * width
     settled = max(1, int((stop - step_time) / 4 / width)) * width
     initial = window_means(t, v, before, [step_time - before / 2])[0]
     final = window_means(t, v, settled, [stop - settled / 2])[0]
@@ -50,7 +50,6 @@ def step_figures(t, v, step_time, stop, width, before=100e-9):
     if error[0] >= 0:
         raise ValueError(f"the node starts {100 * error[0]:.1f} % past its final value")
 
-    # first lobe past the final value, then everything after it
     # The smoothing window is set by the carrier before the step, so an overdamped node can stay
     # a few microvolts short of the final mean; within 1 % of the shift counts as reached.
     reached = np.nonzero(error >= 0)[0]
@@ -58,6 +57,8 @@ def step_figures(t, v, step_time, stop, width, before=100e-9):
         if error.max() < -0.01:
             raise ValueError(f"the node stops {-100 * error.max():.1f} % short of its final value")
         return shift, 0.0, 0.0
+
+    # first lobe past the final value, then everything after it
     first = reached[0]
     back = np.nonzero(error[first:] < 0)[0]
     if len(back) == 0:
