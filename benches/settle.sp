@@ -51,6 +51,9 @@ ikick 0 xcell.xc.tp pulse(0 10u 10n 10p 10p 80p 1)
 istep_vg 0 xcell.vg pulse(0 {step_vg} 2050n 100p 100p 10u 20u)
 istep_vgpa 0 xcell.vgpa pulse(0 {step_vgpa} 2550n 100p 100p 10u 20u)
 
+* small-signal probe of the tail node's capacitance, zero in the transient
+itail_ac 0 xcell.xc.tail dc 0 ac 1
+
 xcell vdd 0 en iref pwr0 pwr1 bank0 bank1 bank2 bank3 div0 div1 div2 vtune vmod rfout stiltstack
 
 .control
@@ -58,12 +61,21 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
+
+* capacitance at the tail node with the cell disabled, where Ctail's segments are set by pcode alone
+ac lin 1 2.44g 2.44g
+let ctail = imag(1/v(xcell.xc.tail))/(2*pi*real(frequency))
+wrdata tail_ac.txt ctail
+destroy all
+
+save l.xcell.xc.xltank.l1#branch l.xcell.xc.xltank.l2#branch
 save v(rfout) v(xcell.xc.tp) v(xcell.xc.tn) v(xcell.xc.tail) v(xcell.xc.ct)
 tran 25p 3050n 0 25p
 let rfout = v(rfout)
 let tank = v(xcell.xc.tp) - v(xcell.xc.tn)
 let tail = v(xcell.xc.tail)
 let ct = v(xcell.xc.ct)
-wrdata settle.txt rfout tank tail ct
+let ipa = i(l.xcell.xc.xltank.l2) - i(l.xcell.xc.xltank.l1)
+wrdata settle.txt rfout tank tail ct ipa
 .endc
 .end

@@ -7,7 +7,7 @@ from efficiency import settling_error_pct
 from frequency import carrier_frequency
 from spectrum import amplitude_at, class_c_ratio, tone
 from steps import step_figures, worst_ripple_pct
-from waveforms import read_table
+from waveforms import read_point, read_table
 
 ENABLE = 10e-9
 EARLY = ENABLE + 500e-9
@@ -28,7 +28,8 @@ TANK_PERIODS = 6
 RIPPLE_SPAN = 100e-9
 
 run = os.environ.get("SIGNOFF_DIR", ".")
-wave = read_table(os.path.join(run, "settle.txt"), ["rfout", "tank", "tail", "ct"])
+wave = read_table(os.path.join(run, "settle.txt"), ["rfout", "tank", "tail", "ct", "ipa"])
+c_tail = read_point(os.path.join(run, "tail_ac.txt"), "ctail")
 t, rfout = wave["time"], wave["rfout"]
 
 # settling: frequency from the last 200 ns, final amplitude from the last whole window
@@ -42,7 +43,8 @@ settled = (END - 200e-9, END)
 tank_periods = int((settled[1] - settled[0]) * f_out / 2)
 print(f"fout_ghz = {f_out / 1e9:.5f}")
 print(f"tank_amp_v = {abs(tone(t, wave['tank'], f_out / 2, settled[0], tank_periods)):.4f}")
-print(f"class_c_ratio = {class_c_ratio(t, wave['tail'], wave['ct'], f_out, *settled):.4f}")
+print(f"ctail_pf = {c_tail * 1e12:.4f}")
+print(f"class_c_ratio = {class_c_ratio(t, wave['ipa'], wave['ct'], c_tail, f_out, *settled):.4f}")
 
 # loop steps
 width = TANK_PERIODS * 2 / f_out

@@ -92,18 +92,20 @@ def amplitude_at(t, v, f, center, periods):
     return abs(tone(t, v, f, start, periods))
 
 
-def class_c_ratio(t, v_tail, v_ct, f, start, stop, floor=1e-3):
-    # The same 2f current leaves the pa sources at ct and ends in Ctail, so the ratio of the
-    # two node voltages at f is g2 / (2 wLO Ctail) with the boost included. Below the floor
-    # at ct the tank is dead and the ratio would compare two numerical residues.
-    if not (np.all(np.isfinite(v_tail)) and np.all(np.isfinite(v_ct))):
-        raise ValueError("a node voltage is not finite")
+def class_c_ratio(t, i_pa, v_ct, c_tail, f, start, stop, floor=1e-3):
+    # g2 is the pa's 2f current over the 2f voltage at its sources, the boost included; f is the
+    # carrier, so 2 wLO Ctail is 2 pi f Ctail. Below the floor at ct the tank is dead and g2
+    # would be a ratio of numerical residues.
+    if not (np.all(np.isfinite(i_pa)) and np.all(np.isfinite(v_ct))):
+        raise ValueError("a current or voltage is not finite")
+    if not (np.isfinite(c_tail) and c_tail > 0):
+        raise ValueError(f"tail capacitance {c_tail:g} F is not positive")
     periods = subharmonic_periods(f, start, stop)
-    tail = abs(tone(t, v_tail, f, start, 2 * periods))
+    current = abs(tone(t, i_pa, f, start, 2 * periods))
     ct = abs(tone(t, v_ct, f, start, 2 * periods))
     if ct < floor:
         raise ValueError(f"no {f:g} Hz at the centre tap ({ct:g} V, under {floor:g} V)")
-    return tail / ct
+    return current / ct / (2 * np.pi * f * c_tail)
 
 
 def harmonic_ratio(t, i, f, start, stop):

@@ -85,3 +85,33 @@ def read_table(path, names=None):
         )
 
     return {name: data[:, header.index(name)].copy() for name in wanted}
+
+
+def read_point(path, name):
+    """One value from a table of a single frequency point, as wrdata writes it after `ac lin 1`."""
+    path = os.fspath(path)
+    try:
+        with open(path) as handle:
+            lines = [line for line in handle.read().splitlines() if line.strip()]
+    except FileNotFoundError:
+        raise WaveformError(f"{path}: no such file") from None
+    except OSError as error:
+        raise WaveformError(f"{path}: cannot be read ({error.strerror})") from None
+    if not lines:
+        raise WaveformError(f"{path}: empty file")
+
+    header = lines[0].split()
+    if header[0] != "frequency" or name not in header:
+        raise WaveformError(f"{path}: expected a frequency column and {name} (header is '{lines[0].strip()}')")
+    if len(lines) != 2:
+        raise WaveformError(f"{path}: {len(lines) - 1} data rows, exactly 1 is needed")
+    fields = lines[1].split()
+    if len(fields) != len(header):
+        raise WaveformError(f"{path}: line 2 has {len(fields)} fields for {len(header)} columns")
+    try:
+        value = float(fields[header.index(name)])
+    except ValueError:
+        raise WaveformError(f"{path}: {name} '{fields[header.index(name)]}' is not a number") from None
+    if not np.isfinite(value):
+        raise WaveformError(f"{path}: {name} is not finite")
+    return value

@@ -97,28 +97,34 @@ def test_fractional_periods_rejected(time_grid):
 
 def test_class_c_ratio_both_ways(time_grid):
     t = time_grid(1e-12, 20e-12, 200e-9)
-    tail = 0.2 + 0.025 * np.cos(2 * np.pi * F_OUT * t + 2.1) + 0.01 * np.cos(np.pi * F_OUT * t)
-    ct = 0.6 + 0.02 * np.cos(2 * np.pi * F_OUT * t - 0.7) + 0.05 * np.cos(np.pi * F_OUT * t + 1.0)
+    current = 3.8e-3 + 2.75e-3 * np.cos(2 * np.pi * F_OUT * t + 2.1) + 0.5e-3 * np.cos(np.pi * F_OUT * t)
+    ct = 0.6 + 0.04 * np.cos(2 * np.pi * F_OUT * t - 0.7) + 0.05 * np.cos(np.pi * F_OUT * t + 1.0)
 
-    assert class_c_ratio(t, tail, ct, F_OUT, 5.3e-9, 195.1e-9) == pytest.approx(1.25, rel=1e-3)
-    assert class_c_ratio(t, ct, tail, F_OUT, 5.3e-9, 195.1e-9) == pytest.approx(0.8, rel=1e-3)
+    # g2 68.75 mS against 2 wLO Ctail of 52.7 mS (3.44 pF), then against 105.5 mS (6.88 pF)
+    assert class_c_ratio(t, current, ct, 3.44e-12, F_OUT, 5.3e-9, 195.1e-9) == pytest.approx(1.3036, rel=1e-3)
+    assert class_c_ratio(t, current, ct, 6.88e-12, F_OUT, 5.3e-9, 195.1e-9) == pytest.approx(0.6518, rel=1e-3)
 
 
-def test_class_c_ratio_rejects_missing_tone(time_grid):
+def test_class_c_ratio_rejects_bad_inputs(time_grid):
     t = time_grid(1e-12, 20e-12, 200e-9)
-    tail = 0.2 + 0.025 * np.cos(2 * np.pi * F_OUT * t)
+    current = 3.8e-3 + 2.75e-3 * np.cos(2 * np.pi * F_OUT * t)
+    ct = 0.6 + 0.04 * np.cos(2 * np.pi * F_OUT * t)
     with pytest.raises(ValueError, match="no .* Hz at the centre tap"):
-        class_c_ratio(t, tail, np.full_like(t, 0.6), F_OUT, 5e-9, 195e-9)
+        class_c_ratio(t, current, np.full_like(t, 0.6), 3.4e-12, F_OUT, 5e-9, 195e-9)
 
     # a dead tank leaves residues at both nodes, whose ratio would pass
     with pytest.raises(ValueError, match="no .* Hz at the centre tap"):
-        class_c_ratio(t, 2e-6 * tail, 1e-6 * tail, F_OUT, 5e-9, 195e-9)
-    damaged = tail.copy()
+        class_c_ratio(t, 1e-6 * current, 1e-6 * ct, 3.4e-12, F_OUT, 5e-9, 195e-9)
+    with pytest.raises(ValueError, match="not positive"):
+        class_c_ratio(t, current, ct, 0.0, F_OUT, 5e-9, 195e-9)
+    with pytest.raises(ValueError, match="not positive"):
+        class_c_ratio(t, current, ct, float("nan"), F_OUT, 5e-9, 195e-9)
+    damaged = current.copy()
     damaged[300] = np.nan
     with pytest.raises(ValueError, match="not finite"):
-        class_c_ratio(t, damaged, tail, F_OUT, 5e-9, 195e-9)
+        class_c_ratio(t, damaged, ct, 3.4e-12, F_OUT, 5e-9, 195e-9)
     with pytest.raises(ValueError, match="runs past the data"):
-        class_c_ratio(t, tail, tail, F_OUT, 100e-9, 300e-9)
+        class_c_ratio(t, current, ct, 3.4e-12, F_OUT, 100e-9, 300e-9)
 
 
 @pytest.mark.parametrize("shortest, longest", GRIDS)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from waveforms import WaveformError, read_table
+from waveforms import WaveformError, read_point, read_table
 
 
 def test_good_file(cases):
@@ -60,3 +60,31 @@ def test_not_finite(tmp_path):
 
 def test_error_is_value_error():
     assert issubclass(WaveformError, ValueError)
+
+
+def test_read_point(tmp_path):
+    good = tmp_path / "tail_ac.txt"
+    good.write_text(" frequency       ctail          \n 2.44000000e+09  3.44000000e-12 \n")
+    assert read_point(good, "ctail") == pytest.approx(3.44e-12)
+    assert read_point(good, "frequency") == pytest.approx(2.44e9)
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        ("", "empty file"),
+        (" time ctail\n 0 3.4e-12\n", "expected a frequency column"),
+        (" frequency ctail\n", "0 data rows"),
+        (" frequency ctail\n 2.44e9 3.4e-12\n 2.45e9 3.4e-12\n", "2 data rows"),
+        (" frequency ctail\n 2.44e9\n", "1 fields for 2 columns"),
+        (" frequency ctail\n 2.44e9 3.4e-1x\n", "is not a number"),
+        (" frequency ctail\n 2.44e9 nan\n", "not finite"),
+    ],
+)
+def test_read_point_rejects_garbled(tmp_path, text, message):
+    bad = tmp_path / "tail_ac.txt"
+    bad.write_text(text)
+    with pytest.raises(WaveformError, match=message):
+        read_point(bad, "ctail")
+    with pytest.raises(WaveformError, match="no such file"):
+        read_point(tmp_path / "missing.txt", "ctail")
