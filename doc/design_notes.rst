@@ -121,3 +121,72 @@ running into triode, which is the case that finding R2 of the design review
 warned of. It is not mended in this cut. An amplitude control, or a tank sized
 for the cold corners with the power made up elsewhere, is a change of the plan
 and needs its own review, so the case is listed as an open item.
+
+Second-harmonic share of the PA
+-------------------------------
+
+The first cut passed 0.75 of the stack current to the PA at 2f at tt, against
+the 0.87 to 0.90 that 13 % of efficiency needs. Scratch runs of a tx deck held
+at bank code 7 at tt, with the PA current read from the tank coil's two halves
+and vctref forced to 0.7 V by a scratch source (not kept), separated the
+levers:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - I2f/IDC
+     - pout
+     - efficiency
+   * - first cut, V(ct) 0.6 V
+     - 0.747
+     - −1.13 dBm
+     - 10.9 %
+   * - V(ct) 0.7 V
+     - 0.779
+     - −0.67 dBm
+     - 11.9 %
+   * - and Ctail halved
+     - 0.781
+     - −0.63 dBm
+     - 12.0 %
+   * - and divider 2.4 pF (Ctail as built)
+     - 0.809
+     - −0.37 dBm
+     - 12.8 %
+   * - and PA 2 × 200 um
+     - 0.867
+     - −0.20 dBm
+     - 13.3 %
+   * - PA 2 × 200 um, divider 2.0 pF
+     - 0.851
+     - −0.33 dBm
+     - 12.9 %
+   * - PA 2 × 250 um, divider 2.4 pF
+     - 0.926
+     - −0.24 dBm
+     - 13.2 %
+
+Ctail is not the limit: halving it left the share where it was. The boost is,
+because a wider PA only helps once the divider drives its gates harder, which
+is the opposite of what the first cut found with its 0.4 pF divider. A PA of
+250 um carried more 2f current but no more power, because its drain
+capacitance detunes the load. The cell uses 2 × 200 um with 2.0 pF, not the
+2.4 pF of the best row, for the reason in the next note.
+
+Oscillation lost after bank steps when cold
+-------------------------------------------
+
+With the PA at 2 × 200 um and a 2.4 pF divider, tune at slow_cold lost the
+oscillation at bank code 0 with vtune high, and with the stack current 20 %
+lower it also squegged at codes 0 to 2. At the top codes the tank's parallel
+resistance is highest (the coil's Q grows with frequency and with cold), the
+tank swings 1.2 V differential, and the pair sits in triode at the trough. Held
+at code 0 with vtune at 0.3 V it settles into a state where vg rises to 1.2 V,
+the pair stays in triode and the output falls to −11.6 dBm. The same tune run
+(vctref forced to 0.665 V) passed with 2.0 pF and 200 um (2.066 to 2.587 GHz,
+32.6 MHz of overlap), with 2.4 pF and 150 um, and with the first cut's 1.6 pF
+and 150 um. Every variant shows the envelope collapsing for a few tens of
+nanoseconds after the large bank steps (codes 4, 8 and 12) and recovering
+within the hold. The divider is 2.0 pF. These are scratch runs of the tune
+bench at slow_cold with vctref forced by a scratch source.
