@@ -4,11 +4,12 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 CONFIG := signoff/stiltstack.toml
 
 PYTHON := python3
+PYTHON_EXE ?= python3
 
 # the kit's xschemrc is sourced through PDK, and xschem exits 10 without a word when it is unset
 export PDK ?= sky130A
 
-.PHONY: all netlist pydeps tx settle tune loops check signoff times crossings clean
+.PHONY: all netlist layout plot pydeps tx settle tune loops check signoff times crossings clean
 
 all: netlist
 
@@ -23,20 +24,29 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	cd xschem && $(XSCHEM) -o ../build/netlist $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no subckt in $@"; rm -f $@; exit 1; }
 
-tx settle tune loops: netlist pydeps
+# the drawn core; the script exits 1 when two wires of different nets come too close
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl < /dev/null
+
+plot: build/layout/core.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/core.gds doc/plots/core_layout.png
+
+tx settle tune loops: netlist layout pydeps
 	signoff sim $(CONFIG) $@ --corner tt
 
 check: netlist pydeps
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist pydeps
+signoff: netlist layout pydeps
 	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
 # cpu time of each bench at each corner, one run at a time, mismatch samples left out;
 # a bench whose rows miss exits 1, which time reports beside its figures
-times: netlist pydeps
+times: netlist layout pydeps
 	@for bench in tx settle tune loops; do \
 	  for corner in tt slow_cold fast_hot; do \
 	    /usr/bin/time -f "$$bench $$corner %U s user %S s system %e s wall, exit %x" \
@@ -46,7 +56,7 @@ times: netlist pydeps
 
 # the crossings of the specification's ranges, run once outside CI; the three
 # corners of the sign-off are run again with them
-crossings: netlist pydeps
+crossings: netlist layout pydeps
 	@status=0; for bench in tx settle tune loops; do \
 	  signoff sim crossings/stiltstack.toml $$bench --samples 0 || status=1; \
 	done; exit $$status
