@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 # the kit's xschemrc is sourced through PDK, and xschem exits 10 without a word when it is unset
 export PDK ?= sky130A
 
-.PHONY: all netlist layout plot pydeps tx settle tune loops check signoff times crossings clean
+.PHONY: all netlist layout extract plot pydeps tx settle tune loops check signoff times crossings clean
 
 all: netlist
 
@@ -30,23 +30,30 @@ layout: build/layout/core.gds
 build/layout/core.gds: layout/core.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl < /dev/null
 
+# Magic's extraction with the fingers of each transistor merged, as the schematic writes them
+extract: build/extracted/core_merged.spice
+
+build/extracted/core_merged.spice: build/layout/core.gds layout/merge_fingers.py layout/extract.toml $(NETLISTS) spice/core.spice
+	signoff extract layout/extract.toml core
+	$(PYTHON) layout/merge_fingers.py build/extracted/core.spice $@
+
 plot: build/layout/core.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/core.gds doc/plots/core_layout.png
 
-tx settle tune loops: netlist layout pydeps
+tx settle tune loops: netlist extract pydeps
 	signoff sim $(CONFIG) $@ --corner tt
 
 check: netlist pydeps
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist layout pydeps
+signoff: netlist extract pydeps
 	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
 # cpu time of each bench at each corner, one run at a time, mismatch samples left out;
 # a bench whose rows miss exits 1, which time reports beside its figures
-times: netlist layout pydeps
+times: netlist extract pydeps
 	@for bench in tx settle tune loops; do \
 	  for corner in tt slow_cold fast_hot; do \
 	    /usr/bin/time -f "$$bench $$corner %U s user %S s system %e s wall, exit %x" \
@@ -56,7 +63,7 @@ times: netlist layout pydeps
 
 # the crossings of the specification's ranges, run once outside CI; the three
 # corners of the sign-off are run again with them
-crossings: netlist layout pydeps
+crossings: netlist extract pydeps
 	@status=0; for bench in tx settle tune loops; do \
 	  signoff sim crossings/stiltstack.toml $$bench --samples 0 || status=1; \
 	done; exit $$status
