@@ -32,6 +32,49 @@ set sections {
         {mim R CB0 7 7 1 {gb nb0}}
         {mos R TB0 nfet_01v8 3 0.15 1 1 {nb0 div0 vss vss}}
     }
+    bank {
+        {mim L Cfix1 22 22 1 {tp tn} low}
+        {mim L Cp3 10.2 10.2 8 {tp plate_p3}}
+        {mim L Cp2 10.2 10.2 4 {tp plate_p2}}
+        {mim L Cp1 10.2 10.2 2 {tp plate_p1}}
+        {mim L Cp0 10.2 10.2 1 {tp plate_p0}}
+        {mos L Msw3 nfet_01v8 4 0.15 10 8 {plate_p3 bank3 plate_n3 vss}}
+        {mos L Msw1 nfet_01v8 4 0.15 10 2 {plate_p1 bank1 plate_n1 vss}}
+    } {
+        {mim R Cfix2 22 22 1 {tn tp} high}
+        {mim R Cn3 10.2 10.2 8 {tn plate_n3}}
+        {mim R Cn2 10.2 10.2 4 {tn plate_n2}}
+        {mim R Cn1 10.2 10.2 2 {tn plate_n1}}
+        {mim R Cn0 10.2 10.2 1 {tn plate_n0}}
+        {mos R Msw2 nfet_01v8 4 0.15 10 4 {plate_p2 bank2 plate_n2 vss}}
+        {mos R Msw0 nfet_01v8 4 0.15 10 1 {plate_p0 bank0 plate_n0 vss}}
+    }
+    bankbias {
+        {res L Rp {{21 bias0 plate_p0} {21 bias1 plate_p1} {21 bias2 plate_p2} {21 bias3 plate_p3}}}
+        {mos L Mup0 pfet_01v8 1 0.15 1 1 {bias0 bank0 vdd vdd}}
+        {mos L Mdn0 nfet_01v8 1 0.15 1 1 {bias0 bank0 vss vss}}
+        {mos L Mup1 pfet_01v8 1 0.15 1 1 {bias1 bank1 vdd vdd}}
+        {mos L Mdn1 nfet_01v8 1 0.15 1 1 {bias1 bank1 vss vss}}
+    } {
+        {res R Rn {{21 bias0 plate_n0} {21 bias1 plate_n1} {21 bias2 plate_n2} {21 bias3 plate_n3}}}
+        {mos R Mup2 pfet_01v8 1 0.15 1 1 {bias2 bank2 vdd vdd}}
+        {mos R Mdn2 nfet_01v8 1 0.15 1 1 {bias2 bank2 vss vss}}
+        {mos R Mup3 pfet_01v8 1 0.15 1 1 {bias3 bank3 vdd vdd}}
+        {mos R Mdn3 nfet_01v8 1 0.15 1 1 {bias3 bank3 vss vss}}
+    }
+    varactors {
+        {mim L Cctp 27.9 27.9 2 {tp tune_gate_p}}
+        {mos L Mvtp pfet_01v8 4.4 0.5 15 4 {vtune tune_gate_p vtune vdd}}
+        {mim L Ccmp 6.6 6.6 1 {tp mod_gate_p}}
+        {mos L Mvmp pfet_01v8 1.65 0.5 1 1 {vmod mod_gate_p vmod vdd}}
+        {res L Rgp {{7.6 vss tune_gate_p} {52 vss mod_gate_p}}}
+    } {
+        {mim R Cctn 27.9 27.9 2 {tn tune_gate_n}}
+        {mos R Mvtn pfet_01v8 4.4 0.5 15 4 {vtune tune_gate_n vtune vdd}}
+        {mim R Ccmn 6.6 6.6 1 {tn mod_gate_n}}
+        {mos R Mvmn pfet_01v8 1.65 0.5 1 1 {vmod mod_gate_n vmod vdd}}
+        {res R Rgn {{7.6 vss tune_gate_n} {52 vss mod_gate_n}}}
+    }
     pair {
         {mos L DL1 nfet_01v8_lvt 5 0.15 2 1 {vss vss vss vss}}
         {mos L P1a nfet_01v8_lvt 5 0.15 20 1 {tp g1 tail vss}}
@@ -66,46 +109,6 @@ set sections {
         {mim R CT1 20.2 20.2 1 {tail n1}}
         {mim R CT2 28.6 28.6 1 {tail n2}}
     }
-    varactors {
-        {mim L Cctp 27.9 27.9 2 {tp tune_gate_p}}
-        {mos L Mvtp pfet_01v8 4.4 0.5 15 4 {vtune tune_gate_p vtune vdd}}
-        {mim L Ccmp 6.6 6.6 1 {tp mod_gate_p}}
-        {mos L Mvmp pfet_01v8 1.65 0.5 1 1 {vmod mod_gate_p vmod vdd}}
-        {res L Rgp {{7.6 vss tune_gate_p} {52 vss mod_gate_p}}}
-    } {
-        {mim R Cctn 27.9 27.9 2 {tn tune_gate_n}}
-        {mos R Mvtn pfet_01v8 4.4 0.5 15 4 {vtune tune_gate_n vtune vdd}}
-        {mim R Ccmn 6.6 6.6 1 {tn mod_gate_n}}
-        {mos R Mvmn pfet_01v8 1.65 0.5 1 1 {vmod mod_gate_n vmod vdd}}
-        {res R Rgn {{7.6 vss tune_gate_n} {52 vss mod_gate_n}}}
-    }
-    bank {
-        {mim L Cfix1 22 22 1 {tp tn} low}
-        {mim L Cp3 10.2 10.2 8 {tp plate_p3}}
-        {mim L Cp2 10.2 10.2 4 {tp plate_p2}}
-        {mim L Cp1 10.2 10.2 2 {tp plate_p1}}
-        {mim L Cp0 10.2 10.2 1 {tp plate_p0}}
-        {mos L Msw3 nfet_01v8 4 0.15 10 8 {plate_p3 bank3 plate_n3 vss}}
-        {mos L Msw1 nfet_01v8 4 0.15 10 2 {plate_p1 bank1 plate_n1 vss}}
-        {res L Rp {{21 bias0 plate_p0} {21 bias1 plate_p1} {21 bias2 plate_p2} {21 bias3 plate_p3}}}
-        {mos L Mup0 pfet_01v8 1 0.15 1 1 {bias0 bank0 vdd vdd}}
-        {mos L Mdn0 nfet_01v8 1 0.15 1 1 {bias0 bank0 vss vss}}
-        {mos L Mup1 pfet_01v8 1 0.15 1 1 {bias1 bank1 vdd vdd}}
-        {mos L Mdn1 nfet_01v8 1 0.15 1 1 {bias1 bank1 vss vss}}
-    } {
-        {mim R Cfix2 22 22 1 {tn tp} high}
-        {mim R Cn3 10.2 10.2 8 {tn plate_n3}}
-        {mim R Cn2 10.2 10.2 4 {tn plate_n2}}
-        {mim R Cn1 10.2 10.2 2 {tn plate_n1}}
-        {mim R Cn0 10.2 10.2 1 {tn plate_n0}}
-        {mos R Msw2 nfet_01v8 4 0.15 10 4 {plate_p2 bank2 plate_n2 vss}}
-        {mos R Msw0 nfet_01v8 4 0.15 10 1 {plate_p0 bank0 plate_n0 vss}}
-        {res R Rn {{21 bias0 plate_n0} {21 bias1 plate_n1} {21 bias2 plate_n2} {21 bias3 plate_n3}}}
-        {mos R Mup2 pfet_01v8 1 0.15 1 1 {bias2 bank2 vdd vdd}}
-        {mos R Mdn2 nfet_01v8 1 0.15 1 1 {bias2 bank2 vss vss}}
-        {mos R Mup3 pfet_01v8 1 0.15 1 1 {bias3 bank3 vdd vdd}}
-        {mos R Mdn3 nfet_01v8 1 0.15 1 1 {bias3 bank3 vss vss}}
-    }
 }
 
 # ports in the schematic's order; the first four leave on met5 at the top
@@ -113,7 +116,11 @@ set ports {tp tn ct pa_d tail vg vgpa nb en pwr0 pwr1 bank0 bank1 bank2 bank3 di
 set trunks {tp ct pa_d tn}
 
 # track widths in um, 0.5 unless listed
-array set track_width {vss 2 vdd 1.5 tail 3 d0 1 d1 1 d2 1}
+array set track_width {
+    vss 2 vdd 1.5 tail 3 d0 1 d1 1 d2 1 g1 1 g2 1 ga 1 gb 1
+    plate_p0 1 plate_p1 1 plate_p2 1 plate_p3 1 plate_n0 1 plate_n1 1 plate_n2 1 plate_n3 1
+    tune_gate_p 1 tune_gate_n 1
+}
 
 # tank and pa nets on met5, widths in um
 array set trunk_width {tp 10 ct 6 pa_d 6 tn 10}
@@ -126,7 +133,7 @@ set res_gap 1.0
 set res_step 0.8
 set track_space 0.6
 set zone_gap 3.0
-set edge 2.0
+set edge 3.5
 
 proc u {x} { return [expr {int(round($x * 200.0))}] }
 
@@ -322,7 +329,7 @@ proc mos_row {side name model fw l nf units nets top} {
 }
 
 proc mim_row {side name w l count nets where} {
-    global cursor cap_gap row_gap xl xr
+    global cursor cap_gap row_gap xl xr trunks
     lassign $nets top bottom
     set cell [make_cell sky130_fd_pr__cap_mim_m3_1 [list w $w l $l wmax 45 lmax 45]]
     set geo [lindex $cell 1]
@@ -332,8 +339,22 @@ proc mim_row {side name w l count nets where} {
     set y [expr {$cursor($side) - $height}]
     lassign [lindex [dict get $geo mimcapcontact] 0] t1 t2 t3 t4
     lassign [lindex [dict get $geo via3] 0] v1 v2 v3 v4
-    set band [expr {($t2 + $t4) / 2}]
-    if {$where eq "high"} { set exit_y [expr {$v4 - [u 0.8]}] } else { set exit_y [expr {$v2 + [u 0.3]}] }
+
+    # a tank plate takes a met5 band over the whole plate and a bottom exit as tall as the cap;
+    # any other top plate takes a narrow band near its upper edge, and its bottom exit stays low
+    if {$top in $trunks} {
+        set band1 [expr {($t2 + $t4) / 2 - [u 1.5]}]
+        set band2 [expr {($t2 + $t4) / 2 + [u 1.5]}]
+    } else {
+        set band1 [expr {$t4 - [u 2.5]}]
+        set band2 [expr {$t4 - [u 0.5]}]
+        if {$where eq "full"} { set where low }
+    }
+    switch $where {
+        full { set exit1 [expr {$v2 + [u 0.3]}]; set exit2 [expr {$v2 + [u 1.3]}] }
+        low { set exit1 [expr {$v2 + [u 0.3]}]; set exit2 [expr {$v2 + [u [expr {$top in $trunks ? 3.3 : 1.3}]]}] }
+        high { set exit1 [expr {$v4 - [u 3.3]}]; set exit2 [expr {$v4 - [u 0.3]}] }
+    }
     set plate_x1 {}
     set plate_x2 {}
     set xs {}
@@ -345,8 +366,15 @@ proc mim_row {side name w l count nets where} {
         }
         set map [place $cell ${name}_$k $x $y [expr {$side eq "R"}]]
         set cx [map_x $map [expr {($t1 + $t3) / 2}]]
-        paint_rect via4 [expr {$cx - [u 0.8]}] [map_y $map [expr {$band - [u 0.8]}]] [expr {$cx + [u 0.8]}] [map_y $map [expr {$band + [u 0.8]}]] $top
-        lappend xs $cx
+        if {$top in $trunks} {
+            set a [map_x $map [expr {$t1 + [u 0.5]}]]
+            set c [map_x $map [expr {$t3 - [u 0.5]}]]
+            paint_rect via4 $a [map_y $map [expr {$band1 + [u 0.2]}]] $c [map_y $map [expr {$band2 - [u 0.2]}]] $top
+            lappend xs $a $c
+        } else {
+            paint_rect via4 [expr {$cx - [u 0.8]}] [map_y $map [expr {$band1 + [u 0.2]}]] [expr {$cx + [u 0.8]}] [map_y $map [expr {$band2 - [u 0.2]}]] $top
+            lappend xs [expr {$cx - [u 0.8]}] [expr {$cx + [u 0.8]}]
+        }
         if {$k == 0} {
             set strip [map_x $map [expr {($v1 + $v3) / 2}]]
         }
@@ -358,10 +386,10 @@ proc mim_row {side name w l count nets where} {
     if {$count > 1} {
         paint_rect metal3 [tcl::mathfunc::min {*}$plate_x1] $y [tcl::mathfunc::max {*}$plate_x2] [expr {$y + $height}] $bottom
     }
-    set x_far [expr {$side eq "L" ? [tcl::mathfunc::min {*}$xs] - [u 0.8] : [tcl::mathfunc::max {*}$xs] + [u 0.8]}]
-    add_exit $side metal5 $top $x_far [map_y $map [expr {$band - [u 1.0]}]] [map_y $map [expr {$band + [u 1.0]}]]
+    set x_far [expr {$side eq "L" ? [tcl::mathfunc::min {*}$xs] - [u 0.4] : [tcl::mathfunc::max {*}$xs] + [u 0.4]}]
+    add_exit $side metal5 $top $x_far [map_y $map $band1] [map_y $map $band2]
     set x_strip [expr {$side eq "L" ? $strip - [u 0.2] : $strip + [u 0.2]}]
-    add_exit $side metal4 $bottom $x_strip [map_y $map [expr {$exit_y - [u 0.25]}]] [map_y $map [expr {$exit_y + [u 0.25]}]]
+    add_exit $side metal4 $bottom $x_strip [map_y $map $exit1] [map_y $map $exit2]
     set cursor($side) [expr {$y - [u $row_gap]}]
 }
 
@@ -464,7 +492,7 @@ foreach net $trunks {
     set x [expr {$x + $w}]
 }
 set x [expr {$x + [u $zone_gap]}]
-foreach net $side_nets(R) {
+foreach net [lreverse $side_nets(R)] {
     set w [u [width_of $net]]
     set track(R,$net) [list $x [expr {$x + $w}]]
     set x [expr {$x + $w + [u $track_space]}]
@@ -481,7 +509,7 @@ foreach {section left right} $sections {
         set kind [lindex $row 0]
         switch $kind {
             mos { mos_row {*}[lrange $row 1 8] [expr {[llength $row] > 9 ? [lindex $row 9] : "d"}] }
-            mim { mim_row {*}[lrange $row 1 6] [expr {[llength $row] > 7 ? [lindex $row 7] : "low"}] }
+            mim { mim_row {*}[lrange $row 1 6] [expr {[llength $row] > 7 ? [lindex $row 7] : "full"}] }
             res { res_row {*}[lrange $row 1 end] }
         }
     }
@@ -494,7 +522,7 @@ foreach {section left right} $sections {
         }
         if {[llength $sides] < 2} continue
         set h [expr {max([u 0.5], [u [width_of $net]])}]
-        set y [expr {$y - [u 0.5]}]
+        set y [expr {$y - [u 0.6]}]
         lappend joiners [list $net [expr {$y - $h}] $y]
         lappend joined $net
         set y [expr {$y - $h}]
@@ -505,33 +533,30 @@ foreach {section left right} $sections {
 }
 set bottom [expr {$y - [u 2.0]}]
 
-# exits to tracks and trunks
-proc stack {net x1 x2 y1 y2} {
-    set cx [expr {($x1 + $x2) / 2}]
-    set cy [expr {($y1 + $y2) / 2}]
-    set h [expr {max($y2 - $y1, [u 0.4])}]
-    paint_rect via2 [expr {$cx - [u 0.5]}] $y1 [expr {$cx + [u 0.5]}] $y2 $net
-    paint_rect metal3 [expr {$cx - [u 0.8]}] [expr {$cy - [u 0.8]}] [expr {$cx + [u 0.8]}] [expr {$cy + [u 0.8]}] $net
-    paint_rect via3 [expr {$cx - [u 0.4]}] [expr {$cy - [u 0.4]}] [expr {$cx + [u 0.4]}] [expr {$cy + [u 0.4]}] $net
-    paint_rect via4 [expr {$cx - [u 0.8]}] [expr {$cy - [u 0.8]}] [expr {$cx + [u 0.8]}] [expr {$cy + [u 0.8]}] $net
-}
-
+# exits to tracks and trunks; a transistor's tank net climbs to met4 at the column's edge
 foreach name [array names track] { set span($name) {} }
 foreach net $trunks { set trunk_low($net) 1e9; set trunk_high($net) -1e9 }
 foreach e $exits {
     lassign $e side layer net x y1 y2
     if {$net in $trunks} {
         lassign $zone($net) z1 z2
-        set cx [expr {($z1 + $z2) / 2}]
-        set end [expr {$side eq "L" ? $cx + [u 0.8] : $cx - [u 0.8]}]
+        set end [expr {$side eq "L" ? $z2 - [u 0.5] : $z1 + [u 0.5]}]
+        if {$layer eq "metal2"} {
+            set sx [expr {$side eq "L" ? $xl + [u 1.3] : $xr - [u 1.3]}]
+            set sx1 [expr {$sx - [u 0.6]}]
+            set sx2 [expr {$sx + [u 0.6]}]
+            paint_rect metal2 $x $y1 [expr {$side eq "L" ? $sx2 : $sx1}] $y2 $net
+            paint_rect via2 $sx1 $y1 $sx2 $y2 $net
+            paint_rect via3 $sx1 $y1 $sx2 $y2 $net
+            set layer metal4
+            set x [expr {$side eq "L" ? $sx1 : $sx2}]
+        }
         if {$layer eq "metal5"} { set end [expr {$side eq "L" ? $z1 + [u 1] : $z2 - [u 1]}] }
         paint_rect $layer $x $y1 $end $y2 $net
-        switch $layer {
-            metal2 { stack $net [expr {$cx - [u 0.8]}] [expr {$cx + [u 0.8]}] $y1 $y2 }
-            metal4 {
-                set cy [expr {($y1 + $y2) / 2}]
-                paint_rect via4 [expr {$cx - [u 0.8]}] [expr {$cy - [u 0.8]}] [expr {$cx + [u 0.8]}] [expr {$cy + [u 0.8]}] $net
-            }
+        if {$layer eq "metal4"} {
+            set cy [expr {($y1 + $y2) / 2}]
+            set h [expr {max(($y2 - $y1) / 2, [u 0.8])}]
+            paint_rect via4 [expr {$z1 + [u 0.5]}] [expr {$cy - $h}] [expr {$z2 - [u 0.5]}] [expr {$cy + $h}] $net
         }
         set trunk_low($net) [expr {min($trunk_low($net), $y1 - [u 1])}]
         set trunk_high($net) [expr {max($trunk_high($net), $y2 + [u 1])}]
@@ -553,14 +578,14 @@ foreach e $exits {
     lappend span($side,$net) $y1 $y2
 }
 
-# joiners on met2 between the two tracks of a net
+# joiners on met4 between the two tracks of a net
 foreach j $joiners {
     lassign $j net y1 y2
     lassign $track(L,$net) a1 a2
     lassign $track(R,$net) b1 b2
-    paint_rect metal2 $a1 $y1 $b2 $y2 $net
-    paint_rect via2 $a1 $y1 $a2 $y2 $net
-    paint_rect via2 $b1 $y1 $b2 $y2 $net
+    paint_rect metal4 $a1 $y1 $b2 $y2 $net
+    paint_rect via3 $a1 $y1 $a2 $y2 $net
+    paint_rect via3 $b1 $y1 $b2 $y2 $net
     lappend span(L,$net) $y1 $y2
     lappend span(R,$net) $y1 $y2
 }
