@@ -112,7 +112,7 @@ destroy all
 alterparam search=0
 alterparam best=$chosen
 reset
-save v(vdd) v(rfout) i(vsup) v(xcell.xc.tp) v(xcell.xc.tn) v(xcell.xc.ct) v(xcell.xc.tail) v(xcell.xc.pa_d) v(xcell.xc.xcore.tp_pair) v(xcell.xc.xcore.tn_pair)
+save v(vdd) v(rfout) i(vsup) v(xcell.xc.tp) v(xcell.xc.tn) v(xcell.xc.ct) v(xcell.xc.tail) v(xcell.xc.pa_d)
 tran 10p 1u 0 10p
 let rfout = v(rfout)
 let vsup = v(vdd)
@@ -121,8 +121,8 @@ let tank = v(xcell.xc.tp) - v(xcell.xc.tn)
 let ct = v(xcell.xc.ct)
 let tail = v(xcell.xc.tail)
 let pa_d = v(xcell.xc.pa_d)
-let vds1 = v(xcell.xc.xcore.tp_pair) - v(xcell.xc.tail)
-let vds2 = v(xcell.xc.xcore.tn_pair) - v(xcell.xc.tail)
+let vds1 = v(xcell.xc.tp) - v(xcell.xc.tail)
+let vds2 = v(xcell.xc.tn) - v(xcell.xc.tail)
 wrdata tx.txt rfout vsup isup tank ct tail pa_d vds1 vds2
 .endc
 .end
