@@ -1,114 +1,228 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
 # writes build/layout/core.gds and core.mag
 
-# device table
-# mos:  side name model finger_w l fingers units {d g s b} ?upper?
-# mim:  side name w l count {top bottom} ?exit?
-# res:  side name {{l net net} ...}
-# a device spread over several rows repeats its name with a new suffix
+# device sizes as in the schematic
+# transistors: model, finger width, length, fingers, copies; mim: w, l, copies; res_high_po: l
+array set size {
+    M3a {nfet_01v8_lvt 5 0.25 30 1}
+    M3b {nfet_01v8_lvt 5 0.25 30 1}
+    CSA {28.1 28.1 1}
+    CSB {28.1 28.1 1}
+    RA {18.5}
+    RB {18.5}
+    CA0 {7 7 1}
+    CA1 {9.85 9.85 1}
+    CA2 {14 14 1}
+    CB0 {7 7 1}
+    CB1 {9.85 9.85 1}
+    CB2 {14 14 1}
+    TA0 {nfet_01v8 3 0.15 1 1}
+    TA1 {nfet_01v8 5 0.15 1 1}
+    TA2 {nfet_01v8 5 0.15 2 1}
+    TB0 {nfet_01v8 3 0.15 1 1}
+    TB1 {nfet_01v8 5 0.15 1 1}
+    TB2 {nfet_01v8 5 0.15 2 1}
+    M1 {nfet_01v8_lvt 5 0.15 40 1}
+    M2 {nfet_01v8_lvt 5 0.15 40 1}
+    C1 {35 35 2}
+    C2 {35 35 2}
+    R1 {14}
+    R2 {14}
+    dummy {nfet_01v8_lvt 5 0.15 2 1}
+    M0t {nfet_01v8 3.5 0.5 242 1}
+    M1t {nfet_01v8 3.5 0.5 61 1}
+    M2t {nfet_01v8 3.5 0.5 121 1}
+    S0 {nfet_01v8 5 0.15 20 1}
+    S1 {nfet_01v8 5 0.15 5 1}
+    S2 {nfet_01v8 5 0.15 10 1}
+    T1 {nfet_01v8 5 0.15 12 1}
+    T2 {nfet_01v8 5 0.15 20 1}
+    C0t {40.5 40.5 1}
+    C1t {20.2 20.2 1}
+    C2t {28.6 28.6 1}
+    Cfix1 {22 22 1}
+    Cfix2 {22 22 1}
+    Cp0 {10.2 10.2 1}
+    Cp1 {10.2 10.2 2}
+    Cp2 {10.2 10.2 4}
+    Cp3 {10.2 10.2 8}
+    Cn0 {10.2 10.2 1}
+    Cn1 {10.2 10.2 2}
+    Cn2 {10.2 10.2 4}
+    Cn3 {10.2 10.2 8}
+    Msw0 {nfet_01v8 4 0.15 10 1}
+    Msw1 {nfet_01v8 4 0.15 10 2}
+    Msw2 {nfet_01v8 4 0.15 10 4}
+    Msw3 {nfet_01v8 4 0.15 10 8}
+    Rp {21}
+    Rn {21}
+    Mup {pfet_01v8 1 0.15 1 1}
+    Mdn {nfet_01v8 1 0.15 1 1}
+    Cct {27.9 27.9 2}
+    Ccm {6.6 6.6 1}
+    Mvt {pfet_01v8 4.4 0.5 15 4}
+    Mvm {pfet_01v8 1.65 0.5 1 1}
+    Rgt {7.6}
+    Rgm {52}
+}
 
+# placement, top to bottom, left column then right column of each section
+# mos SIDE DEVICE {d g s b} ?half? ?s?: one row; half takes half the fingers; s puts the source strap on top
+# array SIDE DEVICE {d g s b} FINGERS UNITS: the fingers cut into units of FINGERS, UNITS to a row
+# mim SIDE DEVICE {top bottom} ?low|high?: one row of copies; low and high place the bottom plate's exit
+# res SIDE DEVICE {a b} DEVICE {a b} ...: side by side, each stepped down clear of the others' exits
 set sections {
     pa {
-        {mos L M3a nfet_01v8_lvt 5 0.25 30 1 {pa_d ga ct vss}}
+        {mos L M3a {pa_d ga ct vss}}
     } {
-        {mos R M3b nfet_01v8_lvt 5 0.25 30 1 {pa_d gb ct vss}}
+        {mos R M3b {pa_d gb ct vss}}
     }
     divider {
-        {mim L CSA 28.1 28.1 1 {tp ga}}
-        {res L RA {{18.5 ga vgpa}}}
-        {mim L CA2 14 14 1 {ga na2}}
-        {mos L TA2 nfet_01v8 5 0.15 2 1 {na2 div2 vss vss}}
-        {mim L CA1 9.85 9.85 1 {ga na1}}
-        {mos L TA1 nfet_01v8 5 0.15 1 1 {na1 div1 vss vss}}
-        {mim L CA0 7 7 1 {ga na0}}
-        {mos L TA0 nfet_01v8 3 0.15 1 1 {na0 div0 vss vss}}
+        {mim L CSA {tp ga}}
+        {res L RA {ga vgpa}}
+        {mim L CA2 {ga na2}}
+        {mos L TA2 {na2 div2 vss vss}}
+        {mim L CA1 {ga na1}}
+        {mos L TA1 {na1 div1 vss vss}}
+        {mim L CA0 {ga na0}}
+        {mos L TA0 {na0 div0 vss vss}}
     } {
-        {mim R CSB 28.1 28.1 1 {tn gb}}
-        {res R RB {{18.5 gb vgpa}}}
-        {mim R CB2 14 14 1 {gb nb2}}
-        {mos R TB2 nfet_01v8 5 0.15 2 1 {nb2 div2 vss vss}}
-        {mim R CB1 9.85 9.85 1 {gb nb1}}
-        {mos R TB1 nfet_01v8 5 0.15 1 1 {nb1 div1 vss vss}}
-        {mim R CB0 7 7 1 {gb nb0}}
-        {mos R TB0 nfet_01v8 3 0.15 1 1 {nb0 div0 vss vss}}
+        {mim R CSB {tn gb}}
+        {res R RB {gb vgpa}}
+        {mim R CB2 {gb nb2}}
+        {mos R TB2 {nb2 div2 vss vss}}
+        {mim R CB1 {gb nb1}}
+        {mos R TB1 {nb1 div1 vss vss}}
+        {mim R CB0 {gb nb0}}
+        {mos R TB0 {nb0 div0 vss vss}}
     }
     bank {
-        {mim L Cfix1 22 22 1 {tp tn} low}
-        {mim L Cp3 10.2 10.2 8 {tp plate_p3}}
-        {mim L Cp2 10.2 10.2 4 {tp plate_p2}}
-        {mim L Cp1 10.2 10.2 2 {tp plate_p1}}
-        {mim L Cp0 10.2 10.2 1 {tp plate_p0}}
-        {mos L Msw3 nfet_01v8 4 0.15 10 8 {plate_p3 bank3 plate_n3 vss}}
-        {mos L Msw1 nfet_01v8 4 0.15 10 2 {plate_p1 bank1 plate_n1 vss}}
+        {mim L Cfix1 {tp tn} low}
+        {mim L Cp3 {tp plate_p3}}
+        {mim L Cp2 {tp plate_p2}}
+        {mim L Cp1 {tp plate_p1}}
+        {mim L Cp0 {tp plate_p0}}
+        {mos L Msw3 {plate_p3 bank3 plate_n3 vss}}
+        {mos L Msw1 {plate_p1 bank1 plate_n1 vss}}
     } {
-        {mim R Cfix2 22 22 1 {tn tp} high}
-        {mim R Cn3 10.2 10.2 8 {tn plate_n3}}
-        {mim R Cn2 10.2 10.2 4 {tn plate_n2}}
-        {mim R Cn1 10.2 10.2 2 {tn plate_n1}}
-        {mim R Cn0 10.2 10.2 1 {tn plate_n0}}
-        {mos R Msw2 nfet_01v8 4 0.15 10 4 {plate_p2 bank2 plate_n2 vss}}
-        {mos R Msw0 nfet_01v8 4 0.15 10 1 {plate_p0 bank0 plate_n0 vss}}
+        {mim R Cfix2 {tn tp} high}
+        {mim R Cn3 {tn plate_n3}}
+        {mim R Cn2 {tn plate_n2}}
+        {mim R Cn1 {tn plate_n1}}
+        {mim R Cn0 {tn plate_n0}}
+        {mos R Msw2 {plate_p2 bank2 plate_n2 vss}}
+        {mos R Msw0 {plate_p0 bank0 plate_n0 vss}}
     }
     bankbias {
-        {res L Rp {{21 bias0 plate_p0} {21 bias1 plate_p1} {21 bias2 plate_p2} {21 bias3 plate_p3}}}
-        {mos L Mup0 pfet_01v8 1 0.15 1 1 {bias0 bank0 vdd vdd}}
-        {mos L Mdn0 nfet_01v8 1 0.15 1 1 {bias0 bank0 vss vss}}
-        {mos L Mup1 pfet_01v8 1 0.15 1 1 {bias1 bank1 vdd vdd}}
-        {mos L Mdn1 nfet_01v8 1 0.15 1 1 {bias1 bank1 vss vss}}
+        {res L Rp {bias0 plate_p0} Rp {bias1 plate_p1} Rp {bias2 plate_p2} Rp {bias3 plate_p3}}
+        {mos L Mup {bias0 bank0 vdd vdd}}
+        {mos L Mdn {bias0 bank0 vss vss}}
+        {mos L Mup {bias1 bank1 vdd vdd}}
+        {mos L Mdn {bias1 bank1 vss vss}}
     } {
-        {res R Rn {{21 bias0 plate_n0} {21 bias1 plate_n1} {21 bias2 plate_n2} {21 bias3 plate_n3}}}
-        {mos R Mup2 pfet_01v8 1 0.15 1 1 {bias2 bank2 vdd vdd}}
-        {mos R Mdn2 nfet_01v8 1 0.15 1 1 {bias2 bank2 vss vss}}
-        {mos R Mup3 pfet_01v8 1 0.15 1 1 {bias3 bank3 vdd vdd}}
-        {mos R Mdn3 nfet_01v8 1 0.15 1 1 {bias3 bank3 vss vss}}
+        {res R Rn {bias0 plate_n0} Rn {bias1 plate_n1} Rn {bias2 plate_n2} Rn {bias3 plate_n3}}
+        {mos R Mup {bias2 bank2 vdd vdd}}
+        {mos R Mdn {bias2 bank2 vss vss}}
+        {mos R Mup {bias3 bank3 vdd vdd}}
+        {mos R Mdn {bias3 bank3 vss vss}}
     }
     varactors {
-        {mim L Cctp 27.9 27.9 2 {tp tune_gate_p}}
-        {mos L Mvtp pfet_01v8 4.4 0.5 15 4 {vtune tune_gate_p vtune vdd}}
-        {mim L Ccmp 6.6 6.6 1 {tp mod_gate_p}}
-        {mos L Mvmp pfet_01v8 1.65 0.5 1 1 {vmod mod_gate_p vmod vdd}}
-        {res L Rgp {{7.6 vss tune_gate_p} {52 vss mod_gate_p}}}
+        {mim L Cct {tp tune_gate_p}}
+        {mos L Mvt {vtune tune_gate_p vtune vdd}}
+        {mim L Ccm {tp mod_gate_p}}
+        {mos L Mvm {vmod mod_gate_p vmod vdd}}
+        {res L Rgt {vss tune_gate_p} Rgm {vss mod_gate_p}}
     } {
-        {mim R Cctn 27.9 27.9 2 {tn tune_gate_n}}
-        {mos R Mvtn pfet_01v8 4.4 0.5 15 4 {vtune tune_gate_n vtune vdd}}
-        {mim R Ccmn 6.6 6.6 1 {tn mod_gate_n}}
-        {mos R Mvmn pfet_01v8 1.65 0.5 1 1 {vmod mod_gate_n vmod vdd}}
-        {res R Rgn {{7.6 vss tune_gate_n} {52 vss mod_gate_n}}}
+        {mim R Cct {tn tune_gate_n}}
+        {mos R Mvt {vtune tune_gate_n vtune vdd}}
+        {mim R Ccm {tn mod_gate_n}}
+        {mos R Mvm {vmod mod_gate_n vmod vdd}}
+        {res R Rgt {vss tune_gate_n} Rgm {vss mod_gate_n}}
     }
     pair {
-        {mos L DL1 nfet_01v8_lvt 5 0.15 2 1 {vss vss vss vss}}
-        {mos L P1a nfet_01v8_lvt 5 0.15 20 1 {tp g1 tail vss}}
-        {mos L P2a nfet_01v8_lvt 5 0.15 20 1 {tn g2 tail vss}}
-        {mos L DL2 nfet_01v8_lvt 5 0.15 2 1 {vss vss vss vss}}
-        {mim L C2 35 35 2 {tp g2}}
-        {res L R2 {{14 vg g2}}}
+        {mos L dummy {vss vss vss vss}}
+        {mos L M1 {tp g1 tail vss} half}
+        {mos L M2 {tn g2 tail vss} half}
+        {mos L dummy {vss vss vss vss}}
+        {mim L C2 {tp g2}}
+        {res L R2 {vg g2}}
     } {
-        {mos R DR1 nfet_01v8_lvt 5 0.15 2 1 {vss vss vss vss}}
-        {mos R P2b nfet_01v8_lvt 5 0.15 20 1 {tn g2 tail vss}}
-        {mos R P1b nfet_01v8_lvt 5 0.15 20 1 {tp g1 tail vss} s}
-        {mos R DR2 nfet_01v8_lvt 5 0.15 2 1 {vss vss vss vss}}
-        {mim R C1 35 35 2 {tn g1}}
-        {res R R1 {{14 vg g1}}}
+        {mos R dummy {vss vss vss vss}}
+        {mos R M2 {tn g2 tail vss} half}
+        {mos R M1 {tp g1 tail vss} half s}
+        {mos R dummy {vss vss vss vss}}
+        {mim R C1 {tn g1}}
+        {res R R1 {vg g1}}
     }
     tail {
-        {mos L S0 nfet_01v8 5 0.15 20 1 {tail en d0 vss}}
-        {mos L Mt0a nfet_01v8 3.5 0.5 11 6 {d0 nb vss vss}}
-        {mos L Mt0b nfet_01v8 3.5 0.5 11 6 {d0 nb vss vss}}
-        {mos L Mt0c nfet_01v8 3.5 0.5 11 6 {d0 nb vss vss}}
-        {mos L Mt0d nfet_01v8 3.5 0.5 11 4 {d0 nb vss vss}}
-        {mim L C0 40.5 40.5 1 {tail vss}}
+        {mos L S0 {tail en d0 vss}}
+        {array L M0t {d0 nb vss vss} 11 6}
+        {mim L C0t {tail vss}}
     } {
-        {mos R S1 nfet_01v8 5 0.15 5 1 {tail pwr0 d1 vss}}
-        {mos R S2 nfet_01v8 5 0.15 10 1 {tail pwr1 d2 vss}}
-        {mos R Mt1a nfet_01v8 3.5 0.5 11 5 {d1 nb vss vss}}
-        {mos R Mt1b nfet_01v8 3.5 0.5 6 1 {d1 nb vss vss}}
-        {mos R Mt2a nfet_01v8 3.5 0.5 11 6 {d2 nb vss vss}}
-        {mos R Mt2b nfet_01v8 3.5 0.5 11 5 {d2 nb vss vss}}
-        {mos R T1 nfet_01v8 5 0.15 12 1 {n1 pwr0 vss vss}}
-        {mos R T2 nfet_01v8 5 0.15 20 1 {n2 pwr1 vss vss}}
-        {mim R CT1 20.2 20.2 1 {tail n1}}
-        {mim R CT2 28.6 28.6 1 {tail n2}}
+        {mos R S1 {tail pwr0 d1 vss}}
+        {mos R S2 {tail pwr1 d2 vss}}
+        {array R M1t {d1 nb vss vss} 11 6}
+        {array R M2t {d2 nb vss vss} 11 6}
+        {mos R T1 {n1 pwr0 vss vss}}
+        {mos R T2 {n2 pwr1 vss vss}}
+        {mim R C1t {tail n1}}
+        {mim R C2t {tail n2}}
     }
+}
+
+# rows in the drawing procedures' own terms, with a unique name for each
+proc expand {row} {
+    global size serial
+    set kind [lindex $row 0]
+    set side [lindex $row 1]
+    set name [lindex $row 2]
+    set unique ${name}_[incr serial($name)]_
+    switch $kind {
+        mos {
+            lassign $size($name) model fw l nf copies
+            set nets [lindex $row 3]
+            set options [lrange $row 4 end]
+            if {"half" in $options} { set nf [expr {$nf / 2}] }
+            set top [expr {"s" in $options ? "s" : "d"}]
+            return [list [list mos $side $unique $model $fw $l $nf $copies $nets $top]]
+        }
+        array {
+            lassign $size($name) model fw l nf copies
+            lassign [lrange $row 3 5] nets unit per_row
+            set rows {}
+            set units {}
+            for {set left $nf} {$left > 0} {incr left -$unit} { lappend units [expr {min($unit, $left)}] }
+            while {[llength $units] > 0} {
+                set group [lrange $units 0 [expr {$per_row - 1}]]
+                set units [lrange $units $per_row end]
+                set full [lsearch -all -exact $group $unit]
+                if {[llength $full] > 0} {
+                    lappend rows [list mos $side ${unique}[llength $rows] $model $fw $l $unit [llength $full] $nets d]
+                }
+                foreach part [lsearch -all -inline -not -exact $group $unit] {
+                    lappend rows [list mos $side ${unique}[llength $rows] $model $fw $l $part 1 $nets d]
+                }
+            }
+            return $rows
+        }
+        mim {
+            lassign $size($name) w l copies
+            set where [expr {[llength $row] > 4 ? [lindex $row 4] : "full"}]
+            return [list [list mim $side $unique $w $l $copies [lindex $row 3] $where]]
+        }
+        res {
+            set list {}
+            foreach {device nets} [lrange $row 2 end] { lappend list [list [lindex $size($device) 0] {*}$nets] }
+            return [list [list res $side $unique $list]]
+        }
+    }
+}
+
+set expanded {}
+foreach {section left right} $sections {
+    set rows {}
+    foreach row [concat $left $right] { lappend rows {*}[expand $row] }
+    lappend expanded $section $rows
 }
 
 # ports in the schematic's order; the first four leave on met5 at the top
@@ -457,8 +571,8 @@ set exits {}
 
 # nets of each side, for the channel's tracks
 foreach side {L R} { set side_nets($side) {} }
-foreach {section left right} $sections {
-    foreach row [concat $left $right] {
+foreach {section rows} $expanded {
+    foreach row $rows {
         set kind [lindex $row 0]
         set side [lindex $row 1]
         switch $kind {
@@ -504,12 +618,11 @@ set cursor(L) 0
 set cursor(R) 0
 set joined {}
 set joiners {}
-foreach {section left right} $sections {
-    foreach row [concat $left $right] {
-        set kind [lindex $row 0]
-        switch $kind {
-            mos { mos_row {*}[lrange $row 1 8] [expr {[llength $row] > 9 ? [lindex $row 9] : "d"}] }
-            mim { mim_row {*}[lrange $row 1 6] [expr {[llength $row] > 7 ? [lindex $row 7] : "full"}] }
+foreach {section rows} $expanded {
+    foreach row $rows {
+        switch [lindex $row 0] {
+            mos { mos_row {*}[lrange $row 1 end] }
+            mim { mim_row {*}[lrange $row 1 end] }
             res { res_row {*}[lrange $row 1 end] }
         }
     }
