@@ -1,13 +1,9 @@
-"""Merge the parallel fingers of Magic's extraction into one device each.
+"""Merge the parallel fingers of Magic's extraction: merge_fingers.py EXTRACTED OUT
 
-Magic writes every finger of a multi-finger transistor as its own device, so
-the extracted core has about ten times the schematic's transistors and
-simulates about ten times slower. Fingers that share gate, body, model, width,
-length and the pair of source/drain nets become one device with W summed and
-nf counted, as the schematic writes them. Junction areas and perimeters are
-summed on the net they belong to. Every other line is copied unchanged.
-
-usage: merge_fingers.py EXTRACTED OUT
+Magic writes each finger as its own transistor, which makes the core simulate
+about ten times slower than the schematic. Fingers with the same model, gate,
+body, width, length and source/drain nets become one device with W summed and
+nf counted, as in the schematic; junction areas stay on their own nets.
 """
 import re
 import sys
