@@ -4,10 +4,10 @@
 # device sizes as in the schematic
 # transistors: model, finger width, length, fingers, copies; mim: w, l, copies; res_high_po: l
 array set size {
-    M3a {nfet_01v8_lvt 5 0.25 30 1}
-    M3b {nfet_01v8_lvt 5 0.25 30 1}
-    CSA {28.1 28.1 1}
-    CSB {28.1 28.1 1}
+    M3a {nfet_01v8_lvt 5 0.25 40 1}
+    M3b {nfet_01v8_lvt 5 0.25 40 1}
+    CSA {31.4 31.4 1}
+    CSB {31.4 31.4 1}
     RA {18.5}
     RB {18.5}
     CA0 {7 7 1}
@@ -40,8 +40,8 @@ array set size {
     C0t {40.5 40.5 1}
     C1t {20.2 20.2 1}
     C2t {28.6 28.6 1}
-    Cfix1 {22 22 1}
-    Cfix2 {22 22 1}
+    Cfix1 {19.4 19.4 1}
+    Cfix2 {19.4 19.4 1}
     Cp0 {10.2 10.2 1}
     Cp1 {10.2 10.2 2}
     Cp2 {10.2 10.2 4}

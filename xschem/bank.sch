@@ -161,11 +161,11 @@ C {lab_pin.sym} 2920 510 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 2920 480 0 1 {name=l92 lab=vss}
 T {plates to ground when on} 3030 472 0 0 0.3 0.3 {}
 T {fixed} 3700 -420 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 -300 0 0 {name=Cfix1 model=cap_mim_m3_1 W=22.0 L=22.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 -300 0 0 {name=Cfix1 model=cap_mim_m3_1 W=19.4 L=19.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3700 -330 0 1 {name=l67 lab=tp}
 C {lab_pin.sym} 3700 -270 0 1 {name=l68 lab=tn}
-T {0.98 pf, puts the top code near 2.75 ghz before extraction} 3730 -308 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 -300 0 0 {name=Cfix2 model=cap_mim_m3_1 W=22.0 L=22.0 MF=1 spiceprefix=X}
+T {0.76 pf, sized with the extracted tank rails: top code near 2.55 ghz at slow_cold} 3730 -308 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 -300 0 0 {name=Cfix2 model=cap_mim_m3_1 W=19.4 L=19.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4000 -330 0 1 {name=l69 lab=tn}
 C {lab_pin.sym} 4000 -270 0 1 {name=l70 lab=tp}
 T {mirror of cfix1, one bottom plate a side} 4030 -308 0 0 0.3 0.3 {}
