@@ -358,6 +358,13 @@ proc mos_row {side name model fw l nf units nets top} {
     lassign $nets d g s b
     set params [list w $fw l $l nf $nf]
     lappend params viagr 100
+
+    # drain and source met1 cover opposite halves of the fingers, each at its own strap's end,
+    # because full strips face each other: 85 fF from the pa's drain to its source cost two
+    # points of efficiency, against 45 fF with split strips
+    if {$fw >= 3} {
+        if {$top eq "s"} { lappend params viasrc +45 viadrn -45 } else { lappend params viadrn +45 viasrc -45 }
+    }
     set cell [make_cell sky130_fd_pr__$model $params]
     set geo [lindex $cell 1]
     lassign [dict get $geo extent] ex1 ey1 ex2 ey2
