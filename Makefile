@@ -55,13 +55,13 @@ signoff: netlist extract pydeps
 # a bench whose rows miss exits 1, which time reports beside its figures
 times: netlist extract pydeps
 	@for bench in tx settle tune loops; do \
-	  for corner in tt slow_cold fast_hot; do \
+	  for corner in tt slow_cold fast_hot fast_cold; do \
 	    /usr/bin/time -f "$$bench $$corner %U s user %S s system %e s wall, exit %x" \
 	      signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 > /dev/null; \
 	  done; \
 	done
 
-# the crossings of the specification's ranges, run once outside CI; the three
+# the crossings of the specification's ranges, run once outside CI; the four
 # corners of the sign-off are run again with them
 crossings: netlist extract pydeps
 	@status=0; for bench in tx settle tune loops; do \
