@@ -384,6 +384,7 @@ proc mos_row {side name model fw l nf units nets top} {
     }
     set ring_left [expr {int($ring_left)}]
     set ring_right [expr {int($ring_right)}]
+    set ring_top [tcl::mathfunc::max {*}[lmap r $rings { lindex $r 3 }]]
     set bar [expr {min([u 2.0], ($dy2 - $dy1 - [u 0.2]) / 2)}]
     if {$top eq "s"} { set upper $s; set lower $d } else { set upper $d; set lower $s }
 
@@ -415,18 +416,23 @@ proc mos_row {side name model fw l nf units nets top} {
             incr i
         }
 
-        # gate rows joined on the far side
+        # gate rows joined on the far side; the top row also climbs to met2 at every contact,
+        # because a varactor's or the pa's signal current flows through its gate
         foreach row [list $gates_top $gates_bottom] {
-            set a 1e9; set c -1e9
+            set c -1e9
             foreach r $row {
-                lassign $r r1 r2 r3 r4
-                set a [expr {min($a, $r1)}]; set c [expr {max($c, $r3)}]
+                set c [expr {max($c, [lindex $r 2])}]
                 set gy [lindex [rect_center $r] 1]
             }
-            paint_rect metal1 [map_x $map $far_out] [map_y $map [expr {$gy - 23}]] [map_x $map [expr {int($c) + 12}]] [map_y $map [expr {$gy + 23}]]
+            set reach [expr {$gy > 0 ? 48 : 23}]
+            paint_rect metal1 [map_x $map $far_out] [map_y $map [expr {$gy - 23}]] [map_x $map [expr {int($c) + 12}]] [map_y $map [expr {$gy + $reach}]]
         }
-        paint_rect metal1 [map_x $map $far_out] [map_y $map [expr {$yb - 23}]] [map_x $map $far_in] [map_y $map [expr {$yt + 23}]]
-        paint_rect via1 [map_x $map $far_out] [map_y $map [expr {$yt - 30}]] [map_x $map $far_in] [map_y $map [expr {$yt + 30}]] $g
+        foreach r $gates_top {
+            set px [map_x $map [lindex [rect_center $r] 0]]
+            paint_rect via1 [expr {$px - 26}] [map_y $map [expr {$yt - 10}]] [expr {$px + 26}] [map_y $map [expr {$yt + 42}]] $g
+        }
+        paint_rect metal1 [map_x $map $far_out] [map_y $map [expr {$yb - 23}]] [map_x $map $far_in] [map_y $map [expr {$yt + 48}]]
+        paint_rect via1 [map_x $map $far_out] [map_y $map [expr {$yt - 10}]] [map_x $map $far_in] [map_y $map [expr {$yt + 50}]] $g
         lappend ends [map_x $map $far_out] [map_x $map $far_in]
 
         # body
@@ -437,7 +443,7 @@ proc mos_row {side name model fw l nf units nets top} {
     set x_far [expr {$side eq "L" ? [tcl::mathfunc::min {*}$ends] : [tcl::mathfunc::max {*}$ends]}]
     add_exit $side metal2 $upper $x_far [map_y $map [expr {$dy2 - $bar}]] [map_y $map $dy2]
     add_exit $side metal2 $lower $x_far [map_y $map $dy1] [map_y $map [expr {$dy1 + $bar}]]
-    add_exit $side metal2 $g $x_far [map_y $map [expr {$yt - 30}]] [map_y $map [expr {$yt + 30}]]
+    add_exit $side metal2 $g $x_far [map_y $map [expr {$yt - 16}]] [map_y $map [expr {$ring_top + 60}]]
     add_exit $side metal2 $b $x_far [map_y $map [expr {$yb - 30}]] [map_y $map [expr {$yb + 30}]]
     set cursor($side) [expr {$y - [u $row_gap]}]
 }
