@@ -69,7 +69,7 @@ array set size {
 # placement, top to bottom, left column then right column of each section
 # mos SIDE DEVICE {d g s b} ?half? ?s?: one row; half takes half the fingers; s puts the source strap on top
 # array SIDE DEVICE {d g s b} FINGERS UNITS: the fingers cut into units of FINGERS, UNITS to a row
-# mim SIDE DEVICE {top bottom} ?low|high?: one row of copies; low and high place the bottom plate's exit
+# mim SIDE DEVICE {top bottom} ?low|high?: one row of copies; low and high widen the bottom plate's exit
 # res SIDE DEVICE {a b} DEVICE {a b} ...: side by side, each stepped down clear of the others' exits
 set sections {
     pa {
@@ -207,7 +207,7 @@ proc expand {row} {
         }
         mim {
             lassign $size($name) w l copies
-            set where [expr {[llength $row] > 4 ? [lindex $row 4] : "full"}]
+            set where [expr {[llength $row] > 4 ? [lindex $row 4] : "near"}]
             return [list [list mim $side $unique $w $l $copies [lindex $row 3] $where]]
         }
         res {
@@ -460,20 +460,21 @@ proc mim_row {side name w l count nets where} {
     lassign [lindex [dict get $geo mimcapcontact] 0] t1 t2 t3 t4
     lassign [lindex [dict get $geo via3] 0] v1 v2 v3 v4
 
-    # a tank plate takes a met5 band over the whole plate and a bottom exit as tall as the cap;
-    # any other top plate takes a narrow band near its upper edge, and its bottom exit stays low
+    # a tank plate takes a 3 um met5 band across its middle with via4 over the whole band;
+    # any other top plate takes a 2 um band near its upper edge, down to its track.
+    # the bottom plate leaves on a 1 um met4 exit near the bottom, or on 3 um near the
+    # bottom (low) or top (high) where the exit crosses the channel to the other trunk
     if {$top in $trunks} {
         set band1 [expr {($t2 + $t4) / 2 - [u 1.5]}]
         set band2 [expr {($t2 + $t4) / 2 + [u 1.5]}]
     } else {
         set band1 [expr {$t4 - [u 2.5]}]
         set band2 [expr {$t4 - [u 0.5]}]
-        if {$where eq "full"} { set where low }
     }
     switch $where {
-        full { set exit1 [expr {$v2 + [u 0.3]}]; set exit2 [expr {$v2 + [u 1.3]}] }
-        low { set exit1 [expr {$v2 + [u 0.3]}]; set exit2 [expr {$v2 + [u [expr {$top in $trunks ? 3.3 : 1.3}]]}] }
+        low { set exit1 [expr {$v2 + [u 0.3]}]; set exit2 [expr {$v2 + [u 3.3]}] }
         high { set exit1 [expr {$v4 - [u 3.3]}]; set exit2 [expr {$v4 - [u 0.3]}] }
+        default { set exit1 [expr {$v2 + [u 0.3]}]; set exit2 [expr {$v2 + [u 1.3]}] }
     }
     set plate_x1 {}
     set plate_x2 {}
