@@ -69,7 +69,7 @@ array set size {
 # placement, top to bottom, left column then right column of each section
 # mos SIDE DEVICE {d g s b} ?half? ?s?: one row; half takes half the fingers; s puts the source strap on top
 # array SIDE DEVICE {d g s b} FINGERS UNITS: the fingers cut into units of FINGERS, UNITS to a row
-# mim SIDE DEVICE {top bottom} ?low|high?: one row of copies; low and high place the bottom plate's exit
+# mim SIDE DEVICE {top bottom} ?low|high?: one row of copies; low and high widen the bottom plate's exit
 # res SIDE DEVICE {a b} DEVICE {a b} ...: side by side, each stepped down clear of the others' exits
 set sections {
     pa {
@@ -207,7 +207,7 @@ proc expand {row} {
         }
         mim {
             lassign $size($name) w l copies
-            set where [expr {[llength $row] > 4 ? [lindex $row 4] : "full"}]
+            set where [expr {[llength $row] > 4 ? [lindex $row 4] : "near"}]
             return [list [list mim $side $unique $w $l $copies [lindex $row 3] $where]]
         }
         res {
@@ -391,6 +391,7 @@ proc mos_row {side name model fw l nf units nets top} {
     }
     set ring_left [expr {int($ring_left)}]
     set ring_right [expr {int($ring_right)}]
+    set ring_top [tcl::mathfunc::max {*}[lmap r $rings { lindex $r 3 }]]
     set bar [expr {min([u 2.0], ($dy2 - $dy1 - [u 0.2]) / 2)}]
     if {$top eq "s"} { set upper $s; set lower $d } else { set upper $d; set lower $s }
 
@@ -422,18 +423,23 @@ proc mos_row {side name model fw l nf units nets top} {
             incr i
         }
 
-        # gate rows joined on the far side
+        # gate rows joined on the far side; the top row also climbs to met2 at every contact,
+        # because a varactor's or the pa's signal current flows through its gate
         foreach row [list $gates_top $gates_bottom] {
-            set a 1e9; set c -1e9
+            set c -1e9
             foreach r $row {
-                lassign $r r1 r2 r3 r4
-                set a [expr {min($a, $r1)}]; set c [expr {max($c, $r3)}]
+                set c [expr {max($c, [lindex $r 2])}]
                 set gy [lindex [rect_center $r] 1]
             }
-            paint_rect metal1 [map_x $map $far_out] [map_y $map [expr {$gy - 23}]] [map_x $map [expr {int($c) + 12}]] [map_y $map [expr {$gy + 23}]]
+            set reach [expr {$gy > 0 ? 48 : 23}]
+            paint_rect metal1 [map_x $map $far_out] [map_y $map [expr {$gy - 23}]] [map_x $map [expr {int($c) + 12}]] [map_y $map [expr {$gy + $reach}]]
         }
-        paint_rect metal1 [map_x $map $far_out] [map_y $map [expr {$yb - 23}]] [map_x $map $far_in] [map_y $map [expr {$yt + 23}]]
-        paint_rect via1 [map_x $map $far_out] [map_y $map [expr {$yt - 30}]] [map_x $map $far_in] [map_y $map [expr {$yt + 30}]] $g
+        foreach r $gates_top {
+            set px [map_x $map [lindex [rect_center $r] 0]]
+            paint_rect via1 [expr {$px - 26}] [map_y $map [expr {$yt - 10}]] [expr {$px + 26}] [map_y $map [expr {$yt + 42}]] $g
+        }
+        paint_rect metal1 [map_x $map $far_out] [map_y $map [expr {$yb - 23}]] [map_x $map $far_in] [map_y $map [expr {$yt + 48}]]
+        paint_rect via1 [map_x $map $far_out] [map_y $map [expr {$yt - 10}]] [map_x $map $far_in] [map_y $map [expr {$yt + 50}]] $g
         lappend ends [map_x $map $far_out] [map_x $map $far_in]
 
         # body
@@ -444,7 +450,7 @@ proc mos_row {side name model fw l nf units nets top} {
     set x_far [expr {$side eq "L" ? [tcl::mathfunc::min {*}$ends] : [tcl::mathfunc::max {*}$ends]}]
     add_exit $side metal2 $upper $x_far [map_y $map [expr {$dy2 - $bar}]] [map_y $map $dy2]
     add_exit $side metal2 $lower $x_far [map_y $map $dy1] [map_y $map [expr {$dy1 + $bar}]]
-    add_exit $side metal2 $g $x_far [map_y $map [expr {$yt - 30}]] [map_y $map [expr {$yt + 30}]]
+    add_exit $side metal2 $g $x_far [map_y $map [expr {$yt - 16}]] [map_y $map [expr {$ring_top + 60}]]
     add_exit $side metal2 $b $x_far [map_y $map [expr {$yb - 30}]] [map_y $map [expr {$yb + 30}]]
     set cursor($side) [expr {$y - [u $row_gap]}]
 }
@@ -461,20 +467,21 @@ proc mim_row {side name w l count nets where} {
     lassign [lindex [dict get $geo mimcapcontact] 0] t1 t2 t3 t4
     lassign [lindex [dict get $geo via3] 0] v1 v2 v3 v4
 
-    # a tank plate takes a met5 band over the whole plate and a bottom exit as tall as the cap;
-    # any other top plate takes a narrow band near its upper edge, and its bottom exit stays low
+    # a tank plate takes a 3 um met5 band across its middle with via4 over the whole band;
+    # any other top plate takes a 2 um band near its upper edge, down to its track.
+    # the bottom plate leaves on a 1 um met4 exit near the bottom, or on 3 um near the
+    # bottom (low) or top (high) where the exit crosses the channel to the other trunk
     if {$top in $trunks} {
         set band1 [expr {($t2 + $t4) / 2 - [u 1.5]}]
         set band2 [expr {($t2 + $t4) / 2 + [u 1.5]}]
     } else {
         set band1 [expr {$t4 - [u 2.5]}]
         set band2 [expr {$t4 - [u 0.5]}]
-        if {$where eq "full"} { set where low }
     }
     switch $where {
-        full { set exit1 [expr {$v2 + [u 0.3]}]; set exit2 [expr {$v2 + [u 1.3]}] }
-        low { set exit1 [expr {$v2 + [u 0.3]}]; set exit2 [expr {$v2 + [u [expr {$top in $trunks ? 3.3 : 1.3}]]}] }
+        low { set exit1 [expr {$v2 + [u 0.3]}]; set exit2 [expr {$v2 + [u 3.3]}] }
         high { set exit1 [expr {$v4 - [u 3.3]}]; set exit2 [expr {$v4 - [u 0.3]}] }
+        default { set exit1 [expr {$v2 + [u 0.3]}]; set exit2 [expr {$v2 + [u 1.3]}] }
     }
     set plate_x1 {}
     set plate_x2 {}
