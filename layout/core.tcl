@@ -29,9 +29,9 @@ array set size {
     R1 {14}
     R2 {14}
     dummy {nfet_01v8_lvt 5 0.15 2 1}
-    M0t {nfet_01v8 3.5 0.5 242 1}
-    M1t {nfet_01v8 3.5 0.5 61 1}
-    M2t {nfet_01v8 3.5 0.5 121 1}
+    M0t {nfet_01v8 3.5 0.5 231 1}
+    M1t {nfet_01v8 3.5 0.5 55 1}
+    M2t {nfet_01v8 3.5 0.5 110 1}
     S0 {nfet_01v8 5 0.15 20 1}
     S1 {nfet_01v8 5 0.15 5 1}
     S2 {nfet_01v8 5 0.15 10 1}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {the boost runs from enable until nb is about 90 mv short of its final value, and then leaves nb to iref} 0 -240 0 0 0.3 0.3 {}
-T {vtref = vdd/9 and vctref = vdd/3, and the string stays on when en is low} 0 -200 0 0 0.3 0.3 {}
+T {vtref = vdd/9 and vctref = 7/18 vdd, and the string stays on when en is low} 0 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=nb}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=en}
@@ -150,51 +150,96 @@ C {lab_pin.sym} 1180 1300 0 0 {name=l94 lab=enb}
 C {lab_pin.sym} 1220 1330 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 1220 1300 0 1 {name=l96 lab=vss}
 T {off} 1140 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1560 0 0 {name=R1 W=1 L=112 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 0 1530 0 1 {name=l97 lab=vtref}
+C {sky130_fd_pr/res_high_po.sym} 0 1560 0 0 {name=R1 W=1 L=56 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 0 1530 0 1 {name=l97 lab=r1}
 C {lab_pin.sym} 0 1590 0 1 {name=l98 lab=vss}
 C {lab_pin.sym} -20 1560 0 0 {name=l99 lab=vss}
-T {40 kohm unit, equal units for the ratio} -60 1620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 1560 0 0 {name=R2 W=1 L=112 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 400 1530 0 1 {name=l100 lab=r2}
-C {lab_pin.sym} 400 1590 0 1 {name=l101 lab=vtref}
+T {20 kohm unit, equal units for the ratio} -60 1620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 1560 0 0 {name=R2 W=1 L=56 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 400 1530 0 1 {name=l100 lab=vtref}
+C {lab_pin.sym} 400 1590 0 1 {name=l101 lab=r1}
 C {lab_pin.sym} 380 1560 0 0 {name=l102 lab=vss}
-T {40 kohm unit, equal units for the ratio} 340 1620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 1560 0 0 {name=R3 W=1 L=112 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 800 1530 0 1 {name=l103 lab=vctref}
-C {lab_pin.sym} 800 1590 0 1 {name=l104 lab=r2}
+T {20 kohm unit, equal units for the ratio} 340 1620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 1560 0 0 {name=R3 W=1 L=56 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 800 1530 0 1 {name=l103 lab=r3}
+C {lab_pin.sym} 800 1590 0 1 {name=l104 lab=vtref}
 C {lab_pin.sym} 780 1560 0 0 {name=l105 lab=vss}
-T {40 kohm unit, equal units for the ratio} 740 1620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 1560 0 0 {name=R4 W=1 L=112 model=res_high_po spiceprefix=X}
+T {20 kohm unit, equal units for the ratio} 740 1620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 1560 0 0 {name=R4 W=1 L=56 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 1200 1530 0 1 {name=l106 lab=r4}
-C {lab_pin.sym} 1200 1590 0 1 {name=l107 lab=vctref}
+C {lab_pin.sym} 1200 1590 0 1 {name=l107 lab=r3}
 C {lab_pin.sym} 1180 1560 0 0 {name=l108 lab=vss}
-T {40 kohm unit, equal units for the ratio} 1140 1620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1820 0 0 {name=R5 W=1 L=112 model=res_high_po spiceprefix=X}
+T {20 kohm unit, equal units for the ratio} 1140 1620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1820 0 0 {name=R5 W=1 L=56 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 0 1790 0 1 {name=l109 lab=r5}
 C {lab_pin.sym} 0 1850 0 1 {name=l110 lab=r4}
 C {lab_pin.sym} -20 1820 0 0 {name=l111 lab=vss}
-T {40 kohm unit, equal units for the ratio} -60 1880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 1820 0 0 {name=R6 W=1 L=112 model=res_high_po spiceprefix=X}
+T {20 kohm unit, equal units for the ratio} -60 1880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 1820 0 0 {name=R6 W=1 L=56 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 400 1790 0 1 {name=l112 lab=r6}
 C {lab_pin.sym} 400 1850 0 1 {name=l113 lab=r5}
 C {lab_pin.sym} 380 1820 0 0 {name=l114 lab=vss}
-T {40 kohm unit, equal units for the ratio} 340 1880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 1820 0 0 {name=R7 W=1 L=112 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 800 1790 0 1 {name=l115 lab=r7}
+T {20 kohm unit, equal units for the ratio} 340 1880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 1820 0 0 {name=R7 W=1 L=56 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 800 1790 0 1 {name=l115 lab=vctref}
 C {lab_pin.sym} 800 1850 0 1 {name=l116 lab=r6}
 C {lab_pin.sym} 780 1820 0 0 {name=l117 lab=vss}
-T {40 kohm unit, equal units for the ratio} 740 1880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 1820 0 0 {name=R8 W=1 L=112 model=res_high_po spiceprefix=X}
+T {20 kohm unit, equal units for the ratio} 740 1880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 1820 0 0 {name=R8 W=1 L=56 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 1200 1790 0 1 {name=l118 lab=r8}
-C {lab_pin.sym} 1200 1850 0 1 {name=l119 lab=r7}
+C {lab_pin.sym} 1200 1850 0 1 {name=l119 lab=vctref}
 C {lab_pin.sym} 1180 1820 0 0 {name=l120 lab=vss}
-T {40 kohm unit, equal units for the ratio} 1140 1880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 2080 0 0 {name=R9 W=1 L=112 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 0 2050 0 1 {name=l121 lab=vdd}
+T {20 kohm unit, equal units for the ratio} 1140 1880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2080 0 0 {name=R9 W=1 L=56 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 0 2050 0 1 {name=l121 lab=r9}
 C {lab_pin.sym} 0 2110 0 1 {name=l122 lab=r8}
 C {lab_pin.sym} -20 2080 0 0 {name=l123 lab=vss}
-T {40 kohm unit, equal units for the ratio} -60 2140 0 0 0.2 0.2 {}
+T {20 kohm unit, equal units for the ratio} -60 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 2080 0 0 {name=R10 W=1 L=56 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 400 2050 0 1 {name=l124 lab=r10}
+C {lab_pin.sym} 400 2110 0 1 {name=l125 lab=r9}
+C {lab_pin.sym} 380 2080 0 0 {name=l126 lab=vss}
+T {20 kohm unit, equal units for the ratio} 340 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 2080 0 0 {name=R11 W=1 L=56 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 800 2050 0 1 {name=l127 lab=r11}
+C {lab_pin.sym} 800 2110 0 1 {name=l128 lab=r10}
+C {lab_pin.sym} 780 2080 0 0 {name=l129 lab=vss}
+T {20 kohm unit, equal units for the ratio} 740 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 2080 0 0 {name=R12 W=1 L=56 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 1200 2050 0 1 {name=l130 lab=r12}
+C {lab_pin.sym} 1200 2110 0 1 {name=l131 lab=r11}
+C {lab_pin.sym} 1180 2080 0 0 {name=l132 lab=vss}
+T {20 kohm unit, equal units for the ratio} 1140 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2340 0 0 {name=R13 W=1 L=56 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 0 2310 0 1 {name=l133 lab=r13}
+C {lab_pin.sym} 0 2370 0 1 {name=l134 lab=r12}
+C {lab_pin.sym} -20 2340 0 0 {name=l135 lab=vss}
+T {20 kohm unit, equal units for the ratio} -60 2400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 2340 0 0 {name=R14 W=1 L=56 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 400 2310 0 1 {name=l136 lab=r14}
+C {lab_pin.sym} 400 2370 0 1 {name=l137 lab=r13}
+C {lab_pin.sym} 380 2340 0 0 {name=l138 lab=vss}
+T {20 kohm unit, equal units for the ratio} 340 2400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 2340 0 0 {name=R15 W=1 L=56 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 800 2310 0 1 {name=l139 lab=r15}
+C {lab_pin.sym} 800 2370 0 1 {name=l140 lab=r14}
+C {lab_pin.sym} 780 2340 0 0 {name=l141 lab=vss}
+T {20 kohm unit, equal units for the ratio} 740 2400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 2340 0 0 {name=R16 W=1 L=56 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 1200 2310 0 1 {name=l142 lab=r16}
+C {lab_pin.sym} 1200 2370 0 1 {name=l143 lab=r15}
+C {lab_pin.sym} 1180 2340 0 0 {name=l144 lab=vss}
+T {20 kohm unit, equal units for the ratio} 1140 2400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2600 0 0 {name=R17 W=1 L=56 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 0 2570 0 1 {name=l145 lab=r17}
+C {lab_pin.sym} 0 2630 0 1 {name=l146 lab=r16}
+C {lab_pin.sym} -20 2600 0 0 {name=l147 lab=vss}
+T {20 kohm unit, equal units for the ratio} -60 2660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 2600 0 0 {name=R18 W=1 L=56 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 400 2570 0 1 {name=l148 lab=vdd}
+C {lab_pin.sym} 400 2630 0 1 {name=l149 lab=r17}
+C {lab_pin.sym} 380 2600 0 0 {name=l150 lab=vss}
+T {20 kohm unit, equal units for the ratio} 340 2660 0 0 0.2 0.2 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=iref}
 C {ipin.sym} -400 20 0 0 {name=p2 lab=en}
 C {opin.sym} -400 40 0 0 {name=p3 lab=nb}

@@ -4,35 +4,35 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M0 L=0.5 W=847 nf=242 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M0 L=0.5 W=808.5 nf=231 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=lM0d lab=d0}
 C {lab_pin.sym} -20 0 0 0 {name=lM0g lab=nb}
 C {lab_pin.sym} 20 30 0 1 {name=lM0s lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=lM0b lab=vss}
-T {242 x the 3.5/0.5 reference, 2.2 mA at vds 0.2 v} 40 40 0 0 0.2 0.2 {}
+T {231 x the 3.5/0.5 reference, 2.1 mA at vds 0.2 v; 3.55 mA at the top code keeps supply power under 7.5 mw over mismatch} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -160 0 0 {name=S0 L=0.15 W=100 nf=20 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -190 0 1 {name=lS0d lab=tail}
 C {lab_pin.sym} -20 -160 0 0 {name=lS0g lab=en}
 C {lab_pin.sym} 20 -130 0 1 {name=lS0s lab=d0}
 C {lab_pin.sym} 20 -160 0 1 {name=lS0b lab=vss}
 T {3 ohm, 7 mV off the mirror vds} 40 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M1 L=0.5 W=213.5 nf=61 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M1 L=0.5 W=192.5 nf=55 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=lM1d lab=d1}
 C {lab_pin.sym} 280 0 0 0 {name=lM1g lab=nb}
 C {lab_pin.sym} 320 30 0 1 {name=lM1s lab=vss}
 C {lab_pin.sym} 320 0 0 1 {name=lM1b lab=vss}
-T {61 x, 0.55 mA} 340 40 0 0 0.2 0.2 {}
+T {55 x, 0.5 mA} 340 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -160 0 0 {name=S1 L=0.15 W=25 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -190 0 1 {name=lS1d lab=tail}
 C {lab_pin.sym} 280 -160 0 0 {name=lS1g lab=pwr0}
 C {lab_pin.sym} 320 -130 0 1 {name=lS1s lab=d1}
 C {lab_pin.sym} 320 -160 0 1 {name=lS1b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M2 L=0.5 W=423.5 nf=121 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M2 L=0.5 W=385 nf=110 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=lM2d lab=d2}
 C {lab_pin.sym} 580 0 0 0 {name=lM2g lab=nb}
 C {lab_pin.sym} 620 30 0 1 {name=lM2s lab=vss}
 C {lab_pin.sym} 620 0 0 1 {name=lM2b lab=vss}
-T {121 x, 1.1 mA} 640 40 0 0 0.2 0.2 {}
+T {110 x, 1.0 mA} 640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -160 0 0 {name=S2 L=0.15 W=50 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -190 0 1 {name=lS2d lab=tail}
 C {lab_pin.sym} 580 -160 0 0 {name=lS2g lab=pwr1}
