@@ -190,3 +190,94 @@ and 150 um. Every variant shows the envelope collapsing for a few tens of
 nanoseconds after the large bank steps (codes 4, 8 and 12) and recovering
 within the hold. The divider is 2.0 pF. These are scratch runs of the tune
 bench at slow_cold with vctref forced by a scratch source.
+
+Partly PTAT tail reference: not kept
+------------------------------------
+
+The plan asked for the top-code current to fall 15 to 20 % at −40 C, so that
+the cold tank and the PA swing stay in their windows. A bias cell was built
+with a Widlar branch (64 units, res_high_po source resistor) summed with a
+flat copy of iref in a PMOS diode and mirrored 6:4 into four nb units, with
+vctref at 11/18 vdd less a Widlar drop and both OTAs cut to fit 0.10 mA of
+overhead. The Widlar alone fell only 8 to 11 % from 27 to −40 C for any size
+or resistor, because its devices sit in moderate inversion and res_high_po's
+resistance rises with temperature, and the summed flat share dilutes that to
+6 to 8 %. With the slower, smaller OTAs the tail sat 30 to 60 mV lower, and
+the cell fell into limit cycles at fast_cold, at slow_cold at the lowest power
+code, and in every tt mismatch sample of tx, where the first cut's bias held.
+Raising vtref by 30 to 60 mV cured the limit cycles but cost the class-C
+share: on the extracted core tx gave 2.8 to 5.9 % at tt. The cell keeps the
+first cut's bias cell with vctref moved to 7/18 vdd. A fall of 15 to 20 %
+needs a difference circuit or an amplitude loop, which is a change of
+topology for its own review.
+
+These runs are ``signoff sim`` runs of tx, settle and loops on the branch
+that held that bias cell, on the schematic with wire-load estimates (the
+cell's figures) and on the extracted core (the vtref runs).
+
+Headroom loop underdamped in operation
+--------------------------------------
+
+The step test in settle (a 3 uA step into vg at 2050 ns, a 1 uA step into
+vgpa at 2550 ns) showed V(ct) ringing near 22 MHz at tt and 27 MHz at
+fast_cold, overshooting 19 to 61 % with the first cut's bias, where the AC
+bench gives 54 to 59 degrees about the silent point. The running oscillator
+raises the headroom loop's gain, because the PA's sources see the tank's 2f
+current. The bias loop, stepped the same way, overshoots under 2 %. The
+headroom rows stay in the pending list.
+
+Class-C ratio read from two node voltages
+-----------------------------------------
+
+The first form of the class-C figure took g2/(2 wLO Ctail) as
+|V(tail)|/|V(ct)| at 2f, on the argument that one 2f current flows through
+the PA's sources and Ctail. It read 0.82 at tt at the lowest power code. A
+scratch run with zero-volt probes on the Ctail MIMs gave 1.34, because only
+61 % of the PA's 2f current reaches Ctail; the rest charges the common-mode
+capacitance of the tank nodes and the centre tap. The figure now divides the
+PA's 2f current (from the coil halves) by V(ct) at 2f for g2, and takes Ctail
+from an AC run of the tail node with the cell disabled.
+
+Steps into nets that do not exist
+---------------------------------
+
+The first step test drove ``xcell.xc.vg``. vg and vgpa are nets of the outer
+cell, so ngspice made a new floating node and nothing moved. The steps go
+into ``xcell.vg`` and ``xcell.vgpa``.
+
+Drawn core: shorts and enclosures
+---------------------------------
+
+Three faults of the first drawings, each found by Magic, KLayout or Netgen:
+on the flipped right-column devices the body via landed on the gate connector
+and shorted every gate to vss (the body strap now always goes on the channel
+side); the script reloaded the previous run's core.mag and drew over it, which
+shorted tp to everything (the build folder is emptied first); and vias lost
+their enclosure at some ends (metal is grown 0.03 to 0.085 um around every
+via, and same-net gaps under the spacing rule are filled). The first layout
+also gave −41.6 dBm of feedthrough at tt because its tracks were not mirrored
+(165 fF on ga against 196 fF on gb); with mirrored tracks both carry 169 fF
+and feedthrough is −73 dBc.
+
+Drawn core: what extraction costs
+---------------------------------
+
+The extracted core lowered the tank's frequency by about 8 % and the
+efficiency at tt from 12.2 to 8.8 % (tx at tt, the first cut's bias cell).
+The tank bench gives 3028 fF of differential capacitance at bank code 0
+against 2432 fF on the schematic: bank plates 177 fF, tank to substrate
+95 fF, pair gates 72 fF, varactor gates 61 fF, divider 38 fF and tail 35 fF,
+found by removing groups of parasitics. The fixed bank capacitors went from
+0.98 to 0.76 pF (19.4 um a side) to put the range back across the band.
+
+The efficiency went mostly to the PA. Removing single groups of parasitics
+from the extracted netlist showed that the 85 fF from pa_d to ct (the PA's
+interleaved met1 strips, which face each other along every finger) cost two
+points, and the 54 fF on each PA gate one more. With the drain and source met1
+drawn on opposite halves of each finger the coupling fell to 45 fF and tt
+rose to 10.0 %. The tank nodes' own 190 fF to substrate cost nothing.
+
+Magic counts every MIM about 4.4 % high, because it sees met4 over met3
+inside the capacitor: a bare 20 um kit cell extracts 35.8 fF more than its
+model. That error is kept in the signed-off netlist, where it lowers the
+frequency by about 1 %.
