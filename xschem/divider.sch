@@ -11,12 +11,12 @@ T {2.0 pf, about 78 % of the tank swing at the gate with code 0; 2.4 pf squegged
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -300 0 0 {name=CSB W=31.4 L=31.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 400 -330 0 0 {name=lCSBt lab=tn}
 C {lab_pin.sym} 400 -270 0 0 {name=lCSBb lab=gb}
-C {sky130_fd_pr/res_high_po.sym} 0 -100 0 0 {name=RA W=0.35 L=18.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -100 0 0 {name=RA W=0.35 L=6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -130 0 0 {name=lRAp lab=vgpa}
 C {lab_pin.sym} 0 -70 0 0 {name=lRAm lab=ga}
 C {lab_pin.sym} -20 -100 0 0 {name=lRAx lab=vss}
-T {20 k bias feed} 40 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 -100 0 0 {name=RB W=0.35 L=18.5 model=res_high_po spiceprefix=X mult=1}
+T {6 k bias feed; at 20 k the pa gates self-biased slowly enough to squeg at fast_cold} 40 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 -100 0 0 {name=RB W=0.35 L=6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -130 0 0 {name=lRBp lab=vgpa}
 C {lab_pin.sym} 400 -70 0 0 {name=lRBm lab=gb}
 C {lab_pin.sym} 380 -100 0 0 {name=lRBx lab=vss}
