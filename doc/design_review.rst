@@ -88,3 +88,193 @@ the full ``signoff run`` of ``signoff/stiltstack.toml`` named in the README.
      - Sixteen start-ups per corner in tune take CI past its time limit.
      - tune starts the oscillator once a corner and steps the codes.
      - the recorded bench times and CI wall time in the README.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as built, with its netlists, benches, waveforms and
+sign-off run, and the plan's operating point was revised. The revision went
+to one reviewer who had only the specification and the plan. Figures in the
+last column are from the full ``signoff run`` named R2 in the README, on the
+extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - R11
+     - blocker
+     - V(ct) 0.6 V and V(tail) 0.2 V leave the VCO 0.4 V of headroom for a
+       0.93 V tank. The pair triodes at its current peak, I2f/IDC is 0.73 and
+       efficiency misses at tt and fast_hot.
+     - vctref is 7/18 vdd (0.70 V at tt) from an 18-unit string. vtref stays
+       at vdd/9, because a lower tail takes the mirror out of saturation
+       (review P1 below).
+     - tx prints ``pair_vds_min_v``, ``i2f_ratio`` and ``eff_pct`` at every
+       corner.
+   * - R12
+     - blocker
+     - At ff, 1.89 V, −40 C with high passives the cell squegs.
+     - The crossing is the corner fast_cold of ``signoff/stiltstack.toml``.
+       The cause was the PA gates' bias feed (see R21).
+     - every row at fast_cold.
+   * - R13, R19
+     - major
+     - Supply power reaches 7.59 mW over a mismatch draw, with one reference
+       unit copied 424 times.
+     - The top code carries 3.55 mA (mirror segments of 231, 55 and 110
+       units). The four reference units were built with the partly PTAT
+       reference and not kept (see R18).
+     - the project row ``pdc_mismatch`` over the ten samples of the
+       feedthrough row.
+   * - R14
+     - major
+     - Netlisting exits 10 without a word when PDK is unset.
+     - The Makefile and ``.ci/run`` default PDK to sky130A.
+     - ``.ci/run`` on a clean clone with PDK unset.
+   * - R15
+     - minor
+     - The planted fault's patch applies only with fuzz.
+     - Regenerated against the current files.
+     - the faults check.
+   * - R16
+     - minor
+     - A bench does not set one thread.
+     - ``benches/loops.sp`` already set it; ``benches/tune.sp`` did not and
+       now does.
+     - reading.
+   * - R17
+     - major
+     - With the swing capped near 0.9 V the chain reaches 13 % only with
+       I2f/IDC of 0.87 to 0.90.
+     - PA of 2 × 200 um with a 2.0 pF divider; PA coil 7.2 nH with a
+       15.5 um match capacitor. Split drain and source met1 in the drawn
+       devices halve the PA's drain-to-source coupling.
+     - tx ``i2f_ratio`` and ``eff_pct`` at every corner.
+   * - R18
+     - blocker
+     - With a flat current the cold PA swing outgrows its window.
+     - A partly PTAT reference was built and reviewed (P1 to P6 below). It
+       reached a fall of 6 to 8 % at −40 C, not 15 to 20 %, and its slower
+       loops fell into limit cycles, so it was not kept. The top-code current
+       is flat at 3.55 mA. Listed as open.
+     - tx ``pa_vds_max_v`` and ``tank_amp_v`` at every corner.
+   * - R20
+     - major
+     - An all-MIM tank needs 2.23 to 2.66 GHz nominal, which leaves nothing
+       for extraction or the divider codes.
+     - A fourth bank bit with a 0.21 pF unit; the fixed capacitors sized
+       for the extracted tank; one divider code for every power code, so
+       that no code changes the loading; tuning rows at the lowest power
+       code.
+     - tune at both end power codes at every corner, on the extracted core.
+   * - R21
+     - blocker
+     - The squegging is a limit cycle of the loops, and AC margins about the
+       silent point do not see it.
+     - The step test in operation (C1 below) shows the headroom loop
+       underdamped. Held-code runs at fast_cold showed the PA gates' bias
+       feed (20 k from vgpa into the divider's 2 pF) as the slow element:
+       with 6 k the corner transmits. The headroom loop's ringing in
+       operation is listed as open.
+     - the loop-step rows at pcode 0 and 3 at every corner.
+
+Cases from a second reading of the plan
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - major
+     - Loop margins are taken about the silent DC point, a state the cell
+       never runs in, and settle's 10 % allowance passes envelope ripple.
+     - settle steps 3 uA into vg and then 1 uA into vgpa once the cell has
+       settled, and measures the overshoot and ringing of V(tail) and V(ct)
+       and the envelope ripple left after each step.
+     - project rows ``loop_bias_overshoot``, ``loop_bias_ring``,
+       ``loop_headroom_overshoot``, ``loop_headroom_ring`` and
+       ``loop_ripple`` at pcode 0 and 3 at every corner; the run with iref
+       scaled by ±20 and ±30 % (``--at iref_scale``).
+   * - C2
+     - major
+     - No figure shows class C at the lowest power code; a weak or dead tank
+       can pass settle.
+     - settle prints the settled amplitude, frequency and g2/(2 wLO Ctail)
+       with the boost at both power codes; a tank under 1 mV at ct fails the
+       post.
+     - project rows ``tank_amp_low`` (at least 0.4 V) and ``class_c_low``
+       (at least 1) at pcode 0 at every corner.
+   * - C3
+     - major
+     - No divider code is fixed, so rows can pass at codes that do not work
+       together.
+     - ``spice/codes.spice`` holds one divider code for each power code, and
+       every bench takes its code from it. Code 0 serves every power code:
+       at tt higher codes raise the class-C ratio at pcode 0 (1.05 at code 5)
+       but cost 2.4 dB of output, and at pcode 3 code 0 is best on every
+       figure.
+     - every bench; tune at both end power codes.
+
+Review of the partly PTAT reference
+-----------------------------------
+
+The change of the bias cell for R18 was described in the plan's terms and
+read by one reviewer who had only the specification and that description.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - major
+     - vtref at vdd/12 leaves the tail mirror below saturation at ss, 85 C,
+       1.71 V, and the 2f ripple adds to it.
+     - vtref stays at vdd/9.
+     - tx ``tail_min_v`` at every corner.
+   * - P2
+     - major
+     - A vdd-ratio vctref gives the PA its most VDS at 1.89 V and cold
+       (2.08 V estimated).
+     - Kept as 7/18 vdd; the PA's peak VDS is printed at every corner and
+       the 2.0 V target is listed where it is missed.
+     - tx ``pa_vds_max_v`` at fast_cold and slow_cold.
+   * - P3
+     - major
+     - A lower tt current lowers efficiency with nothing to make it up.
+     - The efficiency came from the PA and divider (R17), not the current.
+     - tx ``eff_pct`` at every corner.
+   * - P4
+     - minor
+     - The PTAT figures disagree, and the res corners move the current by
+       a further ±4.7 %.
+     - Confirmed in simulation: the fall reached 6 to 8 % over every corner.
+       The reference was not kept.
+     - the bias attempt in the design notes.
+   * - P5
+     - minor
+     - The supply-power ceiling leaves out the new branches' own current.
+     - The top code is 3.55 mA with the first cut's bias cell.
+     - ``pdc_mismatch``.
+   * - P6
+     - minor
+     - A slower bias loop can delay settling past 500 ns.
+     - Seen with the attempt (settle errors of 1 to 4 %); the kept bias
+       cell settles within 0.1 %.
+     - settle at pcode 0 and 3 at every corner.
