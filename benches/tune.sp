@@ -34,12 +34,13 @@ rvmod vmod_drive vmod 1k
 * start-up kick, 1 fC into one tank node
 ikick 0 xcell.xc.tp pulse(0 1u 20n 100p 100p 0.9n 1)
 
-* after 500 ns of start-up at code 0, each bank code holds 100 ns at vtune low, then 100 ns at vtune high
-vvtune vtune_drive 0 pulse(0.3 {vdd-0.3} 599.95n 100p 100p 99.9n 200n)
-vbank0 bank0_drive 0 pulse(0 {vdd} 699.95n 100p 100p 199.9n 400n)
-vbank1 bank1_drive 0 pulse(0 {vdd} 899.95n 100p 100p 399.9n 800n)
-vbank2 bank2_drive 0 pulse(0 {vdd} 1299.95n 100p 100p 799.9n 1600n)
-vbank3 bank3_drive 0 pulse(0 {vdd} 2099.95n 100p 100p 1599.9n 3200n)
+* after 500 ns of start-up at code 0, each bank code holds 160 ns at vtune low, then 160 ns at vtune high;
+* the largest bank steps need about 100 ns to recover at cold
+vvtune vtune_drive 0 pulse(0.3 {vdd-0.3} 659.95n 100p 100p 159.9n 320n)
+vbank0 bank0_drive 0 pulse(0 {vdd} 819.95n 100p 100p 319.9n 640n)
+vbank1 bank1_drive 0 pulse(0 {vdd} 1139.95n 100p 100p 639.9n 1280n)
+vbank2 bank2_drive 0 pulse(0 {vdd} 1779.95n 100p 100p 1279.9n 2560n)
+vbank3 bank3_drive 0 pulse(0 {vdd} 3059.95n 100p 100p 2559.9n 5120n)
 rbank0 bank0_drive bank0 1k
 rbank1 bank1_drive bank1 1k
 rbank2 bank2_drive bank2 1k
@@ -49,7 +50,7 @@ rvtune vtune_drive vtune 1k
 .control
 set num_threads=1
 save v(xcell.xc.tp) v(xcell.xc.tn) v(bank0_drive) v(bank1_drive) v(bank2_drive) v(bank3_drive) v(vtune_drive)
-tran 10p 3.7u 0 10p
+tran 10p 5.62u 0 10p
 
 let tank = v(xcell.xc.tp) - v(xcell.xc.tn)
 let bank0 = v(bank0_drive)

@@ -17,6 +17,10 @@ MEASURE = 40e-9
 GUARD = 1e-9
 LEAST_AMPLITUDE = 0.05
 
+# a squegging tank still crosses zero, so the envelope must also hold still over the window
+QUARTERS = 4
+MOST_SPREAD = 0.1
+
 
 class TuneError(ValueError):
     pass
@@ -46,6 +50,20 @@ def holds(t, bits, vtune):
     return spans
 
 
+def envelope_spread(t, v, start, stop):
+    """Largest over least peak swing of the window's quarters, less one."""
+    edges = np.linspace(start, stop, QUARTERS + 1)
+    swings = []
+    for low, high in zip(edges[:-1], edges[1:]):
+        inside = (t >= low) & (t <= high)
+        if np.count_nonzero(inside) < 2:
+            raise TuneError(f"no samples between {low * 1e9:.1f} and {high * 1e9:.1f} ns")
+        swings.append(np.ptp(v[inside]) / 2)
+    if min(swings) <= 0:
+        return np.inf
+    return max(swings) / min(swings) - 1
+
+
 def measure(directory):
     waves = read_table(directory / WAVES, ["tank", "bank0", "bank1", "bank2", "bank3", "vtune"])
     t = waves["time"]
@@ -68,6 +86,9 @@ def measure(directory):
         end = "high" if tune_high else "low"
         if swing < LEAST_AMPLITUDE:
             raise TuneError(f"code {code}, vtune {end}: tank swing {swing * 1e3:.1f} mV, not oscillating")
+        spread = envelope_spread(t, waves["tank"], stop - MEASURE, stop)
+        if spread > MOST_SPREAD:
+            raise TuneError(f"code {code}, vtune {end}: tank envelope moves {spread:.0%} in the window, not settled")
         lo = carrier_frequency(t, waves["tank"], stop - MEASURE, stop)
         output[code, tune_high] = 2 * lo
 

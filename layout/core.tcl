@@ -6,8 +6,8 @@
 array set size {
     M3a {nfet_01v8_lvt 5 0.25 40 1}
     M3b {nfet_01v8_lvt 5 0.25 40 1}
-    CSA {31.4 31.4 1}
-    CSB {31.4 31.4 1}
+    CSA {34.4 34.4 1}
+    CSB {34.4 34.4 1}
     RA {6}
     RB {6}
     CA0 {7 7 1}

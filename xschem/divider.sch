@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=CSA W=31.4 L=31.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=CSA W=34.4 L=34.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 -330 0 0 {name=lCSAt lab=tp}
 C {lab_pin.sym} 0 -270 0 0 {name=lCSAb lab=ga}
-T {2.0 pf, about 78 % of the tank swing at the gate with code 0; 2.4 pf squegged at the top bank codes when cold} 40 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -300 0 0 {name=CSB W=31.4 L=31.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {2.4 pf, about 81 % of the tank swing at the gate with code 0} 40 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -300 0 0 {name=CSB W=34.4 L=34.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 400 -330 0 0 {name=lCSBt lab=tn}
 C {lab_pin.sym} 400 -270 0 0 {name=lCSBb lab=gb}
 C {sky130_fd_pr/res_high_po.sym} 0 -100 0 0 {name=RA W=0.35 L=6 model=res_high_po spiceprefix=X mult=1}

@@ -22,10 +22,10 @@ C {lab_pin.sym} 780 0 0 0 {name=l10 lab=ib}
 C {lab_pin.sym} 820 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=vss}
 T {6 bias units, 31 ua, vdsat 0.06 v} 740 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=C1 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 1 {name=l13 lab=out}
 C {lab_pin.sym} 1200 30 0 1 {name=l14 lab=vss}
-T {0.21 pf, unity gain near 16 mhz} 1140 60 0 0 0.2 0.2 {}
+T {2.5 pf; with 0.21 pf the loop rang at 22 to 27 mhz in operation, where the pa adds gain} 1140 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=M3 L=1 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} -20 260 0 0 {name=l16 lab=d1}
