@@ -171,8 +171,9 @@ Ctail is not the limit: halving it left the share where it was. The boost is,
 because a wider PA only helps once the divider drives its gates harder, which
 is the opposite of what the first cut found with its 0.4 pF divider. A PA of
 250 um carried more 2f current but no more power, because its drain
-capacitance detunes the load. The cell uses 2 × 200 um with 2.0 pF, not the
-2.4 pF of the best row, for the reason in the next note.
+capacitance detunes the load. The cell first took 2 × 200 um with 2.0 pF for
+the reason in the next note, and returned to 2.4 pF once the PA gates' bias
+feed had been found to be the cause of the squegging when cold.
 
 Oscillation lost after bank steps when cold
 -------------------------------------------
@@ -188,8 +189,8 @@ the pair stays in triode and the output falls to −11.6 dBm. The same tune run
 32.6 MHz of overlap), with 2.4 pF and 150 um, and with the first cut's 1.6 pF
 and 150 um. Every variant shows the envelope collapsing for a few tens of
 nanoseconds after the large bank steps (codes 4, 8 and 12) and recovering
-within the hold. The divider is 2.0 pF. These are scratch runs of the tune
-bench at slow_cold with vctref forced by a scratch source.
+within the hold. The divider went to 2.0 pF for a while. These are scratch
+runs of the tune bench at slow_cold with vctref forced by a scratch source.
 
 Partly PTAT tail reference: not kept
 ------------------------------------
@@ -281,3 +282,42 @@ Magic counts every MIM about 4.4 % high, because it sees met4 over met3
 inside the capacitor: a bare 20 um kit cell extracts 35.8 fF more than its
 model. That error is kept in the signed-off netlist, where it lowers the
 frequency by about 1 %.
+
+Squegging when cold: the PA gates' bias feed
+--------------------------------------------
+
+On the extracted core with V(ct) at 7/18 vdd, fast_cold transmitted nothing
+(−37 to −75 dBm in tx) and tune died at bank code 8 at slow_cold. A held-code
+run at fast_cold showed bursts of 9 mA and a 2 V tank every 80 to 100 ns, with
+V(ct) pumped to 1.3 V and V(tail) to 0.6 V, and the stack current near zero in
+between while vg climbed back. Disabling the bias cell's start-up boost changed
+nothing. Shortening the divider's bias feeds from vgpa to the PA gates from
+20 k to 6 k (res_high_po 18.5 um to 6 um) made fast_cold transmit (+0.3 dBm,
+15.9 %) with tt unchanged, because the feed and the divider's 2 pF set a
+self-bias time constant near 40 ns at the PA gates. Shortening the pair's own
+gate feeds as well cost tt 0.1 point and was not kept.
+
+At fast_cold and the lowest power code the cell then settled but broke into a
+slowly growing 4.5 MHz envelope oscillation after about 500 ns. More
+capacitance at the bias OTA's output did not help; 1.25 pF and then 2.5 pF at
+the headroom OTA's output did (settle err 0.08 %, headroom ring 4 %), and the
+silent-point margin of the headroom loop rose from 62 to 80 degrees. With
+these two changes the 2.4 pF divider came back: tt 12.7 % and fast_hot 8.5 %
+in tx against 12.1 and 7.9 % with 2.0 pF.
+
+These are ``signoff sim`` runs of tx and settle on the extracted core, with
+the netlists edited in scratch copies before the schematics were changed.
+
+Envelope still moving after the largest bank steps
+--------------------------------------------------
+
+The tune bench first held each code for 100 ns and only checked that the tank
+swung more than 50 mV in the last 40 ns. At slow_cold the envelope collapsed
+for 40 to 70 ns after the steps at codes 4, 8 and 12 (every bank bit
+toggles, and the plates' bias steps by a full rail) and at codes 0 and 1 it
+squegged, yet zero crossings were still counted. The holds are now 160 ns,
+and the post rejects a window whose envelope moves more than 10 % between its
+quarters. At slow_cold and fast_cold the tank at code 8 with vtune low is
+still 23 to 36 % off its settled envelope 120 ns after the step, and at
+fast_cold code 0 moves 35 %, so the tuning rows at the cold corners are not
+measured and stay open.
