@@ -301,7 +301,7 @@ At fast_cold and the lowest power code the cell then settled but broke into a
 slowly growing 4.5 MHz envelope oscillation after about 500 ns. More
 capacitance at the bias OTA's output did not help; 1.25 pF and then 2.5 pF at
 the headroom OTA's output did (settle err 0.08 %, headroom ring 4 %), and the
-silent-point margin of the headroom loop rose from 62 to 80 degrees. With
+silent-point margin of the headroom loop rose from 67 to 80 degrees at tt. With
 these two changes the 2.4 pF divider came back: tt 12.7 % and fast_hot 8.5 %
 in tx against 12.1 and 7.9 % with 2.0 pF.
 
