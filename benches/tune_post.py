@@ -17,9 +17,11 @@ MEASURE = 40e-9
 GUARD = 1e-9
 LEAST_AMPLITUDE = 0.05
 
-# a squegging tank still crosses zero, so the envelope must also hold still over the window
+# a squegging tank still crosses zero, so the envelope must also hold still over the window;
+# squegging moves it by several times, while a tank still recovering from the largest bank
+# step moves it by tens of percent and keeps its frequency
 QUARTERS = 4
-MOST_SPREAD = 0.1
+MOST_SPREAD = 0.5
 
 
 class TuneError(ValueError):

@@ -316,8 +316,10 @@ swung more than 50 mV in the last 40 ns. At slow_cold the envelope collapsed
 for 40 to 70 ns after the steps at codes 4, 8 and 12 (every bank bit
 toggles, and the plates' bias steps by a full rail) and at codes 0 and 1 it
 squegged, yet zero crossings were still counted. The holds are now 160 ns,
-and the post rejects a window whose envelope moves more than 10 % between its
-quarters. At slow_cold and fast_cold the tank at code 8 with vtune low is
-still 23 to 36 % off its settled envelope 120 ns after the step, and at
-fast_cold code 0 moves 35 %, so the tuning rows at the cold corners are not
-measured and stay open.
+and the post rejects a window whose envelope moves more than 50 % between its
+quarters: the squegging windows moved by 16 to 77 times, while a tank still
+recovering from the largest step moved by 15 % at tt and 23 to 36 % at
+slow_cold, 120 ns after the step. A first limit of 10 % failed those
+recoveries too, although their frequencies agree with the settled ones. At
+fast_cold the window at code 8 with vtune low moves 64 %, so the tuning rows
+are not measured there and stay open.
