@@ -32,17 +32,18 @@ rtn vt_s vtune 1k
 vmd vm_s 0 {vmod_mid}
 rmd vm_s vmod 1k
 
-* bank code k from 250 ns + 60 ns k in the search run, a binary count
-vb0 b0_s 0 pulse(0 {vdd*search} 309.9n 100p 100p 59.9n 120n)
+* bank code k from 250 ns + 100 ns k in the search run, a binary count; after the largest
+* steps the tank needs most of a hold to recover when cold
+vb0 b0_s 0 pulse(0 {vdd*search} 349.9n 100p 100p 99.9n 200n)
 vb0h b0_h b0_s {vdd*(1-search)*(best-2*floor(best/2))}
 rb0 b0_h bank0 1k
-vb1 b1_s 0 pulse(0 {vdd*search} 369.9n 100p 100p 119.9n 240n)
+vb1 b1_s 0 pulse(0 {vdd*search} 449.9n 100p 100p 199.9n 400n)
 vb1h b1_h b1_s {vdd*(1-search)*(floor(best/2)-2*floor(best/4))}
 rb1 b1_h bank1 1k
-vb2 b2_s 0 pulse(0 {vdd*search} 489.9n 100p 100p 239.9n 480n)
+vb2 b2_s 0 pulse(0 {vdd*search} 649.9n 100p 100p 399.9n 800n)
 vb2h b2_h b2_s {vdd*(1-search)*(floor(best/4)-2*floor(best/8))}
 rb2 b2_h bank2 1k
-vb3 b3_s 0 pulse(0 {vdd*search} 729.9n 100p 100p 479.9n 960n)
+vb3 b3_s 0 pulse(0 {vdd*search} 1049.9n 100p 100p 799.9n 1600n)
 vb3h b3_h b3_s {vdd*(1-search)*floor(best/8)}
 rb3 b3_h bank3 1k
 
@@ -59,7 +60,7 @@ option numdgt=8
 
 * coarse tuning: the code whose carrier is nearest 2.44 GHz
 save v(xcell.xc.tp) v(xcell.xc.tn)
-tran 20p 1210n 0 20p
+tran 20p 1850n 0 20p
 let tank = v(xcell.xc.tp) - v(xcell.xc.tn)
 let best = 0
 let error = 1e12
@@ -70,7 +71,7 @@ let i = 1
 * rising zero crossings of the tank, interpolated, over 24 ns of each hold;
 * counted in a loop rather than with meas, so that only figures are printed
 while code < 16
-  let from = 250e-9 + 60e-9*code + 32e-9
+  let from = 250e-9 + 100e-9*code + 72e-9
   let to = from + 24e-9
   let count = 0
   let first = 0
