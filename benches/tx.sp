@@ -64,6 +64,7 @@ tran 20p 1850n 0 20p
 let tank = v(xcell.xc.tp) - v(xcell.xc.tn)
 let best = 0
 let error = 1e12
+let skipped = 0
 let code = 0
 let n = length(tank)
 let i = 1
@@ -94,18 +95,25 @@ while code < 16
     end
     let i = i + 1
   end
+  * a code whose tank is still dead from the step into it is skipped and counted, as
+  * coarse tuning would; tune reports such a code as unsettled
   if count < 3
-    echo "tx: bank code $&code shows no oscillation in its hold"
-    quit 1
-  end
-  let fout = 2*(count - 1)/(last - first)
-  if abs(fout - 2.44e9) < error
-    let error = abs(fout - 2.44e9)
-    let best = code
+    let skipped = skipped + 1
+  else
+    let fout = 2*(count - 1)/(last - first)
+    if abs(fout - 2.44e9) < error
+      let error = abs(fout - 2.44e9)
+      let best = code
+    end
   end
   let code = code + 1
 end
+if skipped > 15
+  echo "tx: no bank code shows oscillation in its hold"
+  quit 1
+end
 echo "bank_code = $&best"
+echo "search_skipped = $&skipped"
 set chosen = $&best
 destroy all
 

@@ -8,18 +8,19 @@ pulses from the tank coil's centre tap and drives a high-pass L-match into a
 halves take opposite tank phases through a 3-bit capacitive divider, which
 raises the PA's second-harmonic transconductance at no extra current.
 
-This is the first cut on transistors: every block is an xschem schematic
-simulated with junction areas and estimated wire loads. The core is not drawn
-yet, and the Python model is not written yet.
+The core (pair, tail, bank, varactors, PA and divider) is drawn in Magic by
+`layout/core.tcl` and every bench simulates its extracted netlist
+(capacitance only). The OTAs and the bias cell stay xschem schematics,
+simulated with junction areas. The Python model is not written yet.
 
 ```
- vdd ─┬──────────────┬─────────────────────────── Lpa 7.5 nH ──┐
-      │              │                                         pa_d ── Cm 0.46 pF ── rfout ── 50 ohm
-      │       ota_headroom ── vgpa ── divider[2:0] ── ga, gb ── pa (M3a, M3b)
-      │       − ct  + vctref                                    │ ct, 0.6 V
+ vdd ─┬──────────────┬─────────────────────────── Lpa 7.2 nH ──┐
+      │              │                                         pa_d ── Cm 0.49 pF ── rfout ── 50 ohm
+      │       ota_headroom ── vgpa ── 6 k ── divider[2:0] ── ga, gb ── pa (M3a, M3b)
+      │       − ct  + vctref                                    │ ct, 0.70 V
       │                                              Ltank 4.8 nH centre tap
       │                                            tp ──────────┴────────── tn
-      │                          bank[2:0], varactors (vtune, vmod) on tp and tn
+      │                          bank[3:0], varactors (vtune, vmod) on tp and tn
       │                                              pair (M1, M2, Cc, Rb)
       │       ota_bias ── vg ─────────────────────────────┘     │ tail, 0.2 V
       │       − tail  + vtref                            tail mirror, Ctail (pwr[1:0], en)
@@ -29,48 +30,13 @@ yet, and the Python model is not written yet.
 Both loops drive source followers (tail follows vg, ct follows vgpa), so each
 OTA senses its node on the inverting input.
 
-## Results
+![The drawn core](doc/plots/core_layout.png)
 
-All figures come from the schematic. Run S1 is `signoff run
-signoff/stiltstack.toml` on this design, made by `.ci/run` on a clean clone on
-2026-12-21: the three corners of the specification, ten fixed-seed mismatch samples at tt for feedthrough, and
-power codes 0 and 3 for settling. Run X1 is `make crossings` on the same
-design (see Crossings below).
-
-| row | limit | figure | corner | source | run |
-|---|---|---|---|---|---|
-| function_pout_tt | ≥ −4 dBm | −1.12 dBm | tt | schematic | S1 |
-| function_fout_tt | 2.40 to 2.4835 GHz | 2.460 GHz | tt | schematic | S1 |
-| pout | ≥ −4 dBm | −3.39 dBm | fast_hot (−1.12 tt, −0.06 slow_cold) | schematic | S1 |
-| eff_typical | ≥ 12 % | 10.9 %, not met | tt | schematic | S1 |
-| eff | ≥ 8 % | 6.3 %, not met | fast_hot (14.5 slow_cold) | schematic | S1 |
-| eff_stretch | ≥ 15 % (stretch) | 10.9 %, not met | tt | schematic | S1 |
-| pdc_typical | ≤ 7.5 mW | 7.07 mW | tt | schematic | S1 |
-| tune_low | ≤ 2.39 GHz | 2.323 GHz | fast_hot | schematic | S1 |
-| tune_high | ≥ 2.50 GHz | 2.538 GHz | slow_cold | schematic | S1 |
-| tune_overlap | ≥ 0 MHz | 18.9 MHz | slow_cold | schematic | S1 |
-| settle | ≤ 10 % | 0.012 % | slow_cold, code 3 | schematic | S1 |
-| feedthrough | ≤ −30 dBc | −52.8 dBc | tt, worst of 10 samples | schematic | S1 |
-| pm_bias | ≥ 45° | 72.4° | fast_hot | schematic | S1 |
-| pm_headroom | ≥ 45° | 58.2° | slow_cold | schematic | S1 |
-| phase_noise | ≤ −120 dBc/Hz | not measured, the model is not written | tt | model | — |
-| pn_stretch | ≤ −126 dBc/Hz (stretch) | not measured | tt | model | — |
-| model_agreement | ≤ 1 dB | not measured | tt | model | — |
-
-Open items, each with its figure and reason, are listed in `signoff/pending`,
-which CI prints. The signoff verdict is SIGNOFF FAIL while efficiency is missed
-and the model is missing.
-
-Operating point from tx in run S1, for the design review:
-
-| figure | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| bank code chosen | 3 | 1 | 6 |
-| tank amplitude, differential peak | 0.93 V | 1.03 V | 0.75 V |
-| pair least VDS | 0.007 V | −0.025 V | 0.054 V |
-| V(ct) | 0.598 V | 0.546 V | 0.636 V |
-| PA peak VDS | 2.09 V | 2.24 V | 1.94 V |
-| least V(tail) | 0.177 V | 0.144 V | 0.197 V |
+The drawn core is 370.1 um × 645.0 um (`make plot` renders it with
+`layout/plot.py`). The tank nets tp and tn, the centre tap ct and the PA drain
+pa_d leave on met5 at the top edge, toward the coils; every other port leaves
+on met3 at the bottom edge. The pair is a cross-quad with dummies, and the PA
+halves and the divider are mirrored about the tank axis.
 
 ## Pins
 
