@@ -323,3 +323,14 @@ slow_cold, 120 ns after the step. A first limit of 10 % failed those
 recoveries too, although their frequencies agree with the settled ones. At
 fast_cold the window at code 8 with vtune low moves 64 %, so the tuning rows
 are not measured there and stay open.
+
+A dead hold stopped the code search
+-----------------------------------
+
+With 100 ns search holds, tx at fast_cold stopped with "bank code 8 shows no
+oscillation in its hold": the tank was still dead from the step into code 8.
+The search now skips such a code and prints how many it skipped
+(``search_skipped``), as a PLL's coarse tuning would pass over a code that
+does not count; it fails only when no code oscillates. At fast_cold it then
+chose code 5 at 2.443 GHz (+0.5 dBm, 16.6 %). The unsettled code itself is
+reported by tune.

@@ -46,24 +46,26 @@ halves and the divider are mirrored about the tank axis.
 | iref | in | 10 uA reference current, sunk by the cell |
 | en | in | enable, CMOS level; low pulls nb, vg and vgpa to ground |
 | pwr0, pwr1 | in | power code, CMOS levels |
-| bank0 to bank2 | in | coarse tuning code, binary, bank0 the smallest step |
-| div0 to div2 | in | PA divider code; each bit adds 0.1, 0.2 or 0.4 pF of shunt capacitance at both PA gates |
+| bank0 to bank3 | in | coarse tuning code, binary, bank0 the smallest step (about 1.3 % in frequency) |
+| div0 to div2 | in | PA divider code; each bit adds 0.1, 0.2 or 0.4 pF of shunt capacitance at both PA gates; code 0 for every power code (`spice/codes.spice`) |
 | vtune | in | channel varactor control, 0.3 V to vdd − 0.3 V |
 | vmod | in | GFSK varactor control, held at 1.05 V (its steepest point at tt) ± 0.2 V |
 | rfout | out | to the 50 ohm antenna through the on-chip series capacitor Cm |
 
-The tail mirror copies the 10 uA reference with ratios of 242 for the base
-segment, 61 for pwr0 and 121 for pwr1, so the four codes carry about 2.2,
-2.75, 3.3 and 3.8 mA. Divider code 0 gives the largest PA drive and is the code
-used by every bench. The cell has no logic. Local inverters bias the bank
-switches and drive the enable pull-downs, and a detector in the bias cell
-speeds nb up at enable until it is within about 90 mV of its final value.
-vtref and vctref come from a resistor string as vdd/9 and vdd/3.
+The tail mirror copies the 10 uA reference with ratios of 231 for the base
+segment, 55 for pwr0 and 110 for pwr1, so the four codes carry about 2.1,
+2.6, 3.1 and 3.55 mA. Divider code 0 gives the largest PA drive and is the
+code of every power code in the table `spice/codes.spice`, which every bench
+reads. The cell has no logic. Local inverters bias the bank switches and drive
+the enable pull-downs, and a detector in the bias cell speeds nb up at enable
+until it is within about 90 mV of its final value. vtref and vctref come from
+an 18-unit resistor string as vdd/9 and 7/18 vdd.
 
 ## Tools
 
-The project needs, on the PATH: ngspice 45, xschem 3.4, GNU make, Python 3
-with numpy and pytest, and the SKY130 PDK at `$PDK_ROOT/sky130A`. Sign-off is
+The project needs, on the PATH: ngspice 45, xschem 3.4, Magic, GNU make,
+Python 3 with numpy and pytest, and the SKY130 PDK at `$PDK_ROOT/sky130A`;
+`make plot` also needs KLayout's Python module in `$PYTHON_EXE`. Sign-off is
 made by `signoff`, a tool that the project needs but does not contain. Only a
 last line of SIGNOFF PASS from `signoff run` means signed off.
 
@@ -73,7 +75,9 @@ last line of SIGNOFF PASS from `signoff run` means signed off.
 |---|---|
 | `make tx` | netlists the leaf cells from xschem and runs the whole cell at tt, printing its figures |
 | `make check` | netlists the leaf cells and runs the pytest cases of the measurement scripts |
-| `make signoff` | `signoff run` on every configuration in `signoff/` |
+| `make layout`, `make extract` | draws the core into `build/layout/` with `layout/core.tcl`, and extracts it (capacitance only, fingers merged) into `build/extracted/` |
+| `make plot` | renders the drawn core into `doc/plots/core_layout.png` |
+| `make signoff` | `signoff run` on every configuration in `signoff/`: `core.toml` (DRC, LVS and the core's own row) and `stiltstack.toml` (every row on the extracted core) |
 | `make settle`, `make tune`, `make loops` | one bench at tt |
 | `make crossings` | every bench once at the crossings of the specification's ranges, outside CI |
 | `make times` | CPU time of every bench at every corner, one run at a time |
@@ -91,10 +95,11 @@ read the waveforms that a deck writes and use the measurement scripts in
 
 | bench | run | figures |
 |---|---|---|
-| tx | Enable at 10 ns, then every bank code in turn at mid vtune, 40 ns each, and the code whose carrier is nearest 2.44 GHz is kept. A second transient in the same ngspice run starts from enable again at that code and lasts 1 us. Power, frequency, efficiency and feedthrough come from 600 ns to 1 us. | pout_dbm, fout_ghz, eff_pct, pdc_mw, ft_dbc, and bank_code, tank_amp_v, pair_vds_min_v, ct_v, pa_vds_max_v, tail_min_v |
-| settle | Enable at 10 ns with a 1 fC kick into tp and no initial condition, 2 us, at bank code 4 and power code `{pcode}`. | err_pct |
-| tune | One start-up, then all 8 bank codes at both vtune ends, 150 ns each. | fmin_ghz, fmax_ghz, overlap_mhz |
+| tx | Enable at 10 ns, then every bank code in turn at mid vtune, 100 ns each, and the code whose carrier is nearest 2.44 GHz is kept; a code whose tank shows no oscillation in its hold is skipped and counted. A second transient in the same ngspice run starts from enable again at that code and lasts 1 us. Power, frequency, efficiency and feedthrough come from 600 ns to 1 us. | pout_dbm, fout_ghz, eff_pct, pdc_mw, ft_dbc, and bank_code, search_skipped, tank_amp_v, pair_vds_min_v, ct_v, pa_vds_max_v, tail_min_v, i2f_ratio |
+| settle | An AC run of the tail node with the cell disabled gives Ctail for the power code. Then enable at 10 ns with a 1 fC kick into tp and no initial condition, at bank code 8 and power code `{pcode}`; a 3 uA step into vg at 2050 ns and a 1 uA step into vgpa at 2550 ns; 3.05 us in all. `iref_scale` scales the bench's reference. | err_pct, fout_ghz, tank_amp_v, ctail_pf, class_c_ratio, tail_step_mv, vg_overshoot_pct, vg_ring_pct, ct_step_mv, vgpa_overshoot_pct, vgpa_ring_pct, ripple_pct |
+| tune | One start-up, then all 16 bank codes at both vtune ends, 160 ns each, at power code `{pcode}`. | fmin_ghz, fmax_ghz, overlap_mhz |
 | loops | AC loop gain of each loop at the DC operating point (the oscillator is not running there), broken at the OTA output by a probe with voltage and current injection. | pm_bias_deg, pm_headroom_deg |
+| tank (core.toml) | AC run of the extracted core alone, with the tail off, for the tank's differential capacitance at every bank code and both vtune ends. | overlap_ff |
 
 Output power is the carrier's power into 50 ohm from a DFT at the measured
 carrier frequency over a whole number of periods of half that frequency.
@@ -104,7 +109,18 @@ is the power at half the carrier frequency against the carrier. The settling
 error is |A(500 ns after enable) − A(final)| / A(final), with A the carrier
 amplitude at rfout over 24 periods and A(final) taken at the end of the run.
 The overlap is the least overlap between the frequency ranges of adjacent bank
-codes, negative for a gap.
+codes, negative for a gap. tune rejects a hold whose tank envelope moves more
+than 50 % between the quarters of its 40 ns window, so that a squegging tank
+is not read as a frequency.
+
+I2f/IDC is the second-harmonic current leaving the centre tap into the tank
+coil's halves over its DC value. The class-C ratio is g2/(2 wLO Ctail) with the
+boost: the PA's 2f current over V(ct) at 2f, against 2 pi fout times the tail
+node's capacitance. The loop-step figures are the overshoot of V(tail) after
+the vg step and of V(ct) after the vgpa step, and the largest later excursion,
+both against the step's settled shift; a two-pole loop with 45° of margin
+overshoots 23 % and rings on at 5 %. The ripple is the peak-to-peak carrier
+envelope over the last 100 ns before each step ends, against its mean.
 
 ## Crossings
 
