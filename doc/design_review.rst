@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan. The table keeps each finding with its failing
-case, the fix and the run that covers it. Figures are from the schematic in
-the full ``signoff run`` of ``signoff/stiltstack.toml`` named in the README.
+case, the fix and the run that covers it. Figures in this first table are
+from the first cut's full sign-off run on the schematic (its run S1, 2026-12-21).
 
 .. list-table::
    :header-rows: 1
@@ -94,9 +94,8 @@ Review of the first cut
 
 The first cut was read as built, with its netlists, benches, waveforms and
 sign-off run, and the plan's operating point was revised. The revision went
-to one reviewer who had only the specification and the plan. Figures in the
-last column are from the full ``signoff run`` named R2 in the README, on the
-extracted core.
+to one reviewer who had only the specification and the plan. Runs named in the
+last column are those of the README, on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -177,11 +176,13 @@ extracted core.
      - blocker
      - The squegging is a limit cycle of the loops, and AC margins about the
        silent point do not see it.
-     - The step test in operation (C1 below) shows the headroom loop
-       underdamped. Held-code runs at fast_cold showed the PA gates' bias
-       feed (20 k from vgpa into the divider's 2 pF) as the slow element:
-       with 6 k the corner transmits. The headroom loop's ringing in
-       operation is listed as open.
+     - The step test in operation (C1 below) showed the headroom loop
+       underdamped, and held-code runs at fast_cold showed the PA gates' bias
+       feed (20 k from vgpa into the divider's 2 pF) as the slow element.
+       The feed is 6 k and the headroom OTA has 2.5 pF at its output; the
+       corner transmits and both loops damp their steps, except the bias
+       loop's ringing at fast_cold and the lowest power code (12 %), which
+       is listed as open.
      - the loop-step rows at pcode 0 and 3 at every corner.
 
 Cases from a second reading of the plan
@@ -205,8 +206,8 @@ Cases from a second reading of the plan
        and the envelope ripple left after each step.
      - project rows ``loop_bias_overshoot``, ``loop_bias_ring``,
        ``loop_headroom_overshoot``, ``loop_headroom_ring`` and
-       ``loop_ripple`` at pcode 0 and 3 at every corner; the run with iref
-       scaled by ±20 and ±30 % (``--at iref_scale``).
+       ``loop_ripple`` at pcode 0 and 3 at every corner; run I1 of the
+       README with iref scaled by ±20 % (``--at iref_scale``).
    * - C2
      - major
      - No figure shows class C at the lowest power code; a weak or dead tank

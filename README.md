@@ -38,6 +38,68 @@ pa_d leave on met5 at the top edge, toward the coils; every other port leaves
 on met3 at the bottom edge. The pair is a cross-quad with dummies, and the PA
 halves and the divider are mirrored about the tank axis.
 
+## Results
+
+Run S2 is `.ci/run` on a clean clone with an empty HOME on 2026-12-22, at the
+design described here: `signoff run` on `signoff/core.toml` and on
+`signoff/stiltstack.toml`, the four corners, ten fixed-seed mismatch samples
+at tt, and power codes 0 and 3 where a row asks. Every figure of the cell
+comes from the extracted core with the OTAs and the bias cell as schematics
+(source "extracted" below). The core alone passes DRC in Magic and KLayout,
+LVS and its own row, and its planted layout fault is caught (SIGNOFF PASS).
+The cell's verdict is SIGNOFF OPEN: everything that fails is in
+`signoff/pending`, which CI prints.
+
+| row | limit | worst figure | where | source | run |
+|---|---|---|---|---|---|
+| function_pout_tt | ≥ −4 dBm | −0.74 dBm | tt | extracted | S2 |
+| function_fout_tt | 2.40 to 2.4835 GHz | 2.413 GHz | tt | extracted | S2 |
+| pout | ≥ −4 dBm | −2.32 dBm | fast_hot (−0.74 tt, −0.29 slow_cold, +0.52 fast_cold) | extracted | S2 |
+| eff_typical | ≥ 12 % | 12.7 % | tt | extracted | S2 |
+| eff | ≥ 8 % | 8.5 % | fast_hot (14.5 slow_cold, 16.6 fast_cold) | extracted | S2 |
+| eff_stretch | ≥ 15 % (stretch) | 12.7 %, not met | tt | extracted | S2 |
+| pdc_typical | ≤ 7.5 mW | 6.67 mW | tt | extracted | S2 |
+| tune_low | ≤ 2.39 GHz | 2.299 GHz; not measured at fast_cold | fast_hot | extracted | S2 |
+| tune_high | ≥ 2.50 GHz | 2.603 GHz; not measured at fast_cold | slow_cold | extracted | S2 |
+| tune_overlap | ≥ 0 MHz | 16.9 MHz; not measured at fast_cold | slow_cold | extracted | S2 |
+| settle | ≤ 10 % | 1.97 % | slow_cold, code 3 | extracted | S2 |
+| feedthrough | ≤ −30 dBc | −56.3 dBc | tt, worst of 10 samples | extracted | S2 |
+| pm_bias | ≥ 45° | 71.3° | fast_cold | extracted | S2 |
+| pm_headroom | ≥ 45° | 77.3° | fast_cold | extracted | S2 |
+| phase_noise | ≤ −120 dBc/Hz | not measured, the model is not written | tt | model | — |
+| pn_stretch | ≤ −126 dBc/Hz (stretch) | not measured | tt | model | — |
+| model_agreement | ≤ 1 dB | not measured | tt | model | — |
+
+The project's own rows:
+
+| row | limit | worst figure | where | source | run |
+|---|---|---|---|---|---|
+| loop_bias_overshoot | ≤ 23 % | 6.7 % | slow_cold, code 3 | extracted | S2 |
+| loop_bias_ring | ≤ 5 % | 12.0 %, not met (1.6 % elsewhere) | fast_cold, code 0 | extracted | S2 |
+| loop_headroom_overshoot | ≤ 23 % | 9.6 % | slow_cold, code 3 | extracted | S2 |
+| loop_headroom_ring | ≤ 5 % | 4.0 % | fast_cold, code 0 | extracted | S2 |
+| loop_ripple | ≤ 1 % | 0.10 % | slow_cold, code 3 | extracted | S2 |
+| tank_amp_low | ≥ 0.4 V | 0.47 V | fast_hot, code 0 | extracted | S2 |
+| class_c_low | ≥ 1 | 0.89, not met (0.98 tt, 0.99 slow_cold, 0.98 fast_hot) | fast_cold, code 0 | extracted | S2 |
+| tune_low_pwr0 | ≤ 2.39 GHz | 2.299 GHz | fast_hot, code 0 | extracted | S2 |
+| tune_high_pwr0 | ≥ 2.50 GHz | 2.720 GHz | slow_cold, code 0 | extracted | S2 |
+| tune_overlap_pwr0 | ≥ 0 MHz | 30.6 MHz | slow_cold, code 0 | extracted | S2 |
+| pdc_mismatch | ≤ 7.5 mW | 7.16 mW | tt, worst of 10 samples | extracted | S2 |
+| bank_overlap (core.toml) | ≥ 0 fF | 157.7 fF | slow_cold | extracted | S2 |
+
+Operating point from tx in run S2, for the design review:
+
+| figure | tt | slow_cold | fast_hot | fast_cold |
+|---|---|---|---|---|
+| bank code chosen | 9 | 5 | 11 | 5 |
+| search codes skipped | 0 | 0 | 0 | 1 |
+| tank amplitude, differential peak | 0.89 V | 1.09 V | 0.77 V | 1.15 V |
+| pair least VDS | 0.039 V | −0.015 V | 0.099 V | −0.005 V |
+| V(ct) | 0.697 V | 0.656 V | 0.738 V | 0.736 V |
+| PA peak VDS | 1.90 V | 1.92 V | 1.86 V | 2.02 V |
+| least V(tail) | 0.185 V | 0.152 V | 0.194 V | 0.188 V |
+| I2f/IDC | 0.88 | 0.93 | 0.75 | 1.05 |
+
 ## Pins
 
 | pin | direction | function |
@@ -122,41 +184,30 @@ both against the step's settled shift; a two-pole loop with 45° of margin
 overshoots 23 % and rings on at 5 %. The ripple is the peak-to-peak carrier
 envelope over the last 100 ns before each step ends, against its mean.
 
+## Stack current moved by ±20 %
+
+Run I1 is `signoff sim signoff/stiltstack.toml settle --at iref_scale=0.8,1.2`
+at each of the four corners, on the same design as run S2 (extracted core),
+outside CI. With the bench's reference 20 % low or high, every power code at
+every corner settles within 6.0 % at 500 ns, and both loops damp their steps
+with at most 12.5 % overshoot and 2.3 % ringing, except one case: at fast_cold
+with the reference 20 % low, the tank at power code 3 is dead by the end of
+the run. That case is listed in `signoff/pending`.
+
 ## Crossings
 
-Run X1 is `make crossings`: every bench once, without mismatch samples, at
-four crossings of the specification's ranges besides the three sign-off
-corners. They are defined in `crossings/stiltstack.toml` and are not part of
-CI.
-
-| crossing | process, supply, temperature, passives | tx pout, eff | settle (worst code) | tune fmin, fmax, overlap | pm bias, headroom |
-|---|---|---|---|---|---|
-| slow_hot | ss, 1.71 V, 85 C, high | −2.96 dBm, 7.5 % | 0.045 % | 2.092, 2.576 GHz, 23.0 MHz | 74.1°, 61.2° |
-| fast_hot_low_supply | ff, 1.71 V, 85 C, low | −3.78 dBm, 6.4 % | 0.003 % | 2.317, 2.827 GHz, 39.9 MHz | 71.1°, 60.7° |
-| slow_devices_low_passives | ss, 1.71 V, 85 C, low | −3.71 dBm, 6.3 % | 0.004 % | 2.312, 2.810 GHz, 39.5 MHz | 73.0°, 63.2° |
-| fast_devices_high_passives | ff, 1.89 V, −40 C, high | −64.6 dBm, the cell fails | 0.002 % | 2.089, 2.596 GHz, 24.8 MHz | 74.5°, 54.5° |
-
-At fast devices with high passives and cold, the tank overdrives at the high
-bank codes: in tx at bank code 2 the oscillator falls into squegging and stops
-transmitting, although it settles at bank code 4 in settle. Both this and the
-low efficiency at the crossings are listed in `signoff/pending`.
+`make crossings` runs every bench at three crossings of the specification's
+ranges (slow_hot; fast_hot at 1.71 V; slow devices with low passives at 85 C
+and 1.71 V) besides the four corners. It was not run on this design. Its last
+figures are the first cut's, which no longer apply, and the item is listed in
+`signoff/pending`. The crossing of fast devices, high passives, −40 C and
+1.89 V, where the first cut squegged, is the corner fast_cold of the sign-off.
 
 ## CPU time
 
-`make times` on 2026-12-21 ran each bench alone at each corner, without
-mismatch samples, on this design. The figures are user CPU seconds of one core
-for the whole `signoff sim` call, ngspice and post script included; settle
-covers its two power codes.
-
-| bench | tt | slow_cold | fast_hot | budget |
-|---|---|---|---|---|
-| tx | 76 s | 79 s | 63 s | 5 min |
-| settle | 107 s | 107 s | 103 s | 5 min |
-| tune | 175 s | 171 s | 163 s | 8 min |
-| loops | 2 s | 2 s | 2 s | 1 min |
-
-A whole `signoff run` (run S1: 13 tx runs with the mismatch samples, 6 settle,
-3 tune, 3 loops and the planted fault) takes about 30 min of CPU.
-
-`.ci/run` on a clean clone with an empty HOME (exit 0, SIGNOFF OPEN) took
-4 min 26 s of wall time and 30 min of CPU on 8 cores on 2026-12-21.
+The benches were not timed one by one on this design (`make times` was not
+run). In run S2 a whole `signoff run` of `signoff/stiltstack.toml` (16 tx runs
+with the mismatch samples, 8 settle, 8 tune, 4 loops and the planted fault)
+took 727 s of wall time on 8 cores, and the whole of `.ci/run` took 828 s of
+wall time and 80 min of CPU. A tune run is the longest, at about 6 min of CPU
+on the extracted core, against a budget of 8 min.
