@@ -206,7 +206,7 @@ figures are the first cut's, which no longer apply, and the item is listed in
 ## CPU time
 
 The benches were not timed one by one on this design (`make times` was not
-run). In run S2 a whole `signoff run` of `signoff/stiltstack.toml` (16 tx runs
+run). In run S2 a whole `signoff run` of `signoff/stiltstack.toml` (14 tx runs
 with the mismatch samples, 8 settle, 8 tune, 4 loops and the planted fault)
 took 727 s of wall time on 8 cores, and the whole of `.ci/run` took 828 s of
 wall time and 80 min of CPU. A tune run is the longest, at about 6 min of CPU
