@@ -6,7 +6,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from efficiency import settling_error_pct
 from frequency import carrier_frequency
 from spectrum import amplitude_at, class_c_ratio, tone
-from steps import step_figures, worst_ripple_pct
+from steps import bandwidth_ratio, step_figures, unity_gain_hz, worst_ripple_pct
 from waveforms import read_point, read_table
 
 ENABLE = 10e-9
@@ -56,5 +56,13 @@ shift, overshoot, ring = step_figures(t, wave["ct"], VGPA_STEP, STOP, width)
 print(f"ct_step_mv = {shift * 1e3:.3f}")
 print(f"vgpa_overshoot_pct = {overshoot:.2f}")
 print(f"vgpa_ring_pct = {ring:.2f}")
+
+# crossovers with the oscillator running, from the same steps
+ugf_bias = unity_gain_hz(t, wave["tail"], VG_STEP, VGPA_STEP, width)
+ugf_headroom = unity_gain_hz(t, wave["ct"], VGPA_STEP, STOP, width)
+print(f"ugf_bias_mhz = {ugf_bias / 1e6:.3f}")
+print(f"ugf_headroom_mhz = {ugf_headroom / 1e6:.3f}")
+print(f"loop_separation = {bandwidth_ratio([ugf_bias, ugf_headroom]):.3f}")
+
 windows = [(VGPA_STEP - RIPPLE_SPAN, VGPA_STEP), (STOP - RIPPLE_SPAN, STOP)]
 print(f"ripple_pct = {worst_ripple_pct(t, rfout, f_out, windows, PERIODS):.4f}")

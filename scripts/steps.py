@@ -25,7 +25,7 @@ def window_means(t, v, width, centers):
     return (np.interp(high, t, area) - np.interp(low, t, area)) / width
 
 
-def step_figures(t, v, step_time, stop, width, before=100e-9):
+def step_response(t, v, step_time, stop, width, before=100e-9):
     # The sensed node of a loop carries carrier ripple, so it is smoothed over width first,
     # which should hold a whole number of tank periods.
     if not step_time - before >= t[0] or not stop > step_time + 4 * width:
@@ -49,6 +49,11 @@ def step_figures(t, v, step_time, stop, width, before=100e-9):
     error = (window_means(t, v, width, centers) - final) / shift
     if error[0] >= 0:
         raise ValueError(f"the node starts {100 * error[0]:.1f} % past its final value")
+    return shift, centers, error
+
+
+def step_figures(t, v, step_time, stop, width, before=100e-9):
+    shift, centers, error = step_response(t, v, step_time, stop, width, before)
 
     # The smoothing window is set by the carrier before the step, so an overdamped node can stay
     # a few microvolts short of the final mean; within 1 % of the shift counts as reached.
@@ -65,6 +70,39 @@ def step_figures(t, v, step_time, stop, width, before=100e-9):
         return shift, 100 * error[first:].max(), 0.0
     second = first + back[0]
     return shift, 100 * error[first:second].max(), 100 * np.abs(error[second:]).max()
+
+
+def unity_gain_hz(t, v, step_time, stop, width, before=100e-9):
+    # Loop gain crossover implied by the closed-loop step. With overshoot the loop is taken as
+    # two poles, wn^2 / (s (s + 2 zeta wn)), from the first peak; without, as one pole from the
+    # slope of the log error between 90 % and 5 % left, which the smoothing leaves unchanged.
+    shift, centers, error = step_response(t, v, step_time, stop, width, before)
+    reached = np.nonzero(error >= 0)[0]
+    lobe = None
+    if len(reached):
+        back = np.nonzero(error[reached[0]:] < 0)[0]
+        end = reached[0] + back[0] if len(back) else len(error)
+        lobe = reached[0] + int(np.argmax(error[reached[0]:end]))
+    if lobe is None or error[lobe] < 0.01:
+        decay = (error > -0.9) & (error < -0.05)
+        if decay.sum() < 3:
+            raise ValueError(f"{decay.sum()} smoothed points on the decay, at least 3 are needed")
+        slope = np.polyfit(centers[decay], np.log(-error[decay]), 1)[0]
+        if not slope < 0:
+            raise ValueError("the response does not decay toward its final value")
+        return -slope / (2 * np.pi)
+
+    overshoot = np.log(error[lobe])
+    zeta = -overshoot / np.sqrt(np.pi**2 + overshoot**2)
+    omega_n = np.pi / ((centers[lobe] - step_time) * np.sqrt(1 - zeta**2))
+    return omega_n * np.sqrt(np.sqrt(1 + 4 * zeta**4) - 2 * zeta**2) / (2 * np.pi)
+
+
+def bandwidth_ratio(frequencies):
+    frequencies = np.asarray(frequencies, dtype=float)
+    if len(frequencies) < 2 or not np.all(np.isfinite(frequencies)) or frequencies.min() <= 0:
+        raise ValueError(f"{list(frequencies)} are not two or more positive frequencies")
+    return frequencies.max() / frequencies.min()
 
 
 def envelope_ripple_pct(t, v, f, start, stop, periods=24, floor=1e-3):

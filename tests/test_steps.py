@@ -3,7 +3,14 @@ import math
 import numpy as np
 import pytest
 
-from steps import envelope_ripple_pct, step_figures, window_means, worst_ripple_pct
+from steps import (
+    bandwidth_ratio,
+    envelope_ripple_pct,
+    step_figures,
+    unity_gain_hz,
+    window_means,
+    worst_ripple_pct,
+)
 
 F_OUT = 2.44e9
 WIDTH = 12 / F_OUT
@@ -134,3 +141,41 @@ def test_ripple_rejects_dead_or_damaged_carrier(time_grid):
         envelope_ripple_pct(t, damaged, F_OUT, 50e-9, 550e-9)
     with pytest.raises(ValueError, match="no ripple windows"):
         worst_ripple_pct(t, damaged, F_OUT, [])
+
+
+def first_order(t, step_time, shift, f_unity):
+    tau = np.clip(t - step_time, 0.0, None)
+    return shift * (1 - np.exp(-2 * np.pi * f_unity * tau))
+
+
+@pytest.mark.parametrize("shift", [6e-3, -6e-3])
+def test_unity_gain_of_two_pole_loop(time_grid, shift):
+    t = time_grid(1e-12, 25e-12, 710e-9)
+
+    # wn 8 MHz at zeta 0.42 crosses over at 8 MHz x 0.841
+    v = sensed_node(t, 0.2, shift, 0.42)
+    assert unity_gain_hz(t, v, 200e-9, 700e-9, WIDTH) == pytest.approx(6.73e6, rel=0.05)
+    v = sensed_node(t, 0.2, shift, 0.15)
+    assert unity_gain_hz(t, v, 200e-9, 700e-9, WIDTH) == pytest.approx(8e6 * 0.956, rel=0.05)
+
+
+def test_unity_gain_of_one_pole_loop(time_grid):
+    t = time_grid(1e-12, 25e-12, 710e-9)
+    ripple = 0.02 * np.cos(2 * np.pi * F_OUT * t + 0.3)
+    for f_unity in (2e6, 20e6):
+        v = 0.6 + first_order(t, 200e-9, 5e-3, f_unity) + ripple
+        assert unity_gain_hz(t, v, 200e-9, 700e-9, WIDTH) == pytest.approx(f_unity, rel=0.08)
+
+
+def test_unity_gain_rejects_missing_response(time_grid):
+    t = time_grid(1e-12, 25e-12, 710e-9)
+    with pytest.raises(ValueError, match="does not move"):
+        unity_gain_hz(t, np.full_like(t, 0.2), 200e-9, 700e-9, WIDTH)
+
+
+def test_bandwidth_ratio_both_orders():
+    assert bandwidth_ratio([2e6, 9e6]) == pytest.approx(4.5)
+    assert bandwidth_ratio([9e6, 2e6]) == pytest.approx(4.5)
+    for bad in ([5e6], [5e6, 0.0], [5e6, float("nan")]):
+        with pytest.raises(ValueError):
+            bandwidth_ratio(bad)
