@@ -334,3 +334,37 @@ The search now skips such a code and prints how many it skipped
 does not count; it fails only when no code oscillates. At fast_cold it then
 chose code 5 at 2.443 GHz (+0.5 dBm, 16.6 %). The unsettled code itself is
 reported by tune.
+
+Loops not separated in operation
+--------------------------------
+
+The plan asks for the two loops' bandwidths to stand at least 3 apart with the
+oscillator running. settle now reads each loop's unity-gain frequency from its
+step (two poles fitted to the first peak, or one pole to the decay). On the
+extracted core at tt the bias loop crossed at 4.0 and 2.4 MHz and the headroom
+loop at 3.8 and 3.2 MHz (lowest and top power code), a separation of 1.07 and
+1.35, and 1.64 at fast_cold and the lowest code. Three attempts, each a settle
+run at tt on a scratch copy of the OTA netlists:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - separation, lowest and top code
+     - settle err at the top code
+   * - headroom OTA output 10 pF (from 2.5 pF)
+     - 4.49 and 1.03
+     - 44.7 %
+   * - bias OTA tail current 3 times, headroom output 3.75 pF
+     - 2.13 and 1.17
+     - 0.51 %
+   * - bias OTA tail current 6 times
+     - 1.46 and 1.02
+     - 0.27 %
+
+At the top code the two figures move together whatever is changed, because
+each step moves both loops' sensed nodes through the tank (a step of V(ct)
+shifts the pair's common mode and so V(tail)), so the steps show the coupled
+modes rather than one loop each. A slower headroom loop also delays the start
+at the top code past the settling row. None was kept. Both loops settle from
+their steps with at most 5 % overshoot at tt, and the separation stays listed.
