@@ -1,0 +1,152 @@
+import math
+import os
+import sys
+import time
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
+sys.path.insert(0, HERE)
+
+from codes import divider_codes
+from decks import ROOT, cell_deck, run
+from efficiency import dc_power
+from equations import (
+    class_c_ratio,
+    dbm,
+    harmonics,
+    network_efficiency,
+    pa_power,
+    power_error_db,
+    stack_efficiency,
+    worst,
+)
+from frequency import carrier_frequency
+from spectrum import carrier_power
+from waveforms import read_point, read_table
+
+# the bank code that tx's coarse tuning chooses at tt, held here so that one run serves
+BANK_CODE = 9
+TOP = 3
+
+# the tx window; the lower codes settle by the same time
+WINDOW = (600e-9, 1000e-9)
+
+TAIL_AC = """
+* tail node's capacitance with the cell disabled, where pcode alone sets Ctail's segments
+ac lin 1 2.44g 2.44g
+let ctail = imag(1/v(xcell.xc.tail))/(2*pi*real(frequency))
+wrdata {name}_ac.txt ctail
+destroy all
+"""
+
+TRANSIENT = """
+save v(vdd) v(rfout) i(vsup) v(xcell.xc.ct)
+save l.xcell.xc.xltank.l1#branch l.xcell.xc.xltank.l2#branch
+tran 10p 1u 0 10p
+let rfout = v(rfout)
+let vsup = v(vdd)
+let isup = -i(vsup)
+let ct = v(xcell.xc.ct)
+let ict = i(l.xcell.xc.xltank.l2) - i(l.xcell.xc.xltank.l1)
+wrdata {name}.txt rfout vsup isup ct ict
+"""
+
+NETWORK = """
+* drain impedance and transfer to the load at 2f, the pa off so that only its output capacitance loads the drain
+ac lin 1 {f2} {f2}
+let zd = v(xcell.xc.pa_d)
+let zt = v(rfout)
+let rd = real(zd)
+let xd = imag(zd)
+let rt = real(zt)
+let xt = imag(zt)
+wrdata network_ac.txt rd xd rt xt
+"""
+
+
+def code_run(run_dir, header, netlist, pcode, div):
+    name = f"pcode{pcode}"
+    control = TAIL_AC.format(name=name) + TRANSIENT.format(name=name)
+    extra = "itail_ac 0 xcell.xc.tail dc 0 ac 1"
+    run(cell_deck(name, header, netlist, pcode, div, BANK_CODE, control, extra=extra), name, run_dir)
+    wave = read_table(os.path.join(run_dir, f"{name}.txt"), ["rfout", "vsup", "isup", "ct", "ict"])
+    c_tail = read_point(os.path.join(run_dir, f"{name}_ac.txt"), "ctail")
+    return wave, c_tail
+
+
+def main():
+    run_dir = os.environ["SIGNOFF_DIR"]
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    codes = divider_codes(os.path.join(ROOT, "spice", "codes.spice"))
+    start, stop = WINDOW
+
+    # each power code with its divider code: the centre tap's Fourier terms, g2 and Ctail
+    ratios = {}
+    for pcode in range(4):
+        wave, c_tail = code_run(run_dir, header, netlist, pcode, codes[pcode])
+        t = wave["time"]
+        f_out = carrier_frequency(t, wave["rfout"], start, stop)
+        f_lo = f_out / 2
+        current = harmonics(t, wave["ict"], f_lo, start, stop, orders=(1, 2))
+        voltage = harmonics(t, wave["ct"], f_lo, start, stop, orders=(2,))
+        g2 = abs(current[2]) / abs(voltage[2])
+        ratios[pcode] = class_c_ratio(g2, f_lo, c_tail)
+        print(f"g2_ms_p{pcode} = {g2 * 1e3:.3f}")
+        print(f"ctail_pf_p{pcode} = {c_tail * 1e12:.4f}")
+        print(f"class_c_p{pcode} = {ratios[pcode]:.4f}")
+        if pcode == TOP:
+            top = (wave, f_out, current)
+    print(f"class_c_min = {worst(ratios)[1]:.4f}")
+
+    # the transistors' output power at the top code, from the same transient
+    wave, f_out, current = top
+    t = wave["time"]
+    p_transistors = carrier_power(t, wave["rfout"], f_out, start, stop)
+    p_dc = dc_power(t, wave["vsup"], wave["isup"], start, stop)
+    inside = (t >= start) & (t <= stop)
+    v_ct = wave["ct"][inside].mean()
+    i_dc = current[0].real
+    i_2f = abs(current[2])
+
+    # network at 2f with the pa's output in place
+    control = NETWORK.format(f2=f"{f_out:.6e}")
+    deck = cell_deck("network", header, netlist, TOP, codes[TOP], BANK_CODE, control, enable="low",
+                     extra="inet 0 xcell.xc.pa_d dc 0 ac 1")
+    run(deck, "network", run_dir)
+    path = os.path.join(run_dir, "network_ac.txt")
+    z_drain = complex(read_point(path, "rd"), read_point(path, "xd"))
+    z_transfer = complex(read_point(path, "rt"), read_point(path, "xt"))
+    r_nw = z_drain.real
+    eta_nw = abs(z_transfer) ** 2 / 50 / r_nw
+    r_p = r_nw / (1 - eta_nw)
+
+    # the stack: pa output, its efficiency, and what the VCO's share of the rail costs
+    p_pa = pa_power(i_2f, r_nw)
+    p_model = p_pa * network_efficiency(r_nw, r_p)
+    eta_pa = p_pa / (i_dc * (vdd - v_ct))
+    eta_stack = stack_efficiency(eta_pa, v_ct, vdd)
+
+    print(f"idc_ma = {i_dc * 1e3:.4f}")
+    print(f"i2f_ma = {i_2f * 1e3:.4f}")
+    print(f"i2f_ratio = {i_2f / i_dc:.4f}")
+    print(f"vct_v = {v_ct:.4f}")
+    print(f"rnw_ohm = {r_nw:.2f}")
+    print(f"rp_ohm = {r_p:.2f}")
+    print(f"eta_nw = {eta_nw:.4f}")
+    print(f"eta_pa = {eta_pa:.4f}")
+    print(f"eta_stack = {eta_stack:.4f}")
+    print(f"eff_model_pct = {100 * p_model / p_dc:.3f}")
+    print(f"pout_model_dbm = {dbm(p_model):.3f}")
+    print(f"pout_tx_dbm = {dbm(p_transistors):.3f}")
+    print(f"pout_error_db = {power_error_db(p_model, p_transistors):.3f}")
+
+
+if __name__ == "__main__":
+    started = os.times()
+    main()
+    used = os.times()
+    cpu = (used.children_user + used.children_system + used.user + used.system
+           - started.children_user - started.children_system - started.user - started.system)
+    print(f"model_cpu_s = {cpu:.1f}")

@@ -1,0 +1,1 @@
+.param div_pwr0=5 div_pwr1=3 div_pwr3=0
