@@ -38,11 +38,11 @@ C {lab_pin.sym} 620 -190 0 1 {name=lS2d lab=tail}
 C {lab_pin.sym} 580 -160 0 0 {name=lS2g lab=pwr1}
 C {lab_pin.sym} 620 -130 0 1 {name=lS2s lab=d2}
 C {lab_pin.sym} 620 -160 0 1 {name=lS2b lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -400 0 0 {name=C0 W=40.5 L=40.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -400 0 0 {name=C0 W=34 L=34 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 -430 0 0 {name=lC0t lab=tail}
 C {lab_pin.sym} 0 -370 0 0 {name=lC0b lab=vss}
-T {ctail 1.5 pf per mA, switched with the current} 40 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -400 0 0 {name=C1 W=20.2 L=20.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {base segment small, so that g2 > 2 wlo ctail at the lowest code; the switched segments restore the top code} 40 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -400 0 0 {name=C1 W=23.85 L=23.85 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 300 -430 0 0 {name=lC1t lab=tail}
 C {lab_pin.sym} 300 -370 0 0 {name=lC1b lab=n1}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=T1 L=0.15 W=60 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -51,7 +51,7 @@ C {lab_pin.sym} 280 -300 0 0 {name=lT1g lab=pwr0}
 C {lab_pin.sym} 320 -270 0 1 {name=lT1s lab=vss}
 C {lab_pin.sym} 320 -300 0 1 {name=lT1b lab=vss}
 T {5 ohm against 80 ohm at 2f} 340 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -400 0 0 {name=C2 W=28.6 L=28.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -400 0 0 {name=C2 W=33.75 L=33.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 600 -430 0 0 {name=lC2t lab=tail}
 C {lab_pin.sym} 600 -370 0 0 {name=lC2b lab=n2}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=T2 L=0.15 W=100 nf=20 mult=1 model=nfet_01v8 spiceprefix=X}
