@@ -368,3 +368,65 @@ shifts the pair's common mode and so V(tail)), so the steps show the coupled
 modes rather than one loop each. A slower headroom loop also delays the start
 at the top code past the settling row. None was kept. Both loops settle from
 their steps with at most 5 % overshoot at tt, and the separation stays listed.
+
+Class C and a ringing tail at the lowest power code
+---------------------------------------------------
+
+At the lowest power code g2/(2 wLO Ctail) read 0.98 at tt and 0.89 at
+fast_cold, and after a vg step V(tail) rang on by 12 % of the step at
+fast_cold. The always-on Ctail segment had been sized at 1.5 pF per mA for the
+top code, so at the lowest code it outweighed the PA's g2, and it left a mode
+near 31 MHz, seen on V(tail) and V(ct) after either step, weakly damped at
+fast_cold. The always-on segment went from 40.5 to 34 um a side and the two
+switched segments grew (23.85 and 33.75 um) to keep the top code's total. At
+the lowest code the ratio is then 1.30 at tt and 1.17 at fast_cold, the ring
+2.4 % at fast_cold, and tx at tt is unchanged (−0.74 dBm, 12.6 %). These are
+settle runs at every corner at both end codes and tx runs at tt and fast_cold
+on the extracted core.
+
+Pair headroom and the PA's peak when cold
+-----------------------------------------
+
+The plan's review asks for the pair's least VDS to reach 50 mV at tt and 0 V
+everywhere, and for the PA's peak VDS to stay under 2.0 V. Within the present
+topology, tx runs (extracted core, no mismatch samples) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - pair least VDS, tt and fast_cold
+     - PA peak, fast_cold
+     - efficiency, tt and fast_hot
+   * - as built
+     - 0.039 and −0.005 V
+     - 2.016 V
+     - 12.66 and 8.47 %
+   * - vtref 0.15 V
+     - 0.048 V, fast_cold dead
+     - —
+     - 13.38 %, fast_cold −76.5 dBm
+   * - vtref 0.18 V
+     - 0.048 and −0.001 V
+     - 2.004 V
+     - 13.03 and 8.17 %
+   * - vtref 0.17 V, Cm 15.75 um
+     - 0.052 and −0.010 V
+     - 2.007 V
+     - 13.08 %
+   * - Cm 15.75 um
+     - 0.039 and −0.005 V
+     - 1.983 V
+     - 12.57 and 8.53 %
+
+With vtref at 0.15 V the tail collapses at fast_cold. When cold, any extra
+headroom is taken up by a larger tank, because the pair limits the amplitude
+by entering triode (1.10 to 1.18 V differential against 2·(V(ct) − V(tail))),
+so the least VDS stays between −1 and −15 mV whatever vtref is. Only a
+top-code current that falls when cold can meet that target, and it is listed.
+A larger match capacitor meets the PA's peak, but with the first Ctail it made
+both loops ring more at fast_cold and the lowest code (headroom ring 6.2 %
+against 5 %), so it was not kept then. With the smaller base Ctail segment
+it rings no more (headroom ring 0.7 %, bias ring 2.9 % at fast_cold and the
+lowest code) and the PA peaks at 1.983 V at fast_cold, so the match capacitor
+is now 15.75 um a side.

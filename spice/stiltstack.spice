@@ -13,7 +13,7 @@ xc vdd vss en iref pwr0 pwr1 bank0 bank1 bank2 bank3 div0 div1 div2 vtune vmod r
 xcore tp tn ct pa_d tail vg vgpa nb en pwr0 pwr1 bank0 bank1 bank2 bank3 div0 div1 div2 vtune vmod vdd vss core
 xltank tp tn ct vss ltank
 xlpa vdd pa_d vss lpa
-xcm pa_d rfout sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1 m=1
+xcm pa_d rfout sky130_fd_pr__cap_mim_m3_1 W=15.75 L=15.75 MF=1 m=1
 
 xbias iref en nb vtref vctref ib1 ib2 vg_ota vgpa_ota vdd vss bias
 xotab vtref tail_ota vg_ota ib1 vdd vss ota_bias
