@@ -40,8 +40,13 @@ build/extracted/core_merged.spice: build/layout/core.gds layout/merge_fingers.py
 plot: build/layout/core.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/core.gds doc/plots/core_layout.png
 
-tx settle tune loops: netlist extract pydeps
-	signoff sim $(CONFIG) $@ --corner tt
+# the nominal cell only; its figures are printed and judged by make signoff, so a
+# missed row does not fail here, only a bench that printed no figures
+tx settle tune loops model: netlist extract pydeps
+	@mkdir -p build
+	@signoff sim $(CONFIG) $@ --corner tt --samples 0 --out build/signoff/$@ | tee build/$@.log; \
+	grep -q '^$@ tt[^:]*: [a-z_0-9]*=[-0-9]' build/$@.log || \
+	  { echo "$@: no figures printed, see build/$@.log"; exit 1; }
 
 check: netlist pydeps
 	$(PYTHON) -m pytest -q tests

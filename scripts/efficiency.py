@@ -29,6 +29,8 @@ def efficiency_pct(p_out, p_dc):
         raise ValueError(f"dc power {p_dc:g} W is not positive (check the sign of the supply current)")
     if p_out < 0:
         raise ValueError(f"output power {p_out:g} W is negative")
+    if p_out > p_dc:
+        raise ValueError(f"output power {p_out:g} W exceeds the dc power {p_dc:g} W, so one of them is wrong")
     return 100 * p_out / p_dc
 
 

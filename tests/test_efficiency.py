@@ -31,7 +31,8 @@ def test_dc_power_window():
 
 def test_efficiency_both_orders():
     assert efficiency_pct(0.87e-3, 5.4e-3) == pytest.approx(16.111, rel=1e-4)
-    assert efficiency_pct(5.4e-3, 0.87e-3) == pytest.approx(620.69, rel=1e-4)
+    with pytest.raises(ValueError, match="exceeds the dc power"):
+        efficiency_pct(5.4e-3, 0.87e-3)
 
 
 def test_efficiency_rejects_bad_power():
