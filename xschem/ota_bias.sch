@@ -24,8 +24,8 @@ C {iopin.sym} -120 280 0 1 {name=p6 lab=vss}
 C {lab_wire.sym} 400 -80 0 0 {name=l1 lab=src}
 C {lab_pin.sym} 540 0 0 1 {name=l2 lab=inn}
 C {lab_wire.sym} 260 120 0 0 {name=l3 lab=d1}
-N -120 -280 560 -280 {}
-N -120 280 560 280 {}
+N -120 -280 350 -280 {}
+N -120 280 480 280 {}
 N 350 -210 350 -280 {}
 N 350 -180 350 -210 {}
 N -120 -180 310 -180 {}
