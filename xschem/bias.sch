@@ -4,250 +4,267 @@ K {}
 V {}
 S {}
 E {}
-T {the boost runs from enable until nb is about 90 mv short of its final value, and then leaves nb to iref} 0 -240 0 0 0.3 0.3 {}
-T {vtref = vdd/9 and vctref = 7/18 vdd, and the string stays on when en is low} 0 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=nb}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=en}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=iref}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {iref switch, 20 mv at 10 ua} -60 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=0.5 W=3.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=nb}
-C {lab_pin.sym} 380 0 0 0 {name=l6 lab=nb}
-C {lab_pin.sym} 420 30 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} 420 0 0 1 {name=l8 lab=vss}
-T {tail mirror unit, carries iref} 340 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 L=0.5 W=3.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=ib1}
-C {lab_pin.sym} 780 0 0 0 {name=l10 lab=nb}
-C {lab_pin.sym} 820 30 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 820 0 0 1 {name=l12 lab=vss}
-T {1:1 copy into the pmos bias} 740 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4 L=0.35 W=7 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=vdd}
-C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=ib1}
-C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=ib1}
-C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=vdd}
-T {pmos unit, 10 ua, small gate for a fast start} 1140 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=M5 L=0.35 W=3.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 230 0 1 {name=l17 lab=vdd}
-C {lab_pin.sym} -20 260 0 0 {name=l18 lab=ib1}
-C {lab_pin.sym} 20 290 0 1 {name=l19 lab=ib2}
-C {lab_pin.sym} 20 260 0 1 {name=l20 lab=vdd}
-T {half unit, 6 ua} -60 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 260 0 0 {name=M6 L=0.5 W=14 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 230 0 1 {name=l21 lab=ib2}
-C {lab_pin.sym} 380 260 0 0 {name=l22 lab=ib2}
-C {lab_pin.sym} 420 290 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} 420 260 0 1 {name=l24 lab=vss}
-T {nmos unit, vdsat 0.06 v} 340 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 260 0 0 {name=M7 L=0.5 W=3.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 230 0 1 {name=l25 lab=kd}
-C {lab_pin.sym} 780 260 0 0 {name=l26 lab=nb}
-C {lab_pin.sym} 820 290 0 1 {name=l27 lab=vss}
-C {lab_pin.sym} 820 260 0 1 {name=l28 lab=vss}
-T {detector, same as the tail unit} 740 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 260 0 0 {name=M8 L=6 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 230 0 1 {name=l29 lab=vdd}
-C {lab_pin.sym} 1180 260 0 0 {name=l30 lab=enb}
-C {lab_pin.sym} 1220 290 0 1 {name=l31 lab=kd}
-C {lab_pin.sym} 1220 260 0 1 {name=l32 lab=vdd}
-T {1.4 to 2.5 ua, trips 90 mv below the final nb} 1140 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 490 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} -20 520 0 0 {name=l34 lab=kd}
-C {lab_pin.sym} 20 550 0 1 {name=l35 lab=kb}
-C {lab_pin.sym} 20 520 0 1 {name=l36 lab=vdd}
-T {detector inverter} -60 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 520 0 0 {name=M10 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 490 0 1 {name=l37 lab=kb}
-C {lab_pin.sym} 380 520 0 0 {name=l38 lab=kd}
-C {lab_pin.sym} 420 550 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 420 520 0 1 {name=l40 lab=vss}
-T {detector inverter} 340 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 520 0 0 {name=M11 L=0.5 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 490 0 1 {name=l41 lab=vdd}
-C {lab_pin.sym} 780 520 0 0 {name=l42 lab=kb}
-C {lab_pin.sym} 820 550 0 1 {name=l43 lab=nb}
-C {lab_pin.sym} 820 520 0 1 {name=l44 lab=vdd}
-T {90 to 170 ua into nb} 740 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 520 0 0 {name=M12 L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 490 0 1 {name=l45 lab=ib1}
-C {lab_pin.sym} 1180 520 0 0 {name=l46 lab=kd}
-C {lab_pin.sym} 1220 550 0 1 {name=l47 lab=vss}
-C {lab_pin.sym} 1220 520 0 1 {name=l48 lab=vss}
-T {pulls ib1 off the rail} 1140 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 750 0 1 {name=l49 lab=vdd}
-C {lab_pin.sym} -20 780 0 0 {name=l50 lab=kb}
-C {lab_pin.sym} 20 810 0 1 {name=l51 lab=kc}
-C {lab_pin.sym} 20 780 0 1 {name=l52 lab=vdd}
-T {boost buffer} -60 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 780 0 0 {name=M14 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 750 0 1 {name=l53 lab=kc}
-C {lab_pin.sym} 380 780 0 0 {name=l54 lab=kb}
-C {lab_pin.sym} 420 810 0 1 {name=l55 lab=vss}
-C {lab_pin.sym} 420 780 0 1 {name=l56 lab=vss}
-T {boost buffer} 340 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 780 0 0 {name=M15 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 750 0 1 {name=l57 lab=vdd}
-C {lab_pin.sym} 780 780 0 0 {name=l58 lab=kc}
-C {lab_pin.sym} 820 810 0 1 {name=l59 lab=vgpa}
-C {lab_pin.sym} 820 780 0 1 {name=l60 lab=vss}
-T {vgpa pre-charge, stops a vt below vdd} 740 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 780 0 0 {name=M16 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 750 0 1 {name=l61 lab=vdd}
-C {lab_pin.sym} 1180 780 0 0 {name=l62 lab=en}
-C {lab_pin.sym} 1220 810 0 1 {name=l63 lab=enb}
-C {lab_pin.sym} 1220 780 0 1 {name=l64 lab=vdd}
-T {enable inverter} 1140 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=M17 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1010 0 1 {name=l65 lab=enb}
-C {lab_pin.sym} -20 1040 0 0 {name=l66 lab=en}
-C {lab_pin.sym} 20 1070 0 1 {name=l67 lab=vss}
-C {lab_pin.sym} 20 1040 0 1 {name=l68 lab=vss}
-T {enable inverter} -60 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1040 0 0 {name=M18 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 1010 0 1 {name=l69 lab=iref}
-C {lab_pin.sym} 380 1040 0 0 {name=l70 lab=enb}
-C {lab_pin.sym} 420 1070 0 1 {name=l71 lab=vss}
-C {lab_pin.sym} 420 1040 0 1 {name=l72 lab=vss}
-T {sinks iref when off} 340 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1040 0 0 {name=M19 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 1010 0 1 {name=l73 lab=nb}
-C {lab_pin.sym} 780 1040 0 0 {name=l74 lab=enb}
-C {lab_pin.sym} 820 1070 0 1 {name=l75 lab=vss}
-C {lab_pin.sym} 820 1040 0 1 {name=l76 lab=vss}
-T {off} 740 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1040 0 0 {name=M20 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1010 0 1 {name=l77 lab=kd}
-C {lab_pin.sym} 1180 1040 0 0 {name=l78 lab=enb}
-C {lab_pin.sym} 1220 1070 0 1 {name=l79 lab=vss}
-C {lab_pin.sym} 1220 1040 0 1 {name=l80 lab=vss}
-T {off, holds the boost off} 1140 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=M21 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1270 0 1 {name=l81 lab=vdd}
-C {lab_pin.sym} -20 1300 0 0 {name=l82 lab=en}
-C {lab_pin.sym} 20 1330 0 1 {name=l83 lab=ib1}
-C {lab_pin.sym} 20 1300 0 1 {name=l84 lab=vdd}
-T {off} -60 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1300 0 0 {name=M22 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 1270 0 1 {name=l85 lab=ib2}
-C {lab_pin.sym} 380 1300 0 0 {name=l86 lab=enb}
-C {lab_pin.sym} 420 1330 0 1 {name=l87 lab=vss}
-C {lab_pin.sym} 420 1300 0 1 {name=l88 lab=vss}
-T {off} 340 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1300 0 0 {name=M23 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 1270 0 1 {name=l89 lab=vg}
-C {lab_pin.sym} 780 1300 0 0 {name=l90 lab=enb}
-C {lab_pin.sym} 820 1330 0 1 {name=l91 lab=vss}
-C {lab_pin.sym} 820 1300 0 1 {name=l92 lab=vss}
-T {off} 740 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1300 0 0 {name=M24 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1270 0 1 {name=l93 lab=vgpa}
-C {lab_pin.sym} 1180 1300 0 0 {name=l94 lab=enb}
-C {lab_pin.sym} 1220 1330 0 1 {name=l95 lab=vss}
-C {lab_pin.sym} 1220 1300 0 1 {name=l96 lab=vss}
-T {off} 1140 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1560 0 0 {name=R1 W=1 L=56 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 0 1530 0 1 {name=l97 lab=r1}
-C {lab_pin.sym} 0 1590 0 1 {name=l98 lab=vss}
-C {lab_pin.sym} -20 1560 0 0 {name=l99 lab=vss}
-T {20 kohm unit, equal units for the ratio} -60 1620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 1560 0 0 {name=R2 W=1 L=56 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 400 1530 0 1 {name=l100 lab=vtref}
-C {lab_pin.sym} 400 1590 0 1 {name=l101 lab=r1}
-C {lab_pin.sym} 380 1560 0 0 {name=l102 lab=vss}
-T {20 kohm unit, equal units for the ratio} 340 1620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 1560 0 0 {name=R3 W=1 L=56 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 800 1530 0 1 {name=l103 lab=r3}
-C {lab_pin.sym} 800 1590 0 1 {name=l104 lab=vtref}
-C {lab_pin.sym} 780 1560 0 0 {name=l105 lab=vss}
-T {20 kohm unit, equal units for the ratio} 740 1620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 1560 0 0 {name=R4 W=1 L=56 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 1200 1530 0 1 {name=l106 lab=r4}
-C {lab_pin.sym} 1200 1590 0 1 {name=l107 lab=r3}
-C {lab_pin.sym} 1180 1560 0 0 {name=l108 lab=vss}
-T {20 kohm unit, equal units for the ratio} 1140 1620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1820 0 0 {name=R5 W=1 L=56 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 0 1790 0 1 {name=l109 lab=r5}
-C {lab_pin.sym} 0 1850 0 1 {name=l110 lab=r4}
-C {lab_pin.sym} -20 1820 0 0 {name=l111 lab=vss}
-T {20 kohm unit, equal units for the ratio} -60 1880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 1820 0 0 {name=R6 W=1 L=56 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 400 1790 0 1 {name=l112 lab=r6}
-C {lab_pin.sym} 400 1850 0 1 {name=l113 lab=r5}
-C {lab_pin.sym} 380 1820 0 0 {name=l114 lab=vss}
-T {20 kohm unit, equal units for the ratio} 340 1880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 1820 0 0 {name=R7 W=1 L=56 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 800 1790 0 1 {name=l115 lab=vctref}
-C {lab_pin.sym} 800 1850 0 1 {name=l116 lab=r6}
-C {lab_pin.sym} 780 1820 0 0 {name=l117 lab=vss}
-T {20 kohm unit, equal units for the ratio} 740 1880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 1820 0 0 {name=R8 W=1 L=56 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 1200 1790 0 1 {name=l118 lab=r8}
-C {lab_pin.sym} 1200 1850 0 1 {name=l119 lab=vctref}
-C {lab_pin.sym} 1180 1820 0 0 {name=l120 lab=vss}
-T {20 kohm unit, equal units for the ratio} 1140 1880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 2080 0 0 {name=R9 W=1 L=56 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 0 2050 0 1 {name=l121 lab=r9}
-C {lab_pin.sym} 0 2110 0 1 {name=l122 lab=r8}
-C {lab_pin.sym} -20 2080 0 0 {name=l123 lab=vss}
-T {20 kohm unit, equal units for the ratio} -60 2140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 2080 0 0 {name=R10 W=1 L=56 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 400 2050 0 1 {name=l124 lab=r10}
-C {lab_pin.sym} 400 2110 0 1 {name=l125 lab=r9}
-C {lab_pin.sym} 380 2080 0 0 {name=l126 lab=vss}
-T {20 kohm unit, equal units for the ratio} 340 2140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 2080 0 0 {name=R11 W=1 L=56 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 800 2050 0 1 {name=l127 lab=r11}
-C {lab_pin.sym} 800 2110 0 1 {name=l128 lab=r10}
-C {lab_pin.sym} 780 2080 0 0 {name=l129 lab=vss}
-T {20 kohm unit, equal units for the ratio} 740 2140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 2080 0 0 {name=R12 W=1 L=56 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 1200 2050 0 1 {name=l130 lab=r12}
-C {lab_pin.sym} 1200 2110 0 1 {name=l131 lab=r11}
-C {lab_pin.sym} 1180 2080 0 0 {name=l132 lab=vss}
-T {20 kohm unit, equal units for the ratio} 1140 2140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 2340 0 0 {name=R13 W=1 L=56 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 0 2310 0 1 {name=l133 lab=r13}
-C {lab_pin.sym} 0 2370 0 1 {name=l134 lab=r12}
-C {lab_pin.sym} -20 2340 0 0 {name=l135 lab=vss}
-T {20 kohm unit, equal units for the ratio} -60 2400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 2340 0 0 {name=R14 W=1 L=56 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 400 2310 0 1 {name=l136 lab=r14}
-C {lab_pin.sym} 400 2370 0 1 {name=l137 lab=r13}
-C {lab_pin.sym} 380 2340 0 0 {name=l138 lab=vss}
-T {20 kohm unit, equal units for the ratio} 340 2400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 2340 0 0 {name=R15 W=1 L=56 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 800 2310 0 1 {name=l139 lab=r15}
-C {lab_pin.sym} 800 2370 0 1 {name=l140 lab=r14}
-C {lab_pin.sym} 780 2340 0 0 {name=l141 lab=vss}
-T {20 kohm unit, equal units for the ratio} 740 2400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 2340 0 0 {name=R16 W=1 L=56 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 1200 2310 0 1 {name=l142 lab=r16}
-C {lab_pin.sym} 1200 2370 0 1 {name=l143 lab=r15}
-C {lab_pin.sym} 1180 2340 0 0 {name=l144 lab=vss}
-T {20 kohm unit, equal units for the ratio} 1140 2400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 2600 0 0 {name=R17 W=1 L=56 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 0 2570 0 1 {name=l145 lab=r17}
-C {lab_pin.sym} 0 2630 0 1 {name=l146 lab=r16}
-C {lab_pin.sym} -20 2600 0 0 {name=l147 lab=vss}
-T {20 kohm unit, equal units for the ratio} -60 2660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 2600 0 0 {name=R18 W=1 L=56 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 400 2570 0 1 {name=l148 lab=vdd}
-C {lab_pin.sym} 400 2630 0 1 {name=l149 lab=r17}
-C {lab_pin.sym} 380 2600 0 0 {name=l150 lab=vss}
-T {20 kohm unit, equal units for the ratio} 340 2660 0 0 0.2 0.2 {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=iref}
-C {ipin.sym} -400 20 0 0 {name=p2 lab=en}
-C {opin.sym} -400 40 0 0 {name=p3 lab=nb}
-C {opin.sym} -400 60 0 0 {name=p4 lab=vtref}
-C {opin.sym} -400 80 0 0 {name=p5 lab=vctref}
-C {opin.sym} -400 100 0 0 {name=p6 lab=ib1}
-C {opin.sym} -400 120 0 0 {name=p7 lab=ib2}
-C {iopin.sym} -400 140 0 0 {name=p8 lab=vg}
-C {iopin.sym} -400 160 0 0 {name=p9 lab=vgpa}
-C {iopin.sym} -400 180 0 0 {name=p10 lab=vdd}
-C {iopin.sym} -400 200 0 0 {name=p11 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -40 -650 2 1 {name=M1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {iref switch, 20 mv at 10 ua} -10 -735 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 180 -380 0 1 {name=M2 L=0.5 W=3.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {tail mirror unit, carries iref} 180 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 -380 0 0 {name=M3 L=0.5 W=3.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {1:1 copy into the pmos bias} 390 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 -680 0 1 {name=M4 L=0.35 W=7 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {pmos unit, 10 ua, small gate for a fast start} 650 -600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -680 0 0 {name=M5 L=0.35 W=3.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {half unit, 6 ua} 930 -770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -380 0 0 {name=M6 L=0.5 W=14 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {nmos unit, vdsat 0.06 v} 930 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 340 0 0 {name=M7 L=0.5 W=3.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {detector, same as the tail unit} 230 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M8 L=6 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {1.4 to 2.5 ua, trips 90 mv below the final nb} 30 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 460 0 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {detector inverter} 490 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 340 0 0 {name=M10 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {detector inverter} 490 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 140 -680 0 0 {name=M11 L=0.5 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {90 to 170 ua into nb} 170 -740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 540 -470 0 0 {name=M12 L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {pulls ib1 off the rail} 570 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 660 0 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {boost buffer} 690 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 340 0 0 {name=M14 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {boost buffer} 690 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 820 170 0 0 {name=M15 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {vgpa pre-charge, stops a vt below vdd} 850 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -160 0 0 0 {name=M16 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {enable inverter} -130 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -160 340 0 0 {name=M17 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {enable inverter} -130 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -220 -670 0 0 {name=M18 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {sinks iref when off} -190 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 20 -470 0 0 {name=M19 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {off} 50 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 340 0 0 {name=M20 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {off, holds the boost off} 30 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -680 0 0 {name=M21 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {off} 430 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 -470 0 0 {name=M22 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {off} 1050 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 340 0 0 {name=M23 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {off} 1070 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 820 340 0 0 {name=M24 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {off} 850 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1760 -350 0 0 {name=R1 W=1 L=56 model=res_high_po spiceprefix=X}
+T {20 kohm unit, equal units for the ratio} 1860 -356 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1760 -410 0 0 {name=R2 W=1 L=56 model=res_high_po spiceprefix=X}
+T {20 kohm unit, equal units for the ratio} 1860 -416 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1760 -470 0 0 {name=R3 W=1 L=56 model=res_high_po spiceprefix=X}
+T {20 kohm unit, equal units for the ratio} 1860 -476 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1760 -530 0 0 {name=R4 W=1 L=56 model=res_high_po spiceprefix=X}
+T {20 kohm unit, equal units for the ratio} 1860 -536 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1760 -590 0 0 {name=R5 W=1 L=56 model=res_high_po spiceprefix=X}
+T {20 kohm unit, equal units for the ratio} 1860 -596 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1760 -650 0 0 {name=R6 W=1 L=56 model=res_high_po spiceprefix=X}
+T {20 kohm unit, equal units for the ratio} 1860 -656 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1760 -710 0 0 {name=R7 W=1 L=56 model=res_high_po spiceprefix=X}
+T {20 kohm unit, equal units for the ratio} 1860 -716 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1760 -770 0 0 {name=R8 W=1 L=56 model=res_high_po spiceprefix=X}
+T {20 kohm unit, equal units for the ratio} 1860 -776 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1760 -830 0 0 {name=R9 W=1 L=56 model=res_high_po spiceprefix=X}
+T {20 kohm unit, equal units for the ratio} 1860 -836 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1340 -350 0 0 {name=R10 W=1 L=56 model=res_high_po spiceprefix=X}
+T {20 kohm unit, equal units for the ratio} 1440 -356 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1340 -410 0 0 {name=R11 W=1 L=56 model=res_high_po spiceprefix=X}
+T {20 kohm unit, equal units for the ratio} 1440 -416 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1340 -470 0 0 {name=R12 W=1 L=56 model=res_high_po spiceprefix=X}
+T {20 kohm unit, equal units for the ratio} 1440 -476 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1340 -530 0 0 {name=R13 W=1 L=56 model=res_high_po spiceprefix=X}
+T {20 kohm unit, equal units for the ratio} 1440 -536 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1340 -590 0 0 {name=R14 W=1 L=56 model=res_high_po spiceprefix=X}
+T {20 kohm unit, equal units for the ratio} 1440 -596 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1340 -650 0 0 {name=R15 W=1 L=56 model=res_high_po spiceprefix=X}
+T {20 kohm unit, equal units for the ratio} 1440 -656 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1340 -710 0 0 {name=R16 W=1 L=56 model=res_high_po spiceprefix=X}
+T {20 kohm unit, equal units for the ratio} 1440 -716 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1340 -770 0 0 {name=R17 W=1 L=56 model=res_high_po spiceprefix=X}
+T {20 kohm unit, equal units for the ratio} 1440 -776 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1340 -830 0 0 {name=R18 W=1 L=56 model=res_high_po spiceprefix=X}
+T {20 kohm unit, equal units for the ratio} 1440 -836 0 0 0.2 0.2 {}
+T {the boost runs from enable until nb is about 90 mv short of its final value, and then leaves nb to iref} -340 -200 0 0 0.3 0.3 {}
+T {vtref = vdd/9 and vctref = 7/18 vdd, and the string stays on when en is low} 1300 -950 0 0 0.3 0.3 {}
+C {iopin.sym} -340 -760 0 1 {name=p1 lab=iref}
+C {ipin.sym} -340 170 0 0 {name=p2 lab=en}
+C {opin.sym} 1180 -680 0 0 {name=p3 lab=nb}
+C {opin.sym} 2120 -440 0 0 {name=p4 lab=vtref}
+C {opin.sym} 2120 -740 0 0 {name=p5 lab=vctref}
+C {opin.sym} 1180 -620 0 0 {name=p6 lab=ib1}
+C {opin.sym} 1180 -560 0 0 {name=p7 lab=ib2}
+C {iopin.sym} 1180 290 0 0 {name=p8 lab=vg}
+C {iopin.sym} 1180 250 0 0 {name=p9 lab=vgpa}
+C {iopin.sym} -420 -880 0 1 {name=p10 lab=vdd}
+C {iopin.sym} -420 560 0 1 {name=p11 lab=vss}
+C {lab_pin.sym} -240 -670 0 0 {name=l1 lab=enb}
+C {lab_pin.sym} -60 -650 0 0 {name=l2 lab=en}
+C {lab_pin.sym} 60 -650 0 1 {name=l3 lab=vss}
+C {lab_wire.sym} 160 -500 0 0 {name=l4 lab=nb}
+C {lab_pin.sym} 0 -470 0 0 {name=l5 lab=enb}
+C {lab_pin.sym} 120 -680 0 0 {name=l6 lab=kb}
+C {lab_pin.sym} 380 -680 0 0 {name=l7 lab=en}
+C {lab_pin.sym} 520 -470 0 0 {name=l8 lab=kd}
+C {lab_wire.sym} 620 -600 0 0 {name=l9 lab=ib1}
+C {lab_pin.sym} 1000 -470 0 0 {name=l10 lab=enb}
+C {lab_wire.sym} -60 120 0 0 {name=l11 lab=enb}
+C {lab_wire.sym} 100 170 0 0 {name=l12 lab=kd}
+C {lab_pin.sym} 180 340 0 0 {name=l13 lab=nb}
+C {lab_wire.sym} 540 170 0 0 {name=l14 lab=kb}
+C {lab_wire.sym} 740 170 0 0 {name=l15 lab=kc}
+C {lab_pin.sym} 920 170 0 1 {name=l16 lab=vss}
+C {lab_pin.sym} 800 340 0 0 {name=l17 lab=enb}
+C {lab_pin.sym} 1020 340 0 0 {name=l18 lab=enb}
+C {lab_pin.sym} 1340 -380 0 0 {name=l19 lab=r10}
+C {lab_pin.sym} 1340 -440 0 0 {name=l20 lab=r11}
+C {lab_pin.sym} 1340 -500 0 0 {name=l21 lab=r12}
+C {lab_pin.sym} 1340 -560 0 0 {name=l22 lab=r13}
+C {lab_pin.sym} 1340 -620 0 0 {name=l23 lab=r14}
+C {lab_pin.sym} 1340 -680 0 0 {name=l24 lab=r15}
+C {lab_pin.sym} 1340 -740 0 0 {name=l25 lab=r16}
+C {lab_pin.sym} 1340 -800 0 0 {name=l26 lab=r17}
+C {lab_pin.sym} 1760 -380 0 0 {name=l27 lab=r1}
+C {lab_pin.sym} 1760 -500 0 0 {name=l28 lab=r3}
+C {lab_pin.sym} 1760 -560 0 0 {name=l29 lab=r4}
+C {lab_pin.sym} 1760 -620 0 0 {name=l30 lab=r5}
+C {lab_pin.sym} 1760 -680 0 0 {name=l31 lab=r6}
+C {lab_pin.sym} 1760 -800 0 0 {name=l32 lab=r8}
+C {lab_wire.sym} 1680 -600 0 0 {name=l33 lab=r9}
+N -420 -880 -380 -880 {}
+N -380 -880 1340 -880 {}
+N 1340 -880 1340 -860 {}
+N -380 -880 -380 -100 {}
+N -380 -100 840 -100 {}
+N -200 -250 2160 -250 {}
+N 2160 -250 2160 560 {}
+N -420 560 2160 560 {}
+N -340 -760 -20 -760 {}
+N -20 -760 -20 -680 {}
+N -200 -700 -200 -760 {}
+N -200 -670 -200 -640 {}
+N -200 -640 -200 -250 {}
+N -20 -650 60 -650 {}
+N -20 -620 -20 -560 {}
+N -20 -560 160 -560 {}
+N 160 -650 160 -410 {}
+N 40 -500 40 -560 {}
+N 40 -470 40 -440 {}
+N 40 -440 40 -250 {}
+N 160 -380 160 -350 {}
+N 160 -350 160 -250 {}
+N 380 -380 380 -350 {}
+N 380 -350 380 -250 {}
+N 920 -380 920 -350 {}
+N 920 -350 920 -250 {}
+N 160 -680 160 -710 {}
+N 160 -710 160 -880 {}
+N 420 -680 420 -710 {}
+N 420 -710 420 -880 {}
+N 620 -680 620 -710 {}
+N 620 -710 620 -880 {}
+N 920 -680 920 -710 {}
+N 920 -710 920 -880 {}
+N 200 -380 230 -380 {}
+N 230 -380 340 -380 {}
+N 230 -380 230 -440 {}
+N 230 -440 160 -440 {}
+N 380 -410 380 -560 {}
+N 380 -560 620 -560 {}
+N 620 -560 620 -650 {}
+N 420 -650 420 -560 {}
+N 560 -500 560 -560 {}
+N 560 -470 560 -440 {}
+N 560 -440 560 -250 {}
+N 660 -680 690 -680 {}
+N 690 -680 880 -680 {}
+N 690 -680 690 -620 {}
+N 690 -620 620 -620 {}
+N 920 -650 920 -410 {}
+N 880 -380 860 -380 {}
+N 860 -380 860 -440 {}
+N 860 -440 920 -440 {}
+N 920 -560 1180 -560 {}
+N 1040 -500 1040 -560 {}
+N 1040 -470 1040 -440 {}
+N 1040 -440 1040 -250 {}
+N -180 0 -200 0 {}
+N -200 0 -200 340 {}
+N -200 340 -180 340 {}
+N -340 170 -200 170 {}
+N -140 30 -140 310 {}
+N -140 170 -60 170 {}
+N -20 0 -60 0 {}
+N -60 0 -60 340 {}
+N -60 340 -20 340 {}
+N 20 30 20 310 {}
+N 220 310 220 170 {}
+N 20 170 420 170 {}
+N 440 0 420 0 {}
+N 420 0 420 340 {}
+N 420 340 440 340 {}
+N 480 30 480 310 {}
+N 480 170 620 170 {}
+N 640 0 620 0 {}
+N 620 0 620 340 {}
+N 620 340 640 340 {}
+N 680 30 680 310 {}
+N 680 170 800 170 {}
+N 20 0 20 -30 {}
+N 20 -30 20 -100 {}
+N 480 0 480 -30 {}
+N 480 -30 480 -100 {}
+N 680 0 680 -30 {}
+N 680 -30 680 -100 {}
+N -140 0 -140 -30 {}
+N -140 -30 -140 -100 {}
+N 220 340 220 370 {}
+N 220 370 220 560 {}
+N 480 340 480 370 {}
+N 480 370 480 560 {}
+N 680 340 680 370 {}
+N 680 370 680 560 {}
+N -140 340 -140 370 {}
+N -140 370 -140 560 {}
+N 20 340 20 370 {}
+N 20 370 20 560 {}
+N 1060 340 1060 370 {}
+N 1060 370 1060 560 {}
+N 840 340 840 370 {}
+N 840 370 840 560 {}
+N 840 140 840 -100 {}
+N 840 170 920 170 {}
+N 840 200 840 310 {}
+N 840 250 1180 250 {}
+N 1060 310 1060 290 {}
+N 1060 290 1180 290 {}
+N 1320 -830 1270 -830 {}
+N 1270 -830 1270 -250 {}
+N 1320 -350 1270 -350 {}
+N 1320 -410 1270 -410 {}
+N 1320 -470 1270 -470 {}
+N 1320 -530 1270 -530 {}
+N 1320 -590 1270 -590 {}
+N 1320 -650 1270 -650 {}
+N 1320 -710 1270 -710 {}
+N 1320 -770 1270 -770 {}
+N 1740 -830 1690 -830 {}
+N 1690 -830 1690 -250 {}
+N 1740 -350 1690 -350 {}
+N 1740 -410 1690 -410 {}
+N 1740 -470 1690 -470 {}
+N 1740 -530 1690 -530 {}
+N 1740 -590 1690 -590 {}
+N 1740 -650 1690 -650 {}
+N 1740 -710 1690 -710 {}
+N 1740 -770 1690 -770 {}
+N 1340 -320 1340 -300 {}
+N 1340 -300 1680 -300 {}
+N 1680 -300 1680 -860 {}
+N 1680 -860 1760 -860 {}
+N 1760 -320 1760 -250 {}
+N 1760 -440 2120 -440 {}
+N 1760 -740 2120 -740 {}
