@@ -4,168 +4,280 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -240 0 0 {name=p1 lab=tp}
-C {iopin.sym} -400 -220 0 0 {name=p2 lab=tn}
-C {ipin.sym} -400 -200 0 0 {name=p3 lab=bank0}
-C {ipin.sym} -400 -180 0 0 {name=p4 lab=bank1}
-C {ipin.sym} -400 -160 0 0 {name=p5 lab=bank2}
-C {ipin.sym} -400 -150 0 0 {name=p8 lab=bank3}
-C {iopin.sym} -400 -140 0 0 {name=p6 lab=vdd}
-C {iopin.sym} -400 -120 0 0 {name=p7 lab=vss}
-T {bit 0} 0 -420 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=Cp0 model=cap_mim_m3_1 W=10.2 L=10.2 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 -330 0 1 {name=l1 lab=tp}
-C {lab_pin.sym} 0 -270 0 1 {name=l2 lab=plate_p0}
-T {0.21 pf, 0.11 pf differential step, 1.3 % in frequency} 30 -308 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 450 -300 0 0 {name=Cn0 model=cap_mim_m3_1 W=10.2 L=10.2 MF=1 spiceprefix=X}
-C {lab_pin.sym} 450 -330 0 1 {name=l3 lab=tn}
-C {lab_pin.sym} 450 -270 0 1 {name=l4 lab=plate_n0}
-T {0.21 pf, 0.11 pf differential step, 1.3 % in frequency} 480 -308 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=Msw0 L=0.15 W=40 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -130 0 1 {name=l5 lab=plate_p0}
-C {lab_pin.sym} 180 -100 0 0 {name=l6 lab=bank0}
-C {lab_pin.sym} 220 -70 0 1 {name=l7 lab=plate_n0}
-C {lab_pin.sym} 220 -100 0 1 {name=l8 lab=vss}
-T {23 ohm on, q above 50 with the lsb caps} 330 -108 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 120 0 0 {name=Rp0 W=0.35 L=21 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 90 0 1 {name=l9 lab=plate_p0}
-C {lab_pin.sym} 0 150 0 1 {name=l10 lab=bias0}
-C {lab_pin.sym} -20 120 0 0 {name=l11 lab=vss}
-T {22k, an off plate costs under 1 % of rp} 30 112 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 450 120 0 0 {name=Rn0 W=0.35 L=21 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 450 90 0 1 {name=l12 lab=plate_n0}
-C {lab_pin.sym} 450 150 0 1 {name=l13 lab=bias0}
-C {lab_pin.sym} 430 120 0 0 {name=l14 lab=vss}
-T {22k, an off plate costs under 1 % of rp} 480 112 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 320 0 0 {name=Mup0 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 290 0 1 {name=l15 lab=vdd}
-C {lab_pin.sym} 180 320 0 0 {name=l16 lab=bank0}
-C {lab_pin.sym} 220 350 0 1 {name=l17 lab=bias0}
-C {lab_pin.sym} 220 320 0 1 {name=l18 lab=vdd}
-T {plates to vdd when off} 330 312 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 480 0 0 {name=Mdn0 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 450 0 1 {name=l19 lab=bias0}
-C {lab_pin.sym} 180 480 0 0 {name=l20 lab=bank0}
-C {lab_pin.sym} 220 510 0 1 {name=l21 lab=vss}
-C {lab_pin.sym} 220 480 0 1 {name=l22 lab=vss}
-T {plates to ground when on} 330 472 0 0 0.3 0.3 {}
-T {bit 1} 900 -420 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -300 0 0 {name=Cp1 model=cap_mim_m3_1 W=10.2 L=10.2 MF=2 spiceprefix=X}
-C {lab_pin.sym} 900 -330 0 1 {name=l23 lab=tp}
-C {lab_pin.sym} 900 -270 0 1 {name=l24 lab=plate_p1}
-T {two lsb units} 930 -308 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1350 -300 0 0 {name=Cn1 model=cap_mim_m3_1 W=10.2 L=10.2 MF=2 spiceprefix=X}
-C {lab_pin.sym} 1350 -330 0 1 {name=l25 lab=tn}
-C {lab_pin.sym} 1350 -270 0 1 {name=l26 lab=plate_n1}
-T {two lsb units} 1380 -308 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -100 0 0 {name=Msw1 L=0.15 W=40 nf=10 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 -130 0 1 {name=l27 lab=plate_p1}
-C {lab_pin.sym} 1080 -100 0 0 {name=l28 lab=bank1}
-C {lab_pin.sym} 1120 -70 0 1 {name=l29 lab=plate_n1}
-C {lab_pin.sym} 1120 -100 0 1 {name=l30 lab=vss}
-T {two lsb switches} 1230 -108 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 900 120 0 0 {name=Rp1 W=0.35 L=21 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 900 90 0 1 {name=l31 lab=plate_p1}
-C {lab_pin.sym} 900 150 0 1 {name=l32 lab=bias1}
-C {lab_pin.sym} 880 120 0 0 {name=l33 lab=vss}
-T {22k, an off plate costs under 1 % of rp} 930 112 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 1350 120 0 0 {name=Rn1 W=0.35 L=21 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1350 90 0 1 {name=l34 lab=plate_n1}
-C {lab_pin.sym} 1350 150 0 1 {name=l35 lab=bias1}
-C {lab_pin.sym} 1330 120 0 0 {name=l36 lab=vss}
-T {22k, an off plate costs under 1 % of rp} 1380 112 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 320 0 0 {name=Mup1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 290 0 1 {name=l37 lab=vdd}
-C {lab_pin.sym} 1080 320 0 0 {name=l38 lab=bank1}
-C {lab_pin.sym} 1120 350 0 1 {name=l39 lab=bias1}
-C {lab_pin.sym} 1120 320 0 1 {name=l40 lab=vdd}
-T {plates to vdd when off} 1230 312 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 480 0 0 {name=Mdn1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 450 0 1 {name=l41 lab=bias1}
-C {lab_pin.sym} 1080 480 0 0 {name=l42 lab=bank1}
-C {lab_pin.sym} 1120 510 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 1120 480 0 1 {name=l44 lab=vss}
-T {plates to ground when on} 1230 472 0 0 0.3 0.3 {}
-T {bit 2} 1800 -420 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -300 0 0 {name=Cp2 model=cap_mim_m3_1 W=10.2 L=10.2 MF=4 spiceprefix=X}
-C {lab_pin.sym} 1800 -330 0 1 {name=l45 lab=tp}
-C {lab_pin.sym} 1800 -270 0 1 {name=l46 lab=plate_p2}
-T {four lsb units} 1830 -308 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 -300 0 0 {name=Cn2 model=cap_mim_m3_1 W=10.2 L=10.2 MF=4 spiceprefix=X}
-C {lab_pin.sym} 2250 -330 0 1 {name=l47 lab=tn}
-C {lab_pin.sym} 2250 -270 0 1 {name=l48 lab=plate_n2}
-T {four lsb units} 2280 -308 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -100 0 0 {name=Msw2 L=0.15 W=40 nf=10 mult=4 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 -130 0 1 {name=l49 lab=plate_p2}
-C {lab_pin.sym} 1980 -100 0 0 {name=l50 lab=bank2}
-C {lab_pin.sym} 2020 -70 0 1 {name=l51 lab=plate_n2}
-C {lab_pin.sym} 2020 -100 0 1 {name=l52 lab=vss}
-T {four lsb switches} 2130 -108 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 120 0 0 {name=Rp2 W=0.35 L=21 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1800 90 0 1 {name=l53 lab=plate_p2}
-C {lab_pin.sym} 1800 150 0 1 {name=l54 lab=bias2}
-C {lab_pin.sym} 1780 120 0 0 {name=l55 lab=vss}
-T {22k, an off plate costs under 1 % of rp} 1830 112 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 2250 120 0 0 {name=Rn2 W=0.35 L=21 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2250 90 0 1 {name=l56 lab=plate_n2}
-C {lab_pin.sym} 2250 150 0 1 {name=l57 lab=bias2}
-C {lab_pin.sym} 2230 120 0 0 {name=l58 lab=vss}
-T {22k, an off plate costs under 1 % of rp} 2280 112 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 320 0 0 {name=Mup2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 290 0 1 {name=l59 lab=vdd}
-C {lab_pin.sym} 1980 320 0 0 {name=l60 lab=bank2}
-C {lab_pin.sym} 2020 350 0 1 {name=l61 lab=bias2}
-C {lab_pin.sym} 2020 320 0 1 {name=l62 lab=vdd}
-T {plates to vdd when off} 2130 312 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 480 0 0 {name=Mdn2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 450 0 1 {name=l63 lab=bias2}
-C {lab_pin.sym} 1980 480 0 0 {name=l64 lab=bank2}
-C {lab_pin.sym} 2020 510 0 1 {name=l65 lab=vss}
-C {lab_pin.sym} 2020 480 0 1 {name=l66 lab=vss}
-T {plates to ground when on} 2130 472 0 0 0.3 0.3 {}
-T {bit 3} 2700 -420 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 -300 0 0 {name=Cp3 model=cap_mim_m3_1 W=10.2 L=10.2 MF=8 spiceprefix=X}
-C {lab_pin.sym} 2700 -330 0 1 {name=l71 lab=tp}
-C {lab_pin.sym} 2700 -270 0 1 {name=l72 lab=plate_p3}
-T {eight lsb units} 2730 -308 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3150 -300 0 0 {name=Cn3 model=cap_mim_m3_1 W=10.2 L=10.2 MF=8 spiceprefix=X}
-C {lab_pin.sym} 3150 -330 0 1 {name=l73 lab=tn}
-C {lab_pin.sym} 3150 -270 0 1 {name=l74 lab=plate_n3}
-T {eight lsb units} 3180 -308 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 -100 0 0 {name=Msw3 L=0.15 W=40 nf=10 mult=8 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2920 -130 0 1 {name=l75 lab=plate_p3}
-C {lab_pin.sym} 2880 -100 0 0 {name=l76 lab=bank3}
-C {lab_pin.sym} 2920 -70 0 1 {name=l77 lab=plate_n3}
-C {lab_pin.sym} 2920 -100 0 1 {name=l78 lab=vss}
-T {eight lsb switches} 3030 -108 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 2700 120 0 0 {name=Rp3 W=0.35 L=21 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2700 90 0 1 {name=l79 lab=plate_p3}
-C {lab_pin.sym} 2700 150 0 1 {name=l80 lab=bias3}
-C {lab_pin.sym} 2680 120 0 0 {name=l81 lab=vss}
-T {22k, an off plate costs under 1 % of rp} 2730 112 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 3150 120 0 0 {name=Rn3 W=0.35 L=21 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 3150 90 0 1 {name=l82 lab=plate_n3}
-C {lab_pin.sym} 3150 150 0 1 {name=l83 lab=bias3}
-C {lab_pin.sym} 3130 120 0 0 {name=l84 lab=vss}
-T {22k, an off plate costs under 1 % of rp} 3180 112 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2900 320 0 0 {name=Mup3 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2920 290 0 1 {name=l85 lab=vdd}
-C {lab_pin.sym} 2880 320 0 0 {name=l86 lab=bank3}
-C {lab_pin.sym} 2920 350 0 1 {name=l87 lab=bias3}
-C {lab_pin.sym} 2920 320 0 1 {name=l88 lab=vdd}
-T {plates to vdd when off} 3030 312 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 480 0 0 {name=Mdn3 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2920 450 0 1 {name=l89 lab=bias3}
-C {lab_pin.sym} 2880 480 0 0 {name=l90 lab=bank3}
-C {lab_pin.sym} 2920 510 0 1 {name=l91 lab=vss}
-C {lab_pin.sym} 2920 480 0 1 {name=l92 lab=vss}
-T {plates to ground when on} 3030 472 0 0 0.3 0.3 {}
-T {fixed} 3700 -420 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 -300 0 0 {name=Cfix1 model=cap_mim_m3_1 W=19.4 L=19.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3700 -330 0 1 {name=l67 lab=tp}
-C {lab_pin.sym} 3700 -270 0 1 {name=l68 lab=tn}
-T {0.76 pf, sized with the extracted tank rails: top code near 2.55 ghz at slow_cold} 3730 -308 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 -300 0 0 {name=Cfix2 model=cap_mim_m3_1 W=19.4 L=19.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4000 -330 0 1 {name=l69 lab=tn}
-C {lab_pin.sym} 4000 -270 0 1 {name=l70 lab=tp}
-T {mirror of cfix1, one bottom plate a side} 4030 -308 0 0 0.3 0.3 {}
+C {iopin.sym} -300 100 0 1 {name=p1 lab=tp}
+C {iopin.sym} 1600 100 0 0 {name=p2 lab=tn}
+C {ipin.sym} -300 160 0 0 {name=p3 lab=bank0}
+C {ipin.sym} -300 200 0 0 {name=p4 lab=bank1}
+C {ipin.sym} -300 240 0 0 {name=p5 lab=bank2}
+C {ipin.sym} -300 280 0 0 {name=p6 lab=bank3}
+C {iopin.sym} -300 360 0 1 {name=p7 lab=vdd}
+C {iopin.sym} -300 400 0 1 {name=p8 lab=vss}
+T {bit 0} 20 120 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 240 0 0 {name=Cp0 model=cap_mim_m3_1 W=10.2 L=10.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 240 0 1 {name=Cn0 model=cap_mim_m3_1 W=10.2 L=10.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 630 330 0 0 {name=Msw0 L=0.15 W=40 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+N 0 210 100 210 {}
+N 1300 210 1200 210 {}
+N 100 270 100 300 {}
+N 100 300 220 300 {}
+N 220 300 650 300 {}
+N 1200 270 1200 300 {}
+N 1200 300 1080 300 {}
+N 1080 300 1080 390 {}
+N 650 360 650 390 {}
+N 650 390 1080 390 {}
+C {lab_wire.sym} 300 300 0 0 {name=l1 lab=plate_p0}
+C {lab_wire.sym} 750 390 0 0 {name=l2 lab=plate_n0}
+N 650 330 760 330 {}
+C {gnd.sym} 760 330 0 0 {name=l3 lab=vss global=false}
+C {sky130_fd_pr/res_high_po.sym} 220 480 0 0 {name=Rp0 W=0.35 L=21 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1080 480 0 1 {name=Rn0 W=0.35 L=21 model=res_high_po spiceprefix=X mult=1}
+N 220 300 220 450 {}
+N 1080 390 1080 450 {}
+N 200 480 170 480 {}
+C {gnd.sym} 170 480 0 0 {name=l4 lab=vss global=false}
+N 1100 480 1130 480 {}
+C {gnd.sym} 1130 480 0 0 {name=l5 lab=vss global=false}
+N 220 510 220 680 {}
+N 220 680 810 680 {}
+N 810 680 1080 680 {}
+N 1080 680 1080 510 {}
+C {lab_wire.sym} 550 680 0 0 {name=l6 lab=bias0}
+C {sky130_fd_pr/pfet_01v8.sym} 630 480 0 0 {name=Mup0 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 630 580 0 0 {name=Mdn0 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {vdd.sym} 650 450 0 0 {name=l7 lab=vdd global=false}
+N 650 480 760 480 {}
+C {vdd.sym} 760 480 0 0 {name=l8 lab=vdd global=false}
+N 650 610 650 640 {}
+C {gnd.sym} 650 640 0 0 {name=l9 lab=vss global=false}
+N 650 580 760 580 {}
+C {gnd.sym} 760 580 0 0 {name=l10 lab=vss global=false}
+N 650 510 650 530 {}
+N 650 530 650 550 {}
+N 650 530 810 530 {}
+N 810 530 810 680 {}
+N 610 330 570 330 {}
+N 570 330 570 480 {}
+N 570 480 570 580 {}
+N 570 580 610 580 {}
+N 570 480 610 480 {}
+N 570 530 520 530 {}
+C {lab_pin.sym} 520 530 0 0 {name=l11 lab=bank0}
+T {0.21 pf, 0.11 pf differential step, 1.3 % in frequency} 130 170 0 0 0.2 0.2 {}
+T {0.21 pf, 0.11 pf differential step, 1.3 % in frequency} 910 170 0 0 0.2 0.2 {}
+T {23 ohm on, q above 50 with the lsb caps} 820 325 0 0 0.2 0.2 {}
+T {22k, an off plate costs under 1 % of rp} 40 700 0 0 0.2 0.2 {}
+T {22k, an off plate costs under 1 % of rp} 1060 700 0 0 0.2 0.2 {}
+T {plates to vdd when off} 830 470 0 0 0.2 0.2 {}
+T {plates to ground when on} 830 570 0 0 0.2 0.2 {}
+T {bit 1} 20 740 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 860 0 0 {name=Cp1 model=cap_mim_m3_1 W=10.2 L=10.2 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 860 0 1 {name=Cn1 model=cap_mim_m3_1 W=10.2 L=10.2 MF=2 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 630 950 0 0 {name=Msw1 L=0.15 W=40 nf=10 mult=2 model=nfet_01v8 spiceprefix=X}
+N 0 830 100 830 {}
+N 1300 830 1200 830 {}
+N 100 890 100 920 {}
+N 100 920 220 920 {}
+N 220 920 650 920 {}
+N 1200 890 1200 920 {}
+N 1200 920 1080 920 {}
+N 1080 920 1080 1010 {}
+N 650 980 650 1010 {}
+N 650 1010 1080 1010 {}
+C {lab_wire.sym} 300 920 0 0 {name=l12 lab=plate_p1}
+C {lab_wire.sym} 750 1010 0 0 {name=l13 lab=plate_n1}
+N 650 950 760 950 {}
+C {gnd.sym} 760 950 0 0 {name=l14 lab=vss global=false}
+C {sky130_fd_pr/res_high_po.sym} 220 1100 0 0 {name=Rp1 W=0.35 L=21 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1080 1100 0 1 {name=Rn1 W=0.35 L=21 model=res_high_po spiceprefix=X mult=1}
+N 220 920 220 1070 {}
+N 1080 1010 1080 1070 {}
+N 200 1100 170 1100 {}
+C {gnd.sym} 170 1100 0 0 {name=l15 lab=vss global=false}
+N 1100 1100 1130 1100 {}
+C {gnd.sym} 1130 1100 0 0 {name=l16 lab=vss global=false}
+N 220 1130 220 1300 {}
+N 220 1300 810 1300 {}
+N 810 1300 1080 1300 {}
+N 1080 1300 1080 1130 {}
+C {lab_wire.sym} 550 1300 0 0 {name=l17 lab=bias1}
+C {sky130_fd_pr/pfet_01v8.sym} 630 1100 0 0 {name=Mup1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 630 1200 0 0 {name=Mdn1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {vdd.sym} 650 1070 0 0 {name=l18 lab=vdd global=false}
+N 650 1100 760 1100 {}
+C {vdd.sym} 760 1100 0 0 {name=l19 lab=vdd global=false}
+N 650 1230 650 1260 {}
+C {gnd.sym} 650 1260 0 0 {name=l20 lab=vss global=false}
+N 650 1200 760 1200 {}
+C {gnd.sym} 760 1200 0 0 {name=l21 lab=vss global=false}
+N 650 1130 650 1150 {}
+N 650 1150 650 1170 {}
+N 650 1150 810 1150 {}
+N 810 1150 810 1300 {}
+N 610 950 570 950 {}
+N 570 950 570 1100 {}
+N 570 1100 570 1200 {}
+N 570 1200 610 1200 {}
+N 570 1100 610 1100 {}
+N 570 1150 520 1150 {}
+C {lab_pin.sym} 520 1150 0 0 {name=l22 lab=bank1}
+T {two lsb units} 130 790 0 0 0.2 0.2 {}
+T {two lsb units} 1115 790 0 0 0.2 0.2 {}
+T {two lsb switches} 820 945 0 0 0.2 0.2 {}
+T {22k, an off plate costs under 1 % of rp} 40 1320 0 0 0.2 0.2 {}
+T {22k, an off plate costs under 1 % of rp} 1060 1320 0 0 0.2 0.2 {}
+T {plates to vdd when off} 830 1090 0 0 0.2 0.2 {}
+T {plates to ground when on} 830 1190 0 0 0.2 0.2 {}
+T {bit 2} 20 1360 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1480 0 0 {name=Cp2 model=cap_mim_m3_1 W=10.2 L=10.2 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1480 0 1 {name=Cn2 model=cap_mim_m3_1 W=10.2 L=10.2 MF=4 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 630 1570 0 0 {name=Msw2 L=0.15 W=40 nf=10 mult=4 model=nfet_01v8 spiceprefix=X}
+N 0 1450 100 1450 {}
+N 1300 1450 1200 1450 {}
+N 100 1510 100 1540 {}
+N 100 1540 220 1540 {}
+N 220 1540 650 1540 {}
+N 1200 1510 1200 1540 {}
+N 1200 1540 1080 1540 {}
+N 1080 1540 1080 1630 {}
+N 650 1600 650 1630 {}
+N 650 1630 1080 1630 {}
+C {lab_wire.sym} 300 1540 0 0 {name=l23 lab=plate_p2}
+C {lab_wire.sym} 750 1630 0 0 {name=l24 lab=plate_n2}
+N 650 1570 760 1570 {}
+C {gnd.sym} 760 1570 0 0 {name=l25 lab=vss global=false}
+C {sky130_fd_pr/res_high_po.sym} 220 1720 0 0 {name=Rp2 W=0.35 L=21 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1080 1720 0 1 {name=Rn2 W=0.35 L=21 model=res_high_po spiceprefix=X mult=1}
+N 220 1540 220 1690 {}
+N 1080 1630 1080 1690 {}
+N 200 1720 170 1720 {}
+C {gnd.sym} 170 1720 0 0 {name=l26 lab=vss global=false}
+N 1100 1720 1130 1720 {}
+C {gnd.sym} 1130 1720 0 0 {name=l27 lab=vss global=false}
+N 220 1750 220 1920 {}
+N 220 1920 810 1920 {}
+N 810 1920 1080 1920 {}
+N 1080 1920 1080 1750 {}
+C {lab_wire.sym} 550 1920 0 0 {name=l28 lab=bias2}
+C {sky130_fd_pr/pfet_01v8.sym} 630 1720 0 0 {name=Mup2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 630 1820 0 0 {name=Mdn2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {vdd.sym} 650 1690 0 0 {name=l29 lab=vdd global=false}
+N 650 1720 760 1720 {}
+C {vdd.sym} 760 1720 0 0 {name=l30 lab=vdd global=false}
+N 650 1850 650 1880 {}
+C {gnd.sym} 650 1880 0 0 {name=l31 lab=vss global=false}
+N 650 1820 760 1820 {}
+C {gnd.sym} 760 1820 0 0 {name=l32 lab=vss global=false}
+N 650 1750 650 1770 {}
+N 650 1770 650 1790 {}
+N 650 1770 810 1770 {}
+N 810 1770 810 1920 {}
+N 610 1570 570 1570 {}
+N 570 1570 570 1720 {}
+N 570 1720 570 1820 {}
+N 570 1820 610 1820 {}
+N 570 1720 610 1720 {}
+N 570 1770 520 1770 {}
+C {lab_pin.sym} 520 1770 0 0 {name=l33 lab=bank2}
+T {four lsb units} 130 1410 0 0 0.2 0.2 {}
+T {four lsb units} 1110 1410 0 0 0.2 0.2 {}
+T {four lsb switches} 820 1565 0 0 0.2 0.2 {}
+T {22k, an off plate costs under 1 % of rp} 40 1940 0 0 0.2 0.2 {}
+T {22k, an off plate costs under 1 % of rp} 1060 1940 0 0 0.2 0.2 {}
+T {plates to vdd when off} 830 1710 0 0 0.2 0.2 {}
+T {plates to ground when on} 830 1810 0 0 0.2 0.2 {}
+T {bit 3} 20 1980 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 2100 0 0 {name=Cp3 model=cap_mim_m3_1 W=10.2 L=10.2 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2100 0 1 {name=Cn3 model=cap_mim_m3_1 W=10.2 L=10.2 MF=8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 630 2190 0 0 {name=Msw3 L=0.15 W=40 nf=10 mult=8 model=nfet_01v8 spiceprefix=X}
+N 0 2070 100 2070 {}
+N 1300 2070 1200 2070 {}
+N 100 2130 100 2160 {}
+N 100 2160 220 2160 {}
+N 220 2160 650 2160 {}
+N 1200 2130 1200 2160 {}
+N 1200 2160 1080 2160 {}
+N 1080 2160 1080 2250 {}
+N 650 2220 650 2250 {}
+N 650 2250 1080 2250 {}
+C {lab_wire.sym} 300 2160 0 0 {name=l34 lab=plate_p3}
+C {lab_wire.sym} 750 2250 0 0 {name=l35 lab=plate_n3}
+N 650 2190 760 2190 {}
+C {gnd.sym} 760 2190 0 0 {name=l36 lab=vss global=false}
+C {sky130_fd_pr/res_high_po.sym} 220 2340 0 0 {name=Rp3 W=0.35 L=21 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1080 2340 0 1 {name=Rn3 W=0.35 L=21 model=res_high_po spiceprefix=X mult=1}
+N 220 2160 220 2310 {}
+N 1080 2250 1080 2310 {}
+N 200 2340 170 2340 {}
+C {gnd.sym} 170 2340 0 0 {name=l37 lab=vss global=false}
+N 1100 2340 1130 2340 {}
+C {gnd.sym} 1130 2340 0 0 {name=l38 lab=vss global=false}
+N 220 2370 220 2540 {}
+N 220 2540 810 2540 {}
+N 810 2540 1080 2540 {}
+N 1080 2540 1080 2370 {}
+C {lab_wire.sym} 550 2540 0 0 {name=l39 lab=bias3}
+C {sky130_fd_pr/pfet_01v8.sym} 630 2340 0 0 {name=Mup3 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 630 2440 0 0 {name=Mdn3 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {vdd.sym} 650 2310 0 0 {name=l40 lab=vdd global=false}
+N 650 2340 760 2340 {}
+C {vdd.sym} 760 2340 0 0 {name=l41 lab=vdd global=false}
+N 650 2470 650 2500 {}
+C {gnd.sym} 650 2500 0 0 {name=l42 lab=vss global=false}
+N 650 2440 760 2440 {}
+C {gnd.sym} 760 2440 0 0 {name=l43 lab=vss global=false}
+N 650 2370 650 2390 {}
+N 650 2390 650 2410 {}
+N 650 2390 810 2390 {}
+N 810 2390 810 2540 {}
+N 610 2190 570 2190 {}
+N 570 2190 570 2340 {}
+N 570 2340 570 2440 {}
+N 570 2440 610 2440 {}
+N 570 2340 610 2340 {}
+N 570 2390 520 2390 {}
+C {lab_pin.sym} 520 2390 0 0 {name=l44 lab=bank3}
+T {eight lsb units} 130 2030 0 0 0.2 0.2 {}
+T {eight lsb units} 1105 2030 0 0 0.2 0.2 {}
+T {eight lsb switches} 820 2185 0 0 0.2 0.2 {}
+T {22k, an off plate costs under 1 % of rp} 40 2560 0 0 0.2 0.2 {}
+T {22k, an off plate costs under 1 % of rp} 1060 2560 0 0 0.2 0.2 {}
+T {plates to vdd when off} 830 2330 0 0 0.2 0.2 {}
+T {plates to ground when on} 830 2430 0 0 0.2 0.2 {}
+T {fixed} 20 2630 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2750 0 0 {name=Cfix1 model=cap_mim_m3_1 W=19.4 L=19.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 2870 0 0 {name=Cfix2 model=cap_mim_m3_1 W=19.4 L=19.4 MF=1 spiceprefix=X}
+N 0 2720 400 2720 {}
+N 400 2780 400 2810 {}
+N 400 2810 1300 2810 {}
+N 1300 2840 900 2840 {}
+N 900 2900 900 2930 {}
+N 900 2930 0 2930 {}
+T {0.76 pf, sized with the extracted tank rails: top code near 2.55 ghz at slow_cold} 540 2740 0 0 0.2 0.2 {}
+T {mirror of cfix1, one bottom plate a side} 1060 2860 0 0 0.2 0.2 {}
+N -300 100 0 100 {}
+N 0 100 0 210 {}
+N 0 210 0 830 {}
+N 0 830 0 1450 {}
+N 0 1450 0 2070 {}
+N 0 2070 0 2720 {}
+N 0 2720 0 2930 {}
+N 1600 100 1300 100 {}
+N 1300 100 1300 210 {}
+N 1300 210 1300 830 {}
+N 1300 830 1300 1450 {}
+N 1300 1450 1300 2070 {}
+N 1300 2070 1300 2810 {}
+N 1300 2810 1300 2840 {}
+N -300 160 -220 160 {}
+C {lab_pin.sym} -220 160 0 1 {name=l45 lab=bank0}
+N -300 200 -220 200 {}
+C {lab_pin.sym} -220 200 0 1 {name=l46 lab=bank1}
+N -300 240 -220 240 {}
+C {lab_pin.sym} -220 240 0 1 {name=l47 lab=bank2}
+N -300 280 -220 280 {}
+C {lab_pin.sym} -220 280 0 1 {name=l48 lab=bank3}
+N -300 360 -220 360 {}
+C {vdd.sym} -220 360 0 0 {name=l49 lab=vdd global=false}
+N -300 400 -220 400 {}
+C {gnd.sym} -220 400 0 0 {name=l50 lab=vss global=false}
