@@ -1,0 +1,142 @@
+import argparse
+import glob
+import os
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from spectrum import amplitude_at  # noqa: E402
+from waveforms import read_table  # noqa: E402
+
+CORNERS = ["tt", "slow_cold", "fast_hot", "fast_cold"]
+FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$")
+
+
+def figures(run_dir):
+    # every "name = number" that a bench's deck or post printed
+    found = {}
+    for log in ("run.log", "post.log", "command.log"):
+        path = os.path.join(run_dir, log)
+        if os.path.exists(path):
+            for line in open(path):
+                match = FIGURE.match(line)
+                if match:
+                    found[match.group(1)] = float(match.group(2))
+    if not found:
+        raise ValueError(f"{run_dir}: no figures")
+    return found
+
+
+def one(pattern):
+    paths = sorted(glob.glob(pattern))
+    if len(paths) != 1:
+        raise ValueError(f"{pattern}: {len(paths)} matches, one expected")
+    return paths[0]
+
+
+def small(title):
+    fig, ax = plt.subplots(figsize=(5.0, 3.2), dpi=100)
+    ax.set_title(title, fontsize=9)
+    ax.grid(True, linewidth=0.3)
+    ax.tick_params(labelsize=8)
+    return fig, ax
+
+
+def save(fig, out, name):
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, name))
+    plt.close(fig)
+
+
+def spectrum(run, out):
+    wave = read_table(os.path.join(one(f"{run}/spec/tx/tt"), "tx.txt"), ["rfout"])
+    t, v = wave["time"], wave["rfout"]
+    start, stop = 600e-9, 1000e-9
+    grid = np.arange(start, stop, 10e-12)
+    samples = np.interp(grid, t, v)
+    window = np.hanning(len(grid))
+    amplitude = 2 * np.abs(np.fft.rfft(samples * window)) / window.sum()
+    frequency = np.fft.rfftfreq(len(grid), 10e-12)
+    dbm = 10 * np.log10(np.maximum(amplitude**2 / (2 * 50) / 1e-3, 1e-15))
+    fig, ax = small("output spectrum into 50 ohm, tt, top power code")
+    keep = frequency < 8e9
+    ax.plot(frequency[keep] / 1e9, dbm[keep], linewidth=0.6)
+    ax.set_xlabel("frequency (GHz)", fontsize=8)
+    ax.set_ylabel("power (dBm, Hann window)", fontsize=8)
+    ax.set_ylim(-110, 10)
+    save(fig, out, "spectrum.png")
+
+
+def startup(run, out):
+    fig, ax = small("output amplitude from enable at 10 ns, tt")
+    for pcode in (0, 3):
+        wave = read_table(os.path.join(one(f"{run}/spec/settle/tt_pcode_{pcode}*"), "settle.txt"), ["rfout"])
+        t, v = wave["time"], wave["rfout"]
+        f = figures(one(f"{run}/spec/settle/tt_pcode_{pcode}*"))["fout_ghz"] * 1e9
+        centers = np.arange(20e-9, 2000e-9, 5e-9)
+        envelope = [abs(amplitude_at(t, v, f, center, 12)) for center in centers]
+        ax.plot(centers * 1e9, envelope, linewidth=0.8, label=f"power code {pcode}")
+    ax.axvline(510, color="gray", linewidth=0.5, linestyle="--")
+    ax.set_xlabel("time (ns)", fontsize=8)
+    ax.set_ylabel("amplitude at rfout (V)", fontsize=8)
+    ax.legend(fontsize=7)
+    save(fig, out, "startup.png")
+
+
+def tuning(run, out):
+    fig, ax = small("output frequency per bank code, both vtune ends, top power code")
+    for corner in CORNERS:
+        path = os.path.join(one(f"{run}/spec/tune/{corner}"), "tune_codes.txt")
+        if not os.path.exists(path):
+            continue
+        table = np.loadtxt(path, skiprows=1)
+        line, = ax.plot(table[:, 0], table[:, 1], linewidth=0.8, label=corner)
+        ax.plot(table[:, 0], table[:, 2], linewidth=0.8, linestyle="--", color=line.get_color())
+    ax.axhspan(2.39, 2.50, color="gray", alpha=0.2)
+    ax.set_xlabel("bank code (solid vtune low, dashed vtune high)", fontsize=8)
+    ax.set_ylabel("frequency (GHz)", fontsize=8)
+    ax.legend(fontsize=7)
+    save(fig, out, "tuning.png")
+
+
+def power_codes(sweep, out):
+    codes, pout, eff = [], [], []
+    for pcode in range(4):
+        found = figures(one(f"{sweep}/spec/tx/tt_pcode_{pcode}*"))
+        codes.append(pcode)
+        pout.append(found["pout_dbm"])
+        eff.append(found["eff_pct"])
+    fig, ax = small("output power and efficiency per power code, tt")
+    ax.plot(codes, pout, marker="o", linewidth=0.8, label="pout (dBm)")
+    ax.set_xlabel("power code", fontsize=8)
+    ax.set_ylabel("output power (dBm)", fontsize=8)
+    twin = ax.twinx()
+    twin.plot(codes, eff, marker="s", linewidth=0.8, color="tab:red", label="efficiency (%)")
+    twin.set_ylabel("efficiency (%)", fontsize=8)
+    twin.tick_params(labelsize=8)
+    ax.set_xticks(codes)
+    save(fig, out, "power_codes.png")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="datasheet plots from the run folders of signoff")
+    parser.add_argument("run", help="folder of a whole signoff run of signoff/stiltstack.toml")
+    parser.add_argument("--sweep", help="folder of make sweep-power")
+    parser.add_argument("--out", default="doc/plots")
+    args = parser.parse_args()
+    spectrum(args.run, args.out)
+    startup(args.run, args.out)
+    tuning(args.run, args.out)
+    if args.sweep:
+        power_codes(args.sweep, args.out)
+
+
+if __name__ == "__main__":
+    main()
