@@ -22,5 +22,5 @@ f_mid = (f_before + f_after) / 2
 print(f"fout_ghz = {f_mid / 1e9:.5f}")
 print(f"drift_khz = {(f_after - f_before) / 1e3:.1f}")
 print(f"dev_up_khz = {(f_up - f_mid) / 1e3:.1f}")
-print(f"dev_down_khz = {(f_mid - f_down) / 1e3:.1f}")
+print(f"dev_down_khz = {(f_down - f_mid) / 1e3:.1f}")
 print(f"kmod_mhz_per_v = {(f_up - f_down) / (2 * STEP) / 1e6:.3f}")
