@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 # the kit's xschemrc is sourced through PDK, and xschem exits 10 without a word when it is unset
 export PDK ?= sky130A
 
-.PHONY: all netlist layout extract plot pydeps tx settle tune loops check signoff times crossings clean
+.PHONY: all netlist layout extract plot pydeps tx settle tune loops model check signoff times crossings sweep-power sweep-supply sweep-temperature sweep-divider mismatch plots clean
 
 all: netlist
 
@@ -72,6 +72,29 @@ crossings: netlist extract pydeps
 	@status=0; for bench in tx settle tune loops; do \
 	  signoff sim crossings/stiltstack.toml $$bench --samples 0 || status=1; \
 	done; exit $$status
+
+# longer records, run outside CI; each writes its own folder under build/signoff and
+# exits 1 when a row misses, which the datasheet records with the figures
+sweep-power: netlist extract pydeps
+	signoff sim $(CONFIG) tx --corner tt --samples 0 --at pcode=0,1,2,3 --out build/signoff/sweep_power
+
+sweep-supply: netlist extract pydeps
+	signoff sim $(CONFIG) tx --corner tt --samples 0 --at vdd=1.71,1.8,1.89 --out build/signoff/sweep_supply
+
+sweep-temperature: netlist extract pydeps
+	@status=0; for corner in tt_m40 tt_0 tt_27 tt_85; do \
+	  signoff sim sweeps/temperature.toml tx --corner $$corner --samples 0 --out build/signoff/sweep_$$corner || status=1; \
+	done; exit $$status
+
+sweep-divider: netlist extract pydeps
+	signoff sim $(CONFIG) gfsk --corner tt --at div=0,1,2,3,4,5,6,7 --out build/signoff/sweep_divider
+
+mismatch: netlist extract pydeps
+	signoff sim $(CONFIG) tx --corner tt --samples 100 --out build/signoff/mismatch
+
+plots: pydeps
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) scripts/plots.py $(RUN) --sweep build/signoff/sweep_power --model $(MODEL)
 
 clean:
 	rm -rf build
