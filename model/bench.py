@@ -93,6 +93,7 @@ def main():
         voltage = harmonics(t, wave["ct"], f_lo, start, stop, orders=(2,))
         g2 = abs(current[2]) / abs(voltage[2])
         ratios[pcode] = class_c_ratio(g2, f_lo, c_tail)
+        print(f"idc_ma_p{pcode} = {current[0].real * 1e3:.4f}")
         print(f"g2_ms_p{pcode} = {g2 * 1e3:.3f}")
         print(f"ctail_pf_p{pcode} = {c_tail * 1e12:.4f}")
         print(f"class_c_p{pcode} = {ratios[pcode]:.4f}")
