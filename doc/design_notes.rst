@@ -430,3 +430,43 @@ against 5 %), so it was not kept then. With the smaller base Ctail segment
 it rings no more (headroom ring 0.7 %, bias ring 2.9 % at fast_cold and the
 lowest code) and the PA peaks at 1.983 V at fast_cold, so the match capacitor
 is now 15.75 um a side.
+
+Bank steps at fast_cold: three attempts
+---------------------------------------
+
+After the step into bank code 8 at fast_cold the tank dies for tens of
+nanoseconds. Bits 0 to 2 turn off at once while bit 3's plates, held at vdd,
+discharge through 22 k in about 50 ns, so for about 10 ns the bank sits near
+code 0: the amplitude rises from 1.19 to 1.70 V, the bias loop pulls vg from
+0.76 to 0.49 V, and while bit 3's switch crawls through its lossy partly-on
+range V(tail) falls to 3 mV and the tank stops. vg then climbs at about
+7 mV/ns and the tank restarts some 80 ns after the step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - tune at fast_cold
+     - settle at fast_cold, lowest code
+   * - an nfet (W 1 um) pulling each switched plate to vss while its bit is
+       high, first Ctail
+     - code 8 moves 1 % (64 % before), code 0 with vtune low 53 %
+     - headroom ring 11.8 %, bias ring 28 %
+   * - the same with 2.45 pF at the bias OTA's output
+     - top-code rows met (2.091 to 2.656 GHz, 44.8 MHz overlap), code 1 at the
+       lowest power code moves 54 %
+     - not run
+   * - the pull-downs with the smaller base Ctail segment
+     - code 8 settled, code 0 with vtune low moves 79 %
+     - bias ring 22 %
+
+The pull-downs cure the step, but they short the 22 k that damped the plates'
+common mode in series with each bit that is on, and the loops ring more. What
+remains at the top bank codes at fast_cold is a separate limit cycle: the
+envelope swings by ±25 % with a period near 40 ns, V(tail), V(ct) and vg
+moving together, and it can end in a collapse within a hold. Damping the
+common mode at ct, or a new compensation of the bias loop, is the next step;
+either must be checked against tx, because ct carries the PA's 2f current.
+None of the attempts was kept. They are tune, settle and tx runs of
+``signoff sim`` on the extracted core, with the drawn pull-downs passing DRC
+and LVS in ``signoff run signoff/core.toml``.
