@@ -113,7 +113,9 @@ last column are those of the README, on the extracted core.
        efficiency misses at tt and fast_hot.
      - vctref is 7/18 vdd (0.70 V at tt) from an 18-unit string. vtref stays
        at vdd/9, because a lower tail takes the mirror out of saturation
-       (review P1 below).
+       (review P1 below). The pair's least VDS is 0.039 V at tt and slightly
+       negative when cold; three attempts on vtref and the match are in the
+       design notes, and the target is listed as open.
      - tx prints ``pair_vds_min_v``, ``i2f_ratio`` and ``eff_pct`` at every
        corner.
    * - R12
@@ -151,8 +153,8 @@ last column are those of the README, on the extracted core.
      - major
      - With the swing capped near 0.9 V the chain reaches 13 % only with
        I2f/IDC of 0.87 to 0.90.
-     - PA of 2 × 200 um with a 2.0 pF divider; PA coil 7.2 nH with a
-       15.5 um match capacitor. Split drain and source met1 in the drawn
+     - PA of 2 × 200 um with a 2.4 pF divider; PA coil 7.2 nH with a
+       15.75 um match capacitor. Split drain and source met1 in the drawn
        devices halve the PA's drain-to-source coupling.
      - tx ``i2f_ratio`` and ``eff_pct`` at every corner.
    * - R18
@@ -161,7 +163,9 @@ last column are those of the README, on the extracted core.
      - A partly PTAT reference was built and reviewed (P1 to P6 below). It
        reached a fall of 6 to 8 % at −40 C, not 15 to 20 %, and its slower
        loops fell into limit cycles, so it was not kept. The top-code current
-       is flat at 3.55 mA. Listed as open.
+       is flat at 3.55 mA, and that part is listed as open. The PA's peak is
+       held under 2.0 V at every corner by the 15.75 um match capacitor
+       (1.98 V at fast_cold).
      - tx ``pa_vds_max_v`` and ``tank_amp_v`` at every corner.
    * - R20
      - major
@@ -180,10 +184,13 @@ last column are those of the README, on the extracted core.
        underdamped, and held-code runs at fast_cold showed the PA gates' bias
        feed (20 k from vgpa into the divider's 2 pF) as the slow element.
        The feed is 6 k and the headroom OTA has 2.5 pF at its output; the
-       corner transmits and both loops damp their steps, except the bias
-       loop's ringing at fast_cold and the lowest power code (12 %), which
-       is listed as open.
-     - the loop-step rows at pcode 0 and 3 at every corner.
+       corner transmits and both loops damp their steps. The bias loop's
+       ringing at fast_cold and the lowest power code (12 %) went with a
+       smaller base Ctail segment. The loops' unity-gain frequencies in
+       operation, read from the same steps, stand only 1.0 to 1.6 apart
+       (three attempts in the design notes), which is listed as open.
+     - the loop-step rows and ``loop_separation`` at pcode 0 and 3 at every
+       corner.
 
 Cases from a second reading of the plan
 ----------------------------------------
@@ -216,7 +223,8 @@ Cases from a second reading of the plan
        with the boost at both power codes; a tank under 1 mV at ct fails the
        post.
      - project rows ``tank_amp_low`` (at least 0.4 V) and ``class_c_low``
-       (at least 1) at pcode 0 at every corner.
+       (at least 1) at pcode 0 at every corner. The always-on Ctail segment
+       was made smaller for it (design notes).
    * - C3
      - major
      - No divider code is fixed, so rows can pass at codes that do not work
