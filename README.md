@@ -15,7 +15,7 @@ simulated with junction areas. The Python model is not written yet.
 
 ```
  vdd ─┬──────────────┬─────────────────────────── Lpa 7.2 nH ──┐
-      │              │                                         pa_d ── Cm 0.49 pF ── rfout ── 50 ohm
+      │              │                                         pa_d ── Cm 0.50 pF ── rfout ── 50 ohm
       │       ota_headroom ── vgpa ── 6 k ── divider[2:0] ── ga, gb ── pa (M3a, M3b)
       │       − ct  + vctref                                    │ ct, 0.70 V
       │                                              Ltank 4.8 nH centre tap
@@ -32,7 +32,7 @@ OTA senses its node on the inverting input.
 
 ![The drawn core](doc/plots/core_layout.png)
 
-The drawn core is 370.1 um × 645.0 um (`make plot` renders it with
+The drawn core is 370.1 um × 653.8 um (`make plot` renders it with
 `layout/plot.py`). The tank nets tp and tn, the centre tap ct and the PA drain
 pa_d leave on met5 at the top edge, toward the coils; every other port leaves
 on met3 at the bottom edge. The pair is a cross-quad with dummies, and the PA
@@ -40,8 +40,8 @@ halves and the divider are mirrored about the tank axis.
 
 ## Results
 
-Run S2 is `.ci/run` on a clean clone with an empty HOME on 2026-12-22, at the
-design described here: `signoff run` on `signoff/core.toml` and on
+Run S3 is `.ci/run` on a clean clone with an empty HOME and `PDK` unset on
+2026-12-22, at the design described here: `signoff run` on `signoff/core.toml` and on
 `signoff/stiltstack.toml`, the four corners, ten fixed-seed mismatch samples
 at tt, and power codes 0 and 3 where a row asks. Every figure of the cell
 comes from the extracted core with the OTAs and the bias cell as schematics
@@ -52,20 +52,20 @@ The cell's verdict is SIGNOFF OPEN: everything that fails is in
 
 | row | limit | worst figure | where | source | run |
 |---|---|---|---|---|---|
-| function_pout_tt | ≥ −4 dBm | −0.74 dBm | tt | extracted | S2 |
-| function_fout_tt | 2.40 to 2.4835 GHz | 2.413 GHz | tt | extracted | S2 |
-| pout | ≥ −4 dBm | −2.32 dBm | fast_hot (−0.74 tt, −0.29 slow_cold, +0.52 fast_cold) | extracted | S2 |
-| eff_typical | ≥ 12 % | 12.7 % | tt | extracted | S2 |
-| eff | ≥ 8 % | 8.5 % | fast_hot (14.5 slow_cold, 16.6 fast_cold) | extracted | S2 |
-| eff_stretch | ≥ 15 % (stretch) | 12.7 %, not met | tt | extracted | S2 |
-| pdc_typical | ≤ 7.5 mW | 6.67 mW | tt | extracted | S2 |
-| tune_low | ≤ 2.39 GHz | 2.299 GHz; not measured at fast_cold | fast_hot | extracted | S2 |
-| tune_high | ≥ 2.50 GHz | 2.603 GHz; not measured at fast_cold | slow_cold | extracted | S2 |
-| tune_overlap | ≥ 0 MHz | 16.9 MHz; not measured at fast_cold | slow_cold | extracted | S2 |
-| settle | ≤ 10 % | 1.97 % | slow_cold, code 3 | extracted | S2 |
-| feedthrough | ≤ −30 dBc | −56.3 dBc | tt, worst of 10 samples | extracted | S2 |
-| pm_bias | ≥ 45° | 71.3° | fast_cold | extracted | S2 |
-| pm_headroom | ≥ 45° | 77.3° | fast_cold | extracted | S2 |
+| function_pout_tt | ≥ −4 dBm | −0.77 dBm | tt | extracted | S3 |
+| function_fout_tt | 2.40 to 2.4835 GHz | 2.413 GHz | tt | extracted | S3 |
+| pout | ≥ −4 dBm | −2.32 dBm | fast_hot (−0.77 tt, −0.33 slow_cold, +0.42 fast_cold) | extracted | S3 |
+| eff_typical | ≥ 12 % | 12.6 % | tt | extracted | S3 |
+| eff | ≥ 8 % | 8.5 % | fast_hot (14.4 slow_cold, 16.2 fast_cold) | extracted | S3 |
+| eff_stretch | ≥ 15 % (stretch) | 12.6 %, not met | tt | extracted | S3 |
+| pdc_typical | ≤ 7.5 mW | 6.67 mW | tt | extracted | S3 |
+| tune_low | ≤ 2.39 GHz | 2.299 GHz; not measured at fast_cold | fast_hot | extracted | S3 |
+| tune_high | ≥ 2.50 GHz | 2.603 GHz; not measured at fast_cold | slow_cold | extracted | S3 |
+| tune_overlap | ≥ 0 MHz | 15.0 MHz; not measured at fast_cold | slow_cold | extracted | S3 |
+| settle | ≤ 10 % | 2.2 % | slow_cold, code 3 | extracted | S3 |
+| feedthrough | ≤ −30 dBc | −55.9 dBc | tt, worst of 10 samples | extracted | S3 |
+| pm_bias | ≥ 45° | 71.3° | fast_cold | extracted | S3 |
+| pm_headroom | ≥ 45° | 77.3° | fast_cold | extracted | S3 |
 | phase_noise | ≤ −120 dBc/Hz | not measured, the model is not written | tt | model | — |
 | pn_stretch | ≤ −126 dBc/Hz (stretch) | not measured | tt | model | — |
 | model_agreement | ≤ 1 dB | not measured | tt | model | — |
@@ -74,20 +74,21 @@ The project's own rows:
 
 | row | limit | worst figure | where | source | run |
 |---|---|---|---|---|---|
-| loop_bias_overshoot | ≤ 23 % | 6.7 % | slow_cold, code 3 | extracted | S2 |
-| loop_bias_ring | ≤ 5 % | 12.0 %, not met (1.6 % elsewhere) | fast_cold, code 0 | extracted | S2 |
-| loop_headroom_overshoot | ≤ 23 % | 9.6 % | slow_cold, code 3 | extracted | S2 |
-| loop_headroom_ring | ≤ 5 % | 4.0 % | fast_cold, code 0 | extracted | S2 |
-| loop_ripple | ≤ 1 % | 0.10 % | slow_cold, code 3 | extracted | S2 |
-| tank_amp_low | ≥ 0.4 V | 0.47 V | fast_hot, code 0 | extracted | S2 |
-| class_c_low | ≥ 1 | 0.89, not met (0.98 tt, 0.99 slow_cold, 0.98 fast_hot) | fast_cold, code 0 | extracted | S2 |
-| tune_low_pwr0 | ≤ 2.39 GHz | 2.299 GHz | fast_hot, code 0 | extracted | S2 |
-| tune_high_pwr0 | ≥ 2.50 GHz | 2.720 GHz | slow_cold, code 0 | extracted | S2 |
-| tune_overlap_pwr0 | ≥ 0 MHz | 30.6 MHz | slow_cold, code 0 | extracted | S2 |
-| pdc_mismatch | ≤ 7.5 mW | 7.16 mW | tt, worst of 10 samples | extracted | S2 |
-| bank_overlap (core.toml) | ≥ 0 fF | 157.7 fF | slow_cold | extracted | S2 |
+| loop_bias_overshoot | ≤ 23 % | 5.7 % | slow_cold, code 3 | extracted | S3 |
+| loop_bias_ring | ≤ 5 % | 2.9 % | fast_cold, code 0 | extracted | S3 |
+| loop_headroom_overshoot | ≤ 23 % | 9.7 % | slow_cold, code 3 | extracted | S3 |
+| loop_headroom_ring | ≤ 5 % | 0.95 % | fast_cold, code 3 | extracted | S3 |
+| loop_ripple | ≤ 1 % | 0.09 % | slow_cold, code 3 | extracted | S3 |
+| loop_separation | ≥ 3 | 1.09, not met (at most 1.89) | fast_cold, code 0 | extracted | S3 |
+| tank_amp_low | ≥ 0.4 V | 0.47 V | fast_hot, code 0 | extracted | S3 |
+| class_c_low | ≥ 1 | 1.21 | fast_cold, code 0 (1.35 tt) | extracted | S3 |
+| tune_low_pwr0 | ≤ 2.39 GHz | 2.300 GHz | fast_hot, code 0 | extracted | S3 |
+| tune_high_pwr0 | ≥ 2.50 GHz | 2.722 GHz | slow_cold, code 0 | extracted | S3 |
+| tune_overlap_pwr0 | ≥ 0 MHz | 31.8 MHz | slow_cold, code 0 | extracted | S3 |
+| pdc_mismatch | ≤ 7.5 mW | 7.16 mW | tt, worst of 10 samples | extracted | S3 |
+| bank_overlap (core.toml) | ≥ 0 fF | 157.7 fF | slow_cold | extracted | S3 |
 
-Operating point from tx in run S2, for the design review:
+Operating point from tx in run S3, for the design review:
 
 | figure | tt | slow_cold | fast_hot | fast_cold |
 |---|---|---|---|---|
@@ -96,9 +97,9 @@ Operating point from tx in run S2, for the design review:
 | tank amplitude, differential peak | 0.89 V | 1.09 V | 0.77 V | 1.15 V |
 | pair least VDS | 0.039 V | −0.015 V | 0.099 V | −0.005 V |
 | V(ct) | 0.697 V | 0.656 V | 0.738 V | 0.736 V |
-| PA peak VDS | 1.90 V | 1.92 V | 1.86 V | 2.02 V |
-| least V(tail) | 0.185 V | 0.152 V | 0.194 V | 0.188 V |
-| I2f/IDC | 0.88 | 0.93 | 0.75 | 1.05 |
+| PA peak VDS | 1.88 V | 1.90 V | 1.84 V | 1.98 V |
+| least V(tail) | 0.184 V | 0.151 V | 0.194 V | 0.188 V |
+| I2f/IDC | 0.89 | 0.94 | 0.76 | 1.07 |
 
 ## Pins
 
@@ -206,8 +207,7 @@ figures are the first cut's, which no longer apply, and the item is listed in
 ## CPU time
 
 The benches were not timed one by one on this design (`make times` was not
-run). In run S2 a whole `signoff run` of `signoff/stiltstack.toml` (14 tx runs
-with the mismatch samples, 8 settle, 8 tune, 4 loops and the planted fault)
-took 727 s of wall time on 8 cores, and the whole of `.ci/run` took 828 s of
-wall time and 80 min of CPU. A tune run is the longest, at about 6 min of CPU
+run). In run S3 the whole of `.ci/run` took 1099 s of wall time and 93 min
+of CPU on 8 cores that other simulations shared at the time; in run S2, on an
+otherwise idle machine, it took 828 s and 80 min. A tune run is the longest, at about 6 min of CPU
 on the extracted core, against a budget of 8 min.
