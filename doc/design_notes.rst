@@ -470,3 +470,14 @@ either must be checked against tx, because ct carries the PA's 2f current.
 None of the attempts was kept. They are tune, settle and tx runs of
 ``signoff sim`` on the extracted core, with the drawn pull-downs passing DRC
 and LVS in ``signoff run signoff/core.toml``.
+
+GFSK deviation read before the carrier had settled
+--------------------------------------------------
+
+The first gfsk bench held vmod at 1.05 V until 600 ns and read the reference
+frequency over the last 150 ns of that hold. It gave −1308 kHz for +0.2 V and
++1023 kHz for −0.2 V at tt, both far from the varactor's size and of
+unequal magnitude, because the carrier was still drifting down by about
+1 MHz a microsecond while the loops settled. The bench now holds vmod for
+1.2 us first, returns to 1.05 V at the end, and prints the drift between the
+two reference holds (1 kHz at tt); the deviation is then ±141 kHz at tt.

@@ -1,0 +1,514 @@
+stiltstack: 2.44 GHz transmit cell
+==================================
+
+stiltstack is the transmit cell of a BLE beacon in SKY130. A class-C VCO at
+1.22 GHz and a boosted common-gate PA share one DC current from a single
+1.8 V rail. The PA is fed from the tank coil's centre tap, where the
+oscillator's current pulses carry their second harmonic, and it drives a
+high-pass L-match into a 50 ohm antenna at 2.44 GHz. The two PA halves take
+opposite tank phases through a 3-bit capacitive divider, which keeps the PA's
+second-harmonic transconductance g2 above 2·ωLO·Ctail at low power, so the
+oscillator stays in class C at every power code.
+
+The cell has no logic and no calibration. Power, bank and divider codes are
+static CMOS-level pins, and a fractional-N PLL outside the cell is expected to
+choose the bank code and drive vtune.
+
+Every electrical figure below comes from the extracted core (capacitance
+only) with the OTAs and the bias cell as schematics, unless it is marked as a
+model estimate. Each figure names the run that made it (see Runs).
+
+Block diagram
+-------------
+
+::
+
+   vdd ─┬──────────────┬──────────────────────────── Lpa 7.2 nH ──┐
+        │              │                                          pa_d ── Cm 0.50 pF ── rfout ── 50 ohm
+        │       ota_headroom ── vgpa ── 6 k ── divider[2:0] ── ga, gb ── PA (2 × 200 um lvt)
+        │       − ct  + vctref                                    │ ct, 0.70 V
+        │                                              Ltank 4.8 nH, centre tap
+        │                                            tp ──────────┴────────── tn
+        │                          bank[3:0], varactors (vtune, vmod) on tp and tn
+        │                                              pair (M1, M2, Cc, Rb)
+        │       ota_bias ── vg ──────────────────────────────┘     │ tail, 0.20 V
+        │       − tail  + vtref                            tail mirror, Ctail (pwr[1:0], en)
+        └── bias (iref 10 uA, en) ── nb, vtref, vctref, OTA currents
+
+ota_bias holds the tail node at vtref (vdd/9) through the pair's gate bias vg,
+and ota_headroom holds the centre tap at vctref (7/18 vdd) through the PA gate
+bias vgpa. Both loops drive source followers, so each OTA senses its node on
+the inverting input.
+
+Typical performance
+-------------------
+
+At tt (typical devices and passives, 1.8 V, 27 C), top power code, the bank
+code nearest 2.44 GHz (code 9), mid vtune, run S3:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - output power into 50 ohm
+     - −0.77 dBm at 2.413 GHz
+   * - TX efficiency, all DC power
+     - 12.6 %
+   * - supply power
+     - 6.67 mW
+   * - 1.22 GHz feedthrough at the antenna
+     - −55.9 dBc, worst of 10 mismatch samples
+   * - amplitude error 500 ns after enable
+     - 0.31 %
+   * - phase noise at 2.5 MHz, model estimate
+     - ESTIMATE_PN dBc/Hz (estimate)
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - vdd, vss
+     - supply
+     - 1.71 to 1.89 V rail and ground
+   * - iref
+     - in
+     - 10 uA reference current, sunk by the cell
+   * - en
+     - in
+     - enable, CMOS level; low pulls nb, vg and vgpa to ground
+   * - pwr0, pwr1
+     - in
+     - power code, CMOS levels
+   * - bank0 to bank3
+     - in
+     - coarse tuning code, binary, bank0 the smallest step
+   * - div0 to div2
+     - in
+     - PA divider code; each bit adds 0.1, 0.2 or 0.4 pF of shunt
+       capacitance at both PA gates
+   * - vtune
+     - in
+     - channel varactor control, 0.3 V to vdd − 0.3 V
+   * - vmod
+     - in
+     - GFSK varactor control, 1.05 V ± 0.2 V
+   * - rfout
+     - out
+     - to the 50 ohm antenna, through the on-chip series capacitor Cm
+
+Control pins are CMOS inputs with no pull-up or pull-down. The benches drive
+every control pin through 1 kohm with 100 ps edges.
+
+Operation
+---------
+
+Start-up
+~~~~~~~~
+
+1. Bring vdd up and the 10 uA reference on, with en low. The bias cell, both
+   OTAs and the tail mirror draw no current, and nb, vg and vgpa are held at
+   ground.
+2. Set the power code, the divider code of that power code (table below) and
+   the bank code.
+3. Raise en. A detector in the bias cell speeds nb up until it is within
+   about 90 mV of its final value; the two loops then bring the tail node and
+   the centre tap to their references. The oscillator starts from its own
+   noise; the benches give it only a 1 fC kick into one tank node.
+4. The output amplitude is within 10 % of its final value 500 ns after
+   enable at both end power codes and every corner (worst 2.2 % at
+   slow_cold, top code, run S3).
+5. The PLL's coarse tuning then chooses the bank code. A step of the bank
+   code disturbs the tank for some tens of nanoseconds (see Limitations).
+
+Power code
+~~~~~~~~~~
+
+The tail mirror copies the 10 uA reference with a base segment of 231
+units and two switched segments of 55 (pwr0) and 110 (pwr1) units, and Ctail
+is switched with the same bits, so that g2 stays above 2·ωLO·Ctail at every
+code. Each power code has one divider code, held in ``spice/codes.spice``
+and used by every bench and the model. Stack current, Ctail and the class-C
+ratio are from the model's runs of the cell at tt (run M1); output power and
+efficiency from ``make sweep-power`` at tt (run P1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - power code
+     - divider code
+     - stack current
+     - Ctail
+     - g2 / (2 ωLO Ctail)
+     - output power
+     - efficiency
+POWER_TABLE
+
+Bank code
+~~~~~~~~~
+
+Output frequency in GHz at each bank code, from vtune at vdd − 0.3 V to vtune
+at 0.3 V, top power code, from tune in run S3 (its ``tune_codes.txt`` at each
+corner). The frequency falls as vtune rises.
+At fast_cold the tune bench does not measure the top power code (see
+Limitations); at the lowest power code it covers 2.104 to 2.747 GHz there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bank code
+     - tt
+     - slow_cold
+     - fast_hot
+   * - 0
+     - 2.645 to 2.766
+     - 2.510 to 2.603
+     - 2.768 to 2.910
+   * - 1
+     - 2.610 to 2.731
+     - 2.479 to 2.573
+     - 2.732 to 2.871
+   * - 2
+     - 2.570 to 2.687
+     - 2.442 to 2.535
+     - 2.691 to 2.824
+   * - 3
+     - 2.539 to 2.652
+     - 2.413 to 2.501
+     - 2.659 to 2.788
+   * - 4
+     - 2.499 to 2.617
+     - 2.378 to 2.464
+     - 2.617 to 2.746
+   * - 5
+     - 2.470 to 2.574
+     - 2.349 to 2.431
+     - 2.587 to 2.707
+   * - 6
+     - 2.436 to 2.537
+     - 2.317 to 2.398
+     - 2.551 to 2.667
+   * - 7
+     - 2.409 to 2.507
+     - 2.291 to 2.369
+     - 2.524 to 2.637
+   * - 8
+     - 2.375 to 2.463
+     - 2.263 to 2.306
+     - 2.487 to 2.600
+   * - 9
+     - 2.346 to 2.437
+     - 2.233 to 2.305
+     - 2.459 to 2.564
+   * - 10
+     - 2.317 to 2.405
+     - 2.206 to 2.276
+     - 2.428 to 2.530
+   * - 11
+     - 2.292 to 2.377
+     - 2.181 to 2.249
+     - 2.403 to 2.501
+   * - 12
+     - 2.262 to 2.348
+     - 2.154 to 2.225
+     - 2.372 to 2.468
+   * - 13
+     - 2.238 to 2.318
+     - 2.131 to 2.195
+     - 2.347 to 2.440
+   * - 14
+     - 2.213 to 2.290
+     - 2.107 to 2.169
+     - 2.321 to 2.411
+   * - 15
+     - 2.191 to 2.266
+     - 2.086 to 2.146
+     - 2.299 to 2.386
+
+Adjacent codes overlap by at least 15.0 MHz (slow_cold) at the top power
+code and 31.8 MHz (slow_cold) at the lowest.
+
+Tuning gains
+~~~~~~~~~~~~
+
+The channel varactor's gain is the frequency change over vtune's 1.2 V span
+at 1.8 V: about −100 MHz/V at bank code 0 and −63 MHz/V at bank code 15 at
+tt (run S3). The GFSK varactor's gain, from the gfsk bench at bank code 9
+with vmod at 1.05 V and then 0.2 V above and below it (run G1):
+
+GFSK_TABLE
+
+The divider code shifts the frequency through its shunt capacitance at the
+PA gates. At tt, bank code 9, top power code (``make sweep-divider``, run D1):
+
+DIVIDER_TABLE
+
+Electrical characteristics
+--------------------------
+
+The rows of the specification, at the top power code unless noted, over the
+corners tt, slow_cold (ss, 1.71 V, −40 C, high passives), fast_hot (ff,
+1.89 V, 85 C, low passives) and fast_cold (ff, 1.89 V, −40 C, high passives).
+Least and worst are over the corners where the row applies. Source is the
+extracted core unless it says model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - best
+     - typical (tt)
+     - worst
+     - where worst
+     - run
+   * - output power at 2.44 GHz, tt alone
+     - ≥ −4 dBm
+     - −0.77
+     - −0.77
+     - −0.77 dBm
+     - tt
+     - S3
+   * - output frequency, tt alone
+     - 2.40 to 2.4835 GHz
+     - 2.413
+     - 2.413
+     - 2.413 GHz
+     - tt
+     - S3
+   * - output power at 2.44 GHz
+     - ≥ −4 dBm
+     - +0.42
+     - −0.77
+     - −2.32 dBm
+     - fast_hot
+     - S3
+   * - TX efficiency at tt
+     - ≥ 12 %
+     - 12.6
+     - 12.6
+     - 12.6 %
+     - tt
+     - S3
+   * - TX efficiency
+     - ≥ 8 %
+     - 16.2
+     - 12.6
+     - 8.5 %
+     - fast_hot
+     - S3
+   * - TX efficiency, stretch
+     - ≥ 15 %
+     - 12.6
+     - 12.6
+     - 12.6 %, not met
+     - tt
+     - S3
+   * - supply power at tt
+     - ≤ 7.5 mW
+     - 6.67
+     - 6.67
+     - 6.67 mW
+     - tt
+     - S3
+   * - supply power over 10 mismatch samples
+     - ≤ 7.5 mW
+     - 6.23
+     - 6.51
+     - 7.16 mW
+     - tt
+     - S3
+   * - lowest tuned frequency
+     - ≤ 2.39 GHz
+     - 2.086
+     - 2.191
+     - 2.299 GHz; not measured at fast_cold
+     - fast_hot
+     - S3
+   * - highest tuned frequency
+     - ≥ 2.50 GHz
+     - 2.910
+     - 2.766
+     - 2.603 GHz; not measured at fast_cold
+     - slow_cold
+     - S3
+   * - least overlap of adjacent bank codes
+     - ≥ 0 MHz
+     - 63.6
+     - 52.1
+     - 15.0 MHz; not measured at fast_cold
+     - slow_cold
+     - S3
+   * - amplitude error 500 ns after enable, codes 0 and 3
+     - ≤ 10 %
+     - 0.04
+     - 0.31
+     - 2.2 %
+     - slow_cold, code 3
+     - S3
+   * - 1.22 GHz feedthrough, 10 mismatch samples
+     - ≤ −30 dBc
+     - −72.1
+     - −63.2
+     - −55.9 dBc
+     - tt
+     - S3
+   * - bias loop phase margin, silent point
+     - ≥ 45°
+     - 72.8
+     - 72.5
+     - 71.3°
+     - fast_cold
+     - S3
+   * - headroom loop phase margin, silent point
+     - ≥ 45°
+     - 81.7
+     - 80.3
+     - 77.3°
+     - fast_cold
+     - S3
+   * - phase noise at 2.5 MHz, model estimate
+     - ≤ −120 dBc/Hz
+     - —
+     - PN_TT
+     - PN_TT dBc/Hz
+     - tt
+     - M1
+   * - phase noise, stretch, model estimate
+     - ≤ −126 dBc/Hz
+     - —
+     - PN_TT
+     - PN_TT dBc/Hz
+     - tt
+     - M1
+   * - model output power against the transistors
+     - ≤ 1 dB
+     - —
+     - PE_TT
+     - PE_TT dB
+     - tt
+     - M1
+
+For the rows over mismatch samples the typical figure is the median of the
+samples. The phase
+margins are taken at the DC operating point, where the oscillator does not
+run; the loop-step rows of ``signoff/stiltstack.toml`` hold both loops with
+the oscillator running (at most 9.7 % overshoot and 2.9 % ringing, run S3).
+
+Coils and match
+---------------
+
+The coils are outside the core and are lumped models in
+``spice/coils.spice``. A coil that replaces them must keep these values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - element
+     - value
+   * - tank coil
+     - 4.8 nH differential, two halves of 1.6 nH coupled by 0.5, centre
+       tapped; 1.84 ohm in each half (Q 10 at 1.22 GHz), tc1 3.5e-3/K;
+       50 fF to ground at each end, 25 fF at the centre tap
+   * - PA shunt coil
+     - 7.2 nH from vdd to pa_d, 13.8 ohm (Q 8 at 2.44 GHz), tc1 3.5e-3/K;
+       35 fF to ground at each end
+   * - match capacitor Cm
+     - on chip, cap_mim_m3_1 15.75 um × 15.75 um, from pa_d to rfout
+   * - rfout pad
+     - about 120 fF with its ESD
+
+The shunt coil and Cm form the high-pass L-match that presents about 400 ohm
+at the PA drain and feeds the PA's DC current. The model's AC run of the
+match with the PA off gives a drain resistance of MODEL_RNW ohm and a network
+efficiency of MODEL_ETANW (run M1).
+
+Phase noise estimate
+--------------------
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the phase noise is an estimate of the model and is labelled so
+wherever it appears. The model measures the tank's impulse sensitivity
+function by injecting small charges at 20 phases of the running oscillator,
+reads the noise densities of the tank loss and the devices from .noise at the
+operating point, and combines them with the closed-form expression for white
+noise, referred to the 2.44 GHz output.
+
+PN_TEXT
+
+The model
+---------
+
+The Python model in ``model/`` runs as the command bench ``model`` at tt. It
+takes the centre-tap current of a short transient of the cell at each power
+code, computes its Fourier terms, the PA's g2 and the class-C ratio, the
+network's resistance and efficiency from an AC run, the stack efficiency
+ηPA·(1 − V(ct)/VDD), and the output power that these predict. In run M1:
+
+MODEL_TABLE
+
+Plots
+-----
+
+Each plot is made by ``scripts/plots.py`` (``make plots``) from the files that
+the named run wrote, except the layout, which ``layout/plot.py`` draws from
+the GDS that ``make layout`` builds.
+
+.. figure:: plots/spectrum.png
+
+   Output spectrum into 50 ohm at tt, top power code, 600 ns to 1 us after
+   enable (tx, run S3, extracted core).
+
+.. figure:: plots/startup.png
+
+   Output amplitude from enable at 10 ns at both end power codes, tt, bank
+   code 8 (settle, run S3, extracted core). The dashed line is 500 ns after
+   enable.
+
+.. figure:: plots/tuning.png
+
+   Output frequency at every bank code and both vtune ends, top power code
+   (tune, run S3, extracted core). The band 2.39 to 2.50 GHz is shaded.
+
+.. figure:: plots/power_codes.png
+
+   Output power and efficiency at each power code, tt (tx, run P1, extracted
+   core).
+
+.. figure:: plots/isf.png
+
+   Impulse sensitivity function of the tank at tt, top power code, from
+   charge injection (model, run M1). The phase-noise figure made from it is
+   an estimate.
+
+.. figure:: plots/core_layout.png
+
+   The drawn core, 370.1 um × 653.8 um (``layout/plot.py``).
+
+Longer records
+--------------
+
+These are make targets run outside CI. Their results are recorded here,
+failures too.
+
+RECORDS_TABLE
+
+Limitations
+-----------
+
+LIMITATIONS
+
+Runs
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - what was run
+RUNS_TABLE

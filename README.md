@@ -11,7 +11,10 @@ raises the PA's second-harmonic transconductance at no extra current.
 The core (pair, tail, bank, varactors, PA and divider) is drawn in Magic by
 `layout/core.tcl` and every bench simulates its extracted netlist
 (capacitance only). The OTAs and the bias cell stay xschem schematics,
-simulated with junction areas. The Python model is not written yet.
+simulated with junction areas. A Python model in `model/` predicts the output
+power, the class-C condition at every power code and the phase noise (an
+estimate) from simulations of the cell. The integrator's reference is
+`doc/datasheet.rst`.
 
 ```
  vdd ─┬──────────────┬─────────────────────────── Lpa 7.2 nH ──┐
@@ -136,12 +139,14 @@ last line of SIGNOFF PASS from `signoff run` means signed off.
 
 | command | what it does |
 |---|---|
-| `make tx` | netlists the leaf cells from xschem and runs the whole cell at tt, printing its figures |
+| `make tx` | netlists the leaf cells, draws and extracts the core, and runs the whole cell at tt without mismatch samples, printing its figures; it fails only when the bench printed none, since `make signoff` judges the rows |
 | `make check` | netlists the leaf cells and runs the pytest cases of the measurement scripts |
 | `make layout`, `make extract` | draws the core into `build/layout/` with `layout/core.tcl`, and extracts it (capacitance only, fingers merged) into `build/extracted/` |
 | `make plot` | renders the drawn core into `doc/plots/core_layout.png` |
 | `make signoff` | `signoff run` on every configuration in `signoff/`: `core.toml` (DRC, LVS and the core's own row) and `stiltstack.toml` (every row on the extracted core) |
-| `make settle`, `make tune`, `make loops` | one bench at tt |
+| `make settle`, `make tune`, `make loops`, `make model` | one bench at tt, as `make tx` |
+| `make sweep-power`, `make sweep-supply`, `make sweep-temperature`, `make sweep-divider`, `make mismatch` | the longer records of the datasheet, outside CI |
+| `make plots RUN=... MODEL=...` | the datasheet's plots from the folders of a whole `signoff run` and of the model bench |
 | `make crossings` | every bench once at the crossings of the specification's ranges, outside CI |
 | `make times` | CPU time of every bench at every corner, one run at a time |
 
@@ -161,6 +166,8 @@ read the waveforms that a deck writes and use the measurement scripts in
 | tx | Enable at 10 ns, then every bank code in turn at mid vtune, 100 ns each, and the code whose carrier is nearest 2.44 GHz is kept; a code whose tank shows no oscillation in its hold is skipped and counted. A second transient in the same ngspice run starts from enable again at that code and lasts 1 us. Power, frequency, efficiency and feedthrough come from 600 ns to 1 us. | pout_dbm, fout_ghz, eff_pct, pdc_mw, ft_dbc, and bank_code, search_skipped, tank_amp_v, pair_vds_min_v, ct_v, pa_vds_max_v, tail_min_v, i2f_ratio |
 | settle | An AC run of the tail node with the cell disabled gives Ctail for the power code. Then enable at 10 ns with a 1 fC kick into tp and no initial condition, at bank code 8 and power code `{pcode}`; a 3 uA step into vg at 2050 ns and a 1 uA step into vgpa at 2550 ns; 3.05 us in all. `iref_scale` scales the bench's reference. | err_pct, fout_ghz, tank_amp_v, ctail_pf, class_c_ratio, tail_step_mv, vg_overshoot_pct, vg_ring_pct, ct_step_mv, vgpa_overshoot_pct, vgpa_ring_pct, ripple_pct |
 | tune | One start-up, then all 16 bank codes at both vtune ends, 160 ns each, at power code `{pcode}`. | fmin_ghz, fmax_ghz, overlap_mhz |
+| gfsk | Enable at 10 ns at bank code 9 and mid vtune; after 1.2 us vmod steps from 1.05 V to 1.25 V, 0.85 V and back, 300 ns each, and the frequency is read over the last 150 ns of each hold. | fout_ghz, drift_khz, dev_up_khz, dev_down_khz, kmod_mhz_per_v |
+| model | The Python model as a command bench at tt (see below). | pn_dbc, pout_error_db, class_c_min and the model's terms |
 | loops | AC loop gain of each loop at the DC operating point (the oscillator is not running there), broken at the OTA output by a probe with voltage and current injection. | pm_bias_deg, pm_headroom_deg |
 | tank (core.toml) | AC run of the extracted core alone, with the tail off, for the tank's differential capacitance at every bank code and both vtune ends. | overlap_ff |
 
