@@ -21,6 +21,7 @@ from equations import (
     worst,
 )
 from frequency import carrier_frequency
+from phase_noise import estimate
 from spectrum import carrier_power
 from waveforms import read_point, read_table
 
@@ -141,6 +142,16 @@ def main():
     print(f"pout_model_dbm = {dbm(p_model):.3f}")
     print(f"pout_tx_dbm = {dbm(p_transistors):.3f}")
     print(f"pout_error_db = {power_error_db(p_model, p_transistors):.3f}")
+
+    # phase noise, an estimate from the ISF and the densities of .noise
+    noise = estimate(run_dir, header, netlist, vdd, BANK_CODE, TOP)
+    print(f"pn_dbc = {noise['pn_dbc']:.2f}")
+    print(f"pn_gamma_rms = {noise['gamma_rms']:.4f}")
+    print(f"pn_gamma_dc = {noise['gamma_dc']:.4f}")
+    print(f"pn_qmax_pc = {noise['qmax_c'] * 1e12:.4f}")
+    print(f"pn_linearity = {noise['linearity']:.3f}")
+    for group, value in sorted(noise["shares_db"].items()):
+        print(f"pn_{group}_dbc = {value:.2f}")
 
 
 if __name__ == "__main__":
