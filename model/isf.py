@@ -113,6 +113,13 @@ def power_ratio(gamma_rms, density, qmax, offset):
     return gamma_rms ** 2 * density / (2 * qmax ** 2 * (2 * math.pi * offset) ** 2)
 
 
+def fm_ratio(sensitivity, density, offset):
+    # a current of density S (A^2/Hz) that moves the frequency by K Hz/A: L = K^2 S / (2 f^2)
+    if not density >= 0 or not offset > 0 or not math.isfinite(sensitivity):
+        raise ValueError(f"density {density:g} and offset {offset:g} must be positive, sensitivity {sensitivity:g} finite")
+    return sensitivity ** 2 * density / (2 * offset ** 2)
+
+
 def dbc(ratio):
     if not ratio > 0:
         raise ValueError(f"noise-to-carrier ratio {ratio:g} is not positive")

@@ -79,6 +79,9 @@ def referred(raw):
 def subcircuits(text):
     # {name: (ports, [instance lines])}, continuation lines joined
     joined = re.sub(r"\n\s*\+", " ", text)
+
+    # quoted and braced expressions hold spaces; none of them names a net
+    joined = re.sub(r"'[^'\n]*'|\{[^}\n]*\}", "0", joined)
     found = {}
     current = None
     for line in joined.splitlines():

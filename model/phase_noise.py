@@ -7,6 +7,7 @@ import numpy as np
 from decks import cell_deck, run
 from isf import (
     dbc,
+    fm_ratio,
     gamma,
     largest_gap,
     on_grid,
@@ -16,7 +17,7 @@ from isf import (
     rising_crossings,
     rms_and_dc,
 )
-from noise import gate_resistors, owner, pair_devices, read_raw, referred
+from noise import devices, gate_resistors, owner, pair_devices, read_raw, referred
 
 # differential inductance of the tank coil, 2 x 1.6 nH x (1 + 0.5)
 TANK_L = 4.8e-9
@@ -28,6 +29,12 @@ TANK_OFFSET = OFFSET / 2
 SETTLE = 1.0e-6
 PHASES = 20
 SHARE = 0.03
+
+# frequency pushing: 50 uA more drawn from the tail node, then 50 nA into vtref, each read
+# 200 to 300 ns after its step, once the bias loop has settled
+PUSH = 50e-6
+PUSH_REFERENCE = 50e-9
+PUSH_SPAN = 300e-9
 
 # injection pulse: 10 ps edges and 20 ps flat, so q = I x 30 ps
 RISE = 10e-12
@@ -43,6 +50,8 @@ SPACING = BEFORE + SKIP + AFTER + 2e-9
 CORE = "xcell.xc.xcore."
 TP = "xcell.xc.tp"
 TN = "xcell.xc.tn"
+TAIL = "xcell.xc.tail"
+VTREF = "xcell.xc.vtref"
 
 
 class EstimateError(RuntimeError):
@@ -72,30 +81,54 @@ def instance(path, model):
     return f"m.{CORE}{path}.m{model}"
 
 
+def line_period(crossings, start, stop):
+    inside = crossings[(crossings > start) & (crossings < stop)]
+    if len(inside) < 20:
+        raise EstimateError(f"{len(inside)} rising crossings from {start:g} to {stop:g} s, the tank is not running")
+    counts = np.arange(len(inside))
+    period, first = np.polyfit(counts, inside, 1)
+    spread = np.std(inside - (first + period * counts))
+    if spread > 0.01 * period:
+        raise EstimateError(f"the tank's crossings wander {spread / period:.3f} of a period from {start:g} to {stop:g} s")
+    return period, inside[-1]
+
+
 def settle_run(run_dir, header, netlist, pcode, div, bank):
+    # settles from enable, then steps the tail current and vtref to measure the pushing
+    second = SETTLE + PUSH_SPAN
     control = f"""
-save v({TP}) v({TN})
-tran 10p {SETTLE:.6e} {SETTLE - 200e-9:.6e} 10p
+save v({TP}) v({TN}) v({TAIL})
+tran 10p {SETTLE + 2 * PUSH_SPAN:.6e} {SETTLE - 200e-9:.6e} 10p
 let vd = v({TP}) - v({TN})
+let vtail = v({TAIL})
 set filetype=ascii
-write isf_settle.raw vd
+write isf_settle.raw vd vtail
 """
-    run(cell_deck("isf_settle", header, netlist, pcode, div, bank, control), "isf_settle", run_dir)
+    extra = (f"ipush {TAIL} 0 pwl(0 0 {SETTLE:.6e} 0 {SETTLE + 10e-9:.6e} {PUSH:.6e})\n"
+             f"ipushref 0 {VTREF} pwl(0 0 {second:.6e} 0 {second + 10e-9:.6e} {PUSH_REFERENCE:.6e})")
+    run(cell_deck("isf_settle", header, netlist, pcode, div, bank, control, extra=extra), "isf_settle", run_dir)
     wave = read_raw(os.path.join(run_dir, "isf_settle.raw"))
-    if "time" not in wave or "vd" not in wave:
-        raise EstimateError("isf_settle.raw has no tank voltage")
+    # ngspice names a copy of a node voltage v(name)
+    tail_voltage = wave.get("vtail", wave.get("v(vtail)"))
+    if "time" not in wave or "vd" not in wave or tail_voltage is None:
+        raise EstimateError("isf_settle.raw has no tank or tail voltage")
     t, vd = wave["time"], wave["vd"]
     crossings = rising_crossings(t, vd)
-    crossings = crossings[crossings > SETTLE - 100e-9]
-    if len(crossings) < 20:
-        raise EstimateError(f"{len(crossings)} rising crossings in the last 100 ns before {SETTLE:g} s, the tank is not running")
-    counts = np.arange(len(crossings))
-    period, start = np.polyfit(counts, crossings, 1)
-    spread = np.std(crossings - (start + period * counts))
-    if spread > 0.01 * period:
-        raise EstimateError(f"the tank's crossings wander {spread / period:.3f} of a period before injection, not settled")
-    amplitude = 0.5 * (vd[t > SETTLE - 50e-9].max() - vd[t > SETTLE - 50e-9].min())
-    return period, crossings[-1], amplitude
+    period, reference = line_period(crossings, SETTLE - 100e-9, SETTLE)
+    pushed, _ = line_period(crossings, second - 100e-9, second)
+    moved, _ = line_period(crossings, second + PUSH_SPAN - 100e-9, second + PUSH_SPAN)
+    amplitude = 0.5 * (vd[(t > SETTLE - 50e-9) & (t < SETTLE)].max() - vd[(t > SETTLE - 50e-9) & (t < SETTLE)].min())
+
+    # tail voltage averaged over whole periods before and after the vtref step
+    def tail_mean(stop, span):
+        inside = (t > stop - span) & (t <= stop)
+        return np.trapezoid(tail_voltage[inside], t[inside]) / (t[inside][-1] - t[inside][0])
+    step = tail_mean(second + PUSH_SPAN, 100e-9) - tail_mean(second, 100e-9)
+    if not abs(step) > 1e-5:
+        raise EstimateError(f"the vtref step moved V(tail) by {step:.3g} V, too little to read the pushing")
+    current_pushing = (1 / pushed - 1 / period) / PUSH
+    voltage_pushing = (1 / moved - 1 / pushed) / step
+    return period, reference, amplitude, current_pushing, voltage_pushing
 
 
 def schedule(period, reference):
@@ -177,7 +210,20 @@ write {name}.raw
     frequency = raw.get("frequency")
     if frequency is None or len(frequency) != 2 or not np.allclose(frequency, [low, high], rtol=1e-6):
         raise EstimateError(f"{name}.raw does not hold the two noise frequencies")
-    return referred(raw), printed(log, printed_names.split())
+    gain = raw["onoise_spectrum"] / raw["inoise_spectrum"]
+    return referred(raw), gain, printed(log, printed_names.split())
+
+
+def current_sources(text):
+    # paths below the cell of the devices that feed the tail as a current: the tail mirror
+    # and its switches in the core, and the nb reference in the bias cell
+    feeds = []
+    for top, prefix in (("core", "xcore."), ("bias", "xbias.")):
+        for path, model, nodes in devices(text, top):
+            ends = [nodes[0], nodes[2]] if "fet" in model else nodes[:2]
+            if any(net in ("nb", "tail") or net.startswith("xtail") for net in ends):
+                feeds.append(prefix + path)
+    return feeds
 
 
 def phase_weight(t, values, start, period):
@@ -198,12 +244,12 @@ def estimate(run_dir, header, netlist, vdd, bank_code, pcode, div=None):
     pairs = pair_devices(text)
     gates = {nodes[1]: k for k, (_, _, nodes) in enumerate(pairs)}
     gate_paths = gate_resistors(text, gates)
-    side = {}
-    for k, (_, _, nodes) in enumerate(pairs):
-        side[k] = "tp" if "tp" in (nodes[0], nodes[2]) else "tn"
+    side = {k: "tp" if "tp" in (nodes[0], nodes[2]) else "tn" for k, (_, _, nodes) in enumerate(pairs)}
 
-    # the running tank: period, a crossing to time from, amplitude and charge swing
-    period, reference, amplitude = settle_run(run_dir, header, netlist, pcode, div, bank_code)
+    # the running tank: period, a crossing to time from, amplitude, charge swing and pushing;
+    # qmax takes the coil's inductance, and only Gamma's scale depends on it, never the estimate
+    settled = settle_run(run_dir, header, netlist, pcode, div, bank_code)
+    period, reference, amplitude, pushing, voltage_pushing = settled
     f_tank = 1 / period
     omega = 2 * math.pi * f_tank
     qmax = amplitude / (omega ** 2 * TANK_L)
@@ -242,12 +288,13 @@ def estimate(run_dir, header, netlist, vdd, bank_code, pcode, div=None):
         for quantity in ("gm", "gds", "gmbs"):
             weights[f"{quantity}{k}"] = phase_weight(t[window], wave[f"{quantity}{k}"][window], start, first_period)
 
-    # densities referred to the tank port (tp) and to the tail node, at the tank's offset and at the tank
+    # densities referred to the tank port (tp to tn) and to the tail node, at the tank's offset
+    # and at the tank; the operating point is the silent one with both loops closed
     frequencies = (TANK_OFFSET, f_tank)
-    tank, ops = noise_run(run_dir, header, netlist, pcode, div, bank_code, "noise_tank", (TP, TN),
-                          f"v({TP}, {TN})", frequencies, pairs)
-    tail, _ = noise_run(run_dir, header, netlist, pcode, div, bank_code, "noise_tail", ("xcell.xc.tail", "0"),
-                        "v(xcell.xc.tail)", frequencies, pairs)
+    tank, _, ops = noise_run(run_dir, header, netlist, pcode, div, bank_code, "noise_tank", (TP, TN),
+                             f"v({TP}, {TN})", frequencies, pairs)
+    tail, tail_gain, _ = noise_run(run_dir, header, netlist, pcode, div, bank_code, "noise_tail", (TAIL, "0"),
+                                   f"v({TAIL})", frequencies, pairs)
 
     grid = np.arange(512) * 2 * math.pi / 512
     _, isf_grid = on_grid(phases, values, count=512)
@@ -273,15 +320,14 @@ def estimate(run_dir, header, netlist, vdd, bank_code, pcode, div=None):
 
     pair_paths = [path for path, _, _ in pairs]
     gate_owner = {path: gates[net] for net, paths in gate_paths.items() for path in paths}
-    groups = {}
-    densities = {}
+    tail_rms, tail_dc = math.sqrt(np.mean(tail_isf ** 2)), abs(np.mean(tail_isf))
+    terms = []
     for name, (total_density, flicker) in tank.items():
         white, low = float(total_density[1]), float(flicker[0])
         device = owner(name, pair_paths, CORE)
         resistor = owner(name, list(gate_owner), CORE)
         if device is not None:
-            k = pair_paths.index(device)
-            effective = isf_grid * np.sqrt(modulation[("pair", k)])
+            effective = isf_grid * np.sqrt(modulation[("pair", pair_paths.index(device))])
             group = "pair"
         elif resistor is not None:
             effective = isf_grid * np.sqrt(modulation[("gate", gate_owner[resistor])])
@@ -294,18 +340,38 @@ def estimate(run_dir, header, netlist, vdd, bank_code, pcode, div=None):
             group = "other"
         ratio = (power_ratio(math.sqrt(np.mean(effective ** 2)), white, qmax, TANK_OFFSET)
                  + power_ratio(abs(np.mean(effective)), low, qmax, TANK_OFFSET))
-        groups[group] = groups.get(group, 0.0) + ratio
-        densities[group] = densities.get(group, 0.0) + white
+        terms.append((name, group, white, low, ratio))
 
-    # the tail node's own sources: everything there except the pair and the tank coil
-    tail_white = tail_flicker = 0.0
+    # the tail node's sources near 2f reach the tank through the pair's switching, without the
+    # ISF's mean, which the pushing below holds; pair and coil reach the tank directly
+    tail_ac = math.sqrt(max(tail_rms ** 2 - tail_dc ** 2, 0.0))
     for name, (total_density, flicker) in tail.items():
         if owner(name, pair_paths, CORE) is None and ".xltank." not in f".{name}.":
-            tail_white += float(total_density[1])
-            tail_flicker += float(flicker[0])
-    groups["tail"] = (power_ratio(math.sqrt(np.mean(tail_isf ** 2)), tail_white, qmax, TANK_OFFSET)
-                      + power_ratio(abs(np.mean(tail_isf)), tail_flicker, qmax, TANK_OFFSET))
-    densities["tail"] = tail_white
+            white = float(total_density[1])
+            terms.append((name, "tail", white, 0.0, power_ratio(tail_ac, white, qmax, TANK_OFFSET)))
+
+    # low-frequency noise at the tail node moves the bias point and so the frequency, which an
+    # injection into the tank does not show: L = K^2 S / (2 df^2). Sources that drive the tail
+    # as a current (pair, tail mirror and its nb reference) take the pushing by tail current;
+    # those inside the bias loop (ota_bias, the vtref ladder) move V(tail) with vtref and take
+    # the pushing by V(tail)
+    feeds = current_sources(text)
+    for name, (total_density, _) in tail.items():
+        if ".xltank." in f".{name}.":
+            continue
+        low = float(total_density[0])
+        if owner(name, pair_paths, CORE) is not None or owner(name, feeds, "xcell.xc.") is not None:
+            terms.append((name, "tail_current", 0.0, low, fm_ratio(pushing, low, TANK_OFFSET)))
+        else:
+            volts = low * float(tail_gain[0])
+            terms.append((name, "bias_loop", 0.0, volts, fm_ratio(voltage_pushing, volts, TANK_OFFSET)))
+
+    groups, densities, flickers = {}, {}, {}
+    for name, group, white, low, ratio in terms:
+        groups[group] = groups.get(group, 0.0) + ratio
+        densities[group] = densities.get(group, 0.0) + white
+        flickers[group] = flickers.get(group, 0.0) + low
+    largest = sorted(terms, key=lambda term: term[4], reverse=True)[:5]
 
     tank_ratio = sum(groups.values())
     pn_tank = dbc(tank_ratio)
@@ -322,6 +388,13 @@ def estimate(run_dir, header, netlist, vdd, bank_code, pcode, div=None):
         "linearity": linearity,
         "vdd": vdd,
         "densities_a2_hz": densities,
+        # at the tank's offset; bias_loop in V^2/Hz at the tail, the others in A^2/Hz
+        "low_frequency_density": flickers,
+        "tail_gamma_rms": tail_rms,
+        "tail_gamma_dc": tail_dc,
+        "pushing_hz_a": pushing,
+        "pushing_hz_v": voltage_pushing,
+        "largest": [(name, group, dbc(ratio) + 20 * math.log10(2)) for name, group, _, _, ratio in largest],
         "shares_db": {group: dbc(ratio) + 20 * math.log10(2) for group, ratio in groups.items() if ratio > 0},
         "isf": sorted(zip(phases.tolist(), values.tolist())),
     }

@@ -5,6 +5,7 @@ import pytest
 
 from isf import (
     dbc,
+    fm_ratio,
     gamma,
     largest_gap,
     on_grid,
@@ -102,6 +103,16 @@ def test_phase_noise_closed_form():
 
     # four times the density is 6 dB more
     assert phase_noise_dbc(1 / math.sqrt(2), 4e-22, 1e-12, 1e6) - expected == pytest.approx(6.02, abs=0.01)
+
+
+def test_pushing_closed_form():
+    # 1 GHz/A, 1e-20 A^2/Hz at 1 MHz: 1e18 x 1e-20 / 2e12
+    assert dbc(fm_ratio(1e9, 1e-20, 1e6)) == pytest.approx(10 * math.log10(5e-15))
+    assert dbc(fm_ratio(-1e9, 1e-20, 1e6)) == dbc(fm_ratio(1e9, 1e-20, 1e6))
+    with pytest.raises(ValueError, match="positive"):
+        fm_ratio(1e9, 1e-20, 0)
+    with pytest.raises(ValueError, match="finite"):
+        fm_ratio(float("nan"), 1e-20, 1e6)
 
 
 def test_bad_waveforms_raise(time_grid):
@@ -222,13 +233,14 @@ XR2 g gate2 vss sky130_fd_pr__res_high_po_0p35 l=14
 .ends pair
 .subckt core tp tn tail vg vss
 xpair tp tn vg tail vss pair
-XM9 tail nb vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.5
+XM9 tail nb vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad='int((nf+1)/2) * W/nf * 0.29' nf={2 * 5}
 .ends core
 """
 
 
 def test_pair_found_through_hierarchy():
     assert len(devices(NETLIST)) == 5
+    assert devices(NETLIST)[-1] == ("xm9", "sky130_fd_pr__nfet_01v8", ["tail", "nb", "vss", "vss"])
     pairs = pair_devices(NETLIST)
     assert [(path, nodes[0], nodes[2]) for path, _, nodes in pairs] == [
         ("xpair.xm1", "tp", "tail"), ("xpair.xm2", "tn", "tail")]
