@@ -147,7 +147,34 @@ efficiency from ``make sweep-power`` at tt (run P1).
      - g2 / (2 ωLO Ctail)
      - output power
      - efficiency
-POWER_TABLE
+   * - 0
+     - 0
+     - IDC0
+     - CT0
+     - CC0
+     - −6.15 dBm
+     - 6.09 %
+   * - 1
+     - 0
+     - IDC1
+     - CT1
+     - CC1
+     - −3.55 dBm
+     - 9.06 %
+   * - 2
+     - 0
+     - IDC2
+     - CT2
+     - CC2
+     - −1.85 dBm
+     - 11.31 %
+   * - 3
+     - 0
+     - IDC3
+     - CT3
+     - CC3
+     - −0.77 dBm
+     - 12.57 %
 
 Bank code
 ~~~~~~~~~
@@ -241,12 +268,75 @@ at 1.8 V: about −100 MHz/V at bank code 0 and −63 MHz/V at bank code 15 at
 tt (run S3). The GFSK varactor's gain, from the gfsk bench at bank code 9
 with vmod at 1.05 V and then 0.2 V above and below it (run G1):
 
-GFSK_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - carrier (GHz)
+     - vmod + 0.2 V (kHz)
+     - vmod − 0.2 V (kHz)
+     - mean gain (MHz/V)
+   * - tt
+     - 2.410
+     - −140
+     - +141
+     - −0.71
+   * - slow_cold
+     - 2.294
+     - −135
+     - +107
+     - −0.61
+   * - fast_hot
+     - 2.513
+     - −119
+     - +160
+     - −0.70
+   * - fast_cold
+     - 2.309
+     - −145
+     - +104
+     - −0.62
+
+A deviation of ±250 kHz (modulation index 0.5 at 1 Mb/s) therefore needs
+about ±0.35 V on vmod at tt, and the gain falls by about 14 % at the cold
+corners, where the curve is also less symmetric.
 
 The divider code shifts the frequency through its shunt capacitance at the
 PA gates. At tt, bank code 9, top power code (``make sweep-divider``, run D1):
 
-DIVIDER_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - divider code
+     - output frequency (GHz)
+     - shift from code 0 (MHz)
+   * - 0
+     - 2.4102
+     - 0.0
+   * - 1
+     - 2.4014
+     - −8.8
+   * - 2
+     - 2.3931
+     - −17.1
+   * - 3
+     - 2.3850
+     - −25.2
+   * - 4
+     - 2.3765
+     - −33.7
+   * - 5
+     - 2.3695
+     - −40.7
+   * - 6
+     - 2.3627
+     - −47.5
+   * - 7
+     - 2.3564
+     - −53.8
+
+Every power code uses divider code 0, so the shift matters only to a user who
+changes the table.
 
 Electrical characteristics
 --------------------------

@@ -154,6 +154,12 @@ def main():
     for group, value in sorted(noise["shares_db"].items()):
         print(f"pn_{group}_dbc = {value:.2f}")
 
+    # the measured ISF, for the datasheet's plot
+    with open(os.path.join(run_dir, "isf.txt"), "w") as table:
+        table.write("phase_rad gamma\n")
+        for phase, value in noise["isf"]:
+            table.write(f"{phase:.6f} {value:.6f}\n")
+
 
 if __name__ == "__main__":
     started = os.times()

@@ -121,14 +121,30 @@ def power_codes(sweep, out):
     twin.plot(codes, eff, marker="s", linewidth=0.8, color="tab:red", label="efficiency (%)")
     twin.set_ylabel("efficiency (%)", fontsize=8)
     twin.tick_params(labelsize=8)
+    handles = ax.get_lines() + twin.get_lines()
+    ax.legend(handles, [line.get_label() for line in handles], fontsize=7, loc="lower right")
     ax.set_xticks(codes)
     save(fig, out, "power_codes.png")
+
+
+def isf(model, out):
+    # the model's figures come from its own log, the ISF from the table it wrote
+    run_dir = one(f"{model}/spec/model/tt")
+    found = figures(run_dir)
+    table = np.loadtxt(os.path.join(run_dir, "isf.txt"), skiprows=1)
+    fig, ax = small(f"tank ISF by charge injection, tt; phase noise estimate {found['pn_dbc']:.1f} dBc/Hz")
+    ax.plot(table[:, 0], table[:, 1], marker="o", markersize=3, linewidth=0.8)
+    ax.axhline(0, color="gray", linewidth=0.5)
+    ax.set_xlabel("injection phase of the tank voltage (rad)", fontsize=8)
+    ax.set_ylabel("ISF (model estimate)", fontsize=8)
+    save(fig, out, "isf.png")
 
 
 def main():
     parser = argparse.ArgumentParser(description="datasheet plots from the run folders of signoff")
     parser.add_argument("run", help="folder of a whole signoff run of signoff/stiltstack.toml")
     parser.add_argument("--sweep", help="folder of make sweep-power")
+    parser.add_argument("--model", help="folder of a signoff run that holds the model bench")
     parser.add_argument("--out", default="doc/plots")
     args = parser.parse_args()
     spectrum(args.run, args.out)
@@ -136,6 +152,8 @@ def main():
     tuning(args.run, args.out)
     if args.sweep:
         power_codes(args.sweep, args.out)
+    if args.model:
+        isf(args.model, args.out)
 
 
 if __name__ == "__main__":
