@@ -188,21 +188,39 @@ envelope over the last 100 ns before each step ends, against its mean.
 ## Stack current moved by ±20 %
 
 Run I1 is `signoff sim signoff/stiltstack.toml settle --at iref_scale=0.8,1.2`
-at each of the four corners, on the same design as run S2 (extracted core),
-outside CI. With the bench's reference 20 % low or high, every power code at
+at each of the four corners, on the design of run S2 (extracted core), outside
+CI; run I2 repeats it at fast_cold on the design of run S3. With the bench's reference 20 % low or high, every power code at
 every corner settles within 6.0 % at 500 ns, and both loops damp their steps
 with at most 12.5 % overshoot and 2.3 % ringing, except one case: at fast_cold
 with the reference 20 % low, the tank at power code 3 is dead by the end of
-the run. That case is listed in `signoff/pending`.
+the run, in I1 and again in I2. That case is listed in `signoff/pending`.
 
 ## Crossings
 
-`make crossings` runs every bench at three crossings of the specification's
-ranges (slow_hot; fast_hot at 1.71 V; slow devices with low passives at 85 C
-and 1.71 V) besides the four corners. It was not run on this design. Its last
-figures are the first cut's, which no longer apply, and the item is listed in
-`signoff/pending`. The crossing of fast devices, high passives, −40 C and
-1.89 V, where the first cut squegged, is the corner fast_cold of the sign-off.
+Run X2 is `signoff sim crossings/stiltstack.toml BENCH --corner CROSSING
+--samples 0` for tx, settle, tune and loops at the three crossings of the
+specification's ranges that are not corners of the sign-off, on the design of
+run S3 (extracted core), outside CI. Every bench ran at every crossing.
+
+| figure | slow_hot (ss, 1.71 V, 85 C, high passives) | fast_hot_low_supply (ff, 1.71 V, 85 C, low passives) | slow_devices_low_passives (ss, 1.71 V, 85 C, low passives) |
+|---|---|---|---|
+| pout | −2.85 dBm | −2.96 dBm | −2.85 dBm |
+| efficiency | 8.11 % | 8.24 % | 8.11 % |
+| fout, bank code | 2.438 GHz, 5 | 2.458 GHz, 11 | 2.456 GHz, 11 |
+| feedthrough | −68.4 dBc | −75.6 dBc | −76.9 dBc |
+| settle err, codes 0 and 3 | 2.4 and 3.6 % | 0.08 and 0.30 % | 0.33 and 0.11 % |
+| tank amplitude, code 0 | 0.391 V | 0.458 V | 0.482 V |
+| class-C ratio, code 0 | 1.49 | 1.38 | 1.44 |
+| tune, top code | 2.084 to 2.677 GHz, 35.4 MHz | 2.296 to 2.887 GHz, 59.5 MHz | 2.295 to 2.866 GHz, 58.9 MHz |
+| phase margins | 74.2°, 83.6° | 72.3°, 80.8° | 74.1°, 84.0° |
+
+Every locked row holds at the crossings. The project's floor on the tank
+amplitude at the lowest power code (0.4 V) is missed at slow_hot (0.391 V),
+where the tank still settles and stays in class C; that case is listed in
+`signoff/pending`. The loops' separation misses there as at every corner.
+The crossing of fast devices,
+high passives, −40 C and 1.89 V, where the first cut squegged, is the corner
+fast_cold of the sign-off.
 
 ## CPU time
 
