@@ -134,7 +134,7 @@ units and two switched segments of 55 (pwr0) and 110 (pwr1) units, and Ctail
 is switched with the same bits, so that g2 stays above 2·ωLO·Ctail at every
 code. Each power code has one divider code, held in ``spice/codes.spice``
 and used by every bench and the model. Stack current, Ctail and the class-C
-ratio are from the model's runs of the cell at tt (run M1); output power and
+ratio are from the model's runs of the cell at tt (run S4); output power and
 efficiency from ``make sweep-power`` at tt (run P1).
 
 .. list-table::
@@ -266,7 +266,7 @@ Tuning gains
 The channel varactor's gain is the frequency change over vtune's 1.2 V span
 at 1.8 V: about −100 MHz/V at bank code 0 and −63 MHz/V at bank code 15 at
 tt (run S3). The GFSK varactor's gain, from the gfsk bench at bank code 9
-with vmod at 1.05 V and then 0.2 V above and below it (run G1):
+with vmod at 1.05 V and then 0.2 V above and below it (run S4):
 
 .. list-table::
    :header-rows: 1
@@ -516,7 +516,7 @@ The coils are outside the core and are lumped models in
 The shunt coil and Cm form the high-pass L-match that presents about 400 ohm
 at the PA drain and feeds the PA's DC current. The model's AC run of the
 match with the PA off gives a drain resistance of MODEL_RNW ohm and a network
-efficiency of MODEL_ETANW (run M1).
+efficiency of MODEL_ETANW (run S4).
 
 Phase noise estimate
 --------------------
@@ -538,7 +538,7 @@ The Python model in ``model/`` runs as the command bench ``model`` at tt. It
 takes the centre-tap current of a short transient of the cell at each power
 code, computes its Fourier terms, the PA's g2 and the class-C ratio, the
 network's resistance and efficiency from an AC run, the stack efficiency
-ηPA·(1 − V(ct)/VDD), and the output power that these predict. In run M1:
+ηPA·(1 − V(ct)/VDD), and the output power that these predict. In run S4:
 
 MODEL_TABLE
 
@@ -573,7 +573,7 @@ the GDS that ``make layout`` builds.
 .. figure:: plots/isf.png
 
    Impulse sensitivity function of the tank at tt, top power code, from
-   charge injection (model, run M1). The phase-noise figure made from it is
+   charge injection (model, run S4). The phase-noise figure made from it is
    an estimate.
 
 .. figure:: plots/core_layout.png
@@ -586,12 +586,114 @@ Longer records
 These are make targets run outside CI. Their results are recorded here,
 failures too.
 
-RECORDS_TABLE
+Power code (run P1, ``make sweep-power``, tt, bank code 9 chosen at every
+code): output power −6.15, −3.55, −1.85 and −0.77 dBm and efficiency 6.1,
+9.1, 11.3 and 12.6 % from the lowest to the top code, with 3.98 to 6.67 mW
+of supply power. The specification's rows apply at the top code; at the
+lower codes the make target reports them as missed (exit 2), which is
+expected.
+
+Supply pushing (run V1, ``make sweep-supply``, tt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - vdd
+     - output power
+     - efficiency
+     - supply power
+     - frequency
+     - PA peak VDS
+   * - 1.71 V
+     - −1.15 dBm
+     - 12.2 %
+     - 6.29 mW
+     - 2.4107 GHz
+     - 1.80 V
+   * - 1.80 V
+     - −0.77 dBm
+     - 12.6 %
+     - 6.67 mW
+     - 2.4134 GHz
+     - 1.88 V
+   * - 1.89 V
+     - −0.43 dBm
+     - 12.8 %
+     - 7.05 mW
+     - 2.4150 GHz
+     - 1.95 V
+
+The carrier moves by 2.4 MHz over the supply range at a held bank code
+(about 13 MHz/V). Every row holds; the make target exits 0 apart from the
+stretch row.
+
+Temperature (run T1, ``make sweep-temperature``, tt devices and passives,
+1.8 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - temperature
+     - output power
+     - efficiency
+     - bank code, frequency
+     - pair least VDS
+     - PA peak VDS
+   * - −40 C
+     - +0.22 dBm
+     - 15.8 %
+     - 7, 2.4636 GHz
+     - −0.010 V
+     - 2.03 V
+   * - 0 C
+     - −0.21 dBm
+     - 14.3 %
+     - 9, 2.4125 GHz
+     - 0.020 V
+     - 1.95 V
+   * - 27 C
+     - −0.77 dBm
+     - 12.6 %
+     - 9, 2.4134 GHz
+     - 0.039 V
+     - 1.88 V
+   * - 85 C
+     - −2.29 dBm
+     - 8.9 %
+     - 7, 2.4737 GHz
+     - 0.074 V
+     - 1.71 V
+
+At 85 C the efficiency (8.9 %) is under the 12 % that the specification sets
+at typical; the specification's typical corner is 27 C, and the row for
+every corner (8 %) holds. At −40 C the PA peaks at 2.03 V, because the stack
+current is flat over temperature (see Limitations).
+
+Mismatch: ``make mismatch`` (100 fixed-seed samples of tx at tt) was not run
+for this datasheet. The sign-off runs ten samples (run S3): supply power 6.23
+to 7.16 mW and feedthrough −72.1 to −55.9 dBc.
 
 Limitations
 -----------
 
-LIMITATIONS
+- At fast_cold and the top power code the tank's envelope has not settled
+  160 ns after the largest bank-code steps, and a 40 ns limit cycle remains
+  at the top bank codes, so the tuning range is not measured there. tx at
+  fast_cold transmits at bank code 5 (+0.42 dBm, 16.2 %), and tune at the
+  lowest power code covers 2.104 to 2.747 GHz there. A PLL's coarse tuning
+  should allow at least 100 ns after a bank step before it counts cycles.
+- The model estimates the phase noise at PN_TT dBc/Hz at 2.5 MHz, against
+  the specification's −120 dBc/Hz (see Phase noise estimate).
+- The two loops' unity-gain frequencies with the oscillator running stand
+  1.1 to 1.9 apart, not the 3 that the plan asks for. Both loops damp a step
+  with at most 9.7 % overshoot and 2.9 % ringing at every corner.
+- The stack current is flat over temperature, so the tank grows when cold
+  and the pair enters triode at its peak (least VDS −15 mV at slow_cold).
+- With the reference current 20 % low at fast_cold the tank at the top
+  power code dies; every other corner and code runs at ±20 %.
+- At slow_hot the tank amplitude at the lowest power code is 0.391 V, under
+  the project's 0.4 V floor, although the cell settles and stays in class C.
+- Efficiency at tt is 12.6 %, short of the 15 % stretch target.
 
 Runs
 ----
@@ -601,4 +703,22 @@ Runs
 
    * - run
      - what was run
-RUNS_TABLE
+   * - S3
+     - ``.ci/run`` on a clean clone with an empty HOME on 2026-12-22 at the
+       design described here: ``signoff run`` on ``signoff/core.toml`` and
+       ``signoff/stiltstack.toml``, four corners, ten fixed-seed mismatch
+       samples of tx at tt
+   * - S4
+     - ``.ci/run`` on a clean clone at the commit that adds the model and
+       this datasheet, the same design; the model bench and gfsk run in it
+   * - P1
+     - ``make sweep-power``: tx at tt at each power code, no mismatch
+   * - D1
+     - ``make sweep-divider``: gfsk at tt at each divider code
+   * - V1
+     - ``make sweep-supply``: tx at tt at 1.71, 1.8 and 1.89 V
+   * - T1
+     - ``make sweep-temperature``: tx with tt devices and passives at 1.8 V,
+       at −40, 0, 27 and 85 C
+   * - X2
+     - the crossings of the specification's ranges (README, Crossings)

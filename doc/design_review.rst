@@ -287,3 +287,62 @@ read by one reviewer who had only the specification and that description.
      - Seen with the attempt (settle errors of 1 to 4 %); the kept bias
        cell settles within 0.1 %.
      - settle at pcode 0 and 3 at every corner.
+
+Review of a filtered tail reference
+-----------------------------------
+
+The model's phase-noise estimate led to a change of the bias cell, described
+in the plan's terms (nb split into an inner node and an output fed through
+about 20 kohm with 20 pF to vss, a switch that shorts the resistor while the
+start-up detector is active, a second disable pull-down, and 20 pF at vtref)
+and read by one reviewer who had only the specification and that
+description. The change was not built into the cell; its noise figures come
+from scratch runs of the model (design notes, "Phase noise").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - blocker
+     - The change leaves the estimate far above −120 dBc/Hz. The 396
+       mirror units carry the diode's noise each, uncorrelated, which alone
+       gives about −116 dBc/Hz, and ota_bias's own noise enters after the
+       vtref capacitor inside the bias loop; the reviewer's total is about
+       −102 dBc/Hz.
+     - Not built. The scratch runs agree (design notes). Meeting the row
+       needs longer mirror units in the drawn core, a quieter ota_bias and
+       a filter pole near 30 kHz, so the row is listed with its best
+       figure.
+     - the model's ``pn_dbc`` and its shares at tt.
+   * - F2
+     - blocker
+     - After the detector releases nb 90 mV low, the last step settles
+       through the resistor into 24 pF (about 0.67 us), so the amplitude is
+       not within 10 % at 500 ns at either end code.
+     - Not built. A timed start-up window with a follower that drives nb
+       would be needed.
+     - settle at both end codes at every corner, if the change is taken up.
+   * - F3
+     - major
+     - 20 pF at vtref with a Thevenin resistance of 50 kohm leaves vtref at
+       about 80 mV 500 ns after power-up.
+     - Not built; the string's share of the bias-loop term must be split
+       from ota_bias's first.
+     - the model's bias-loop share.
+   * - F4
+     - minor
+     - The stated 400 kHz pole leaves out the diode's 1/gm and the mirror
+       gates; it is nearer 240 kHz.
+     - Noted.
+     - —
+
+Found right by the reviewer: both new poles lie outside the two loops, so
+their margins are unchanged; the bypass switch's charge injection (about
+0.2 % of the current), its leakage and on-resistance; sensing the filtered
+nb in the detector; disable and re-enable; the area of two 100 um MIMs.
