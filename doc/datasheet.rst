@@ -61,8 +61,8 @@ code nearest 2.44 GHz (code 9), mid vtune, run S3:
      - −55.9 dBc, worst of 10 mismatch samples
    * - amplitude error 500 ns after enable
      - 0.31 %
-   * - phase noise at 2.5 MHz, model estimate
-     - ESTIMATE_PN dBc/Hz (estimate)
+   * - phase noise at 2.5 MHz
+     - −90.3 dBc/Hz, a model estimate, against −120 (not met)
 
 Pins
 ----
@@ -134,7 +134,7 @@ units and two switched segments of 55 (pwr0) and 110 (pwr1) units, and Ctail
 is switched with the same bits, so that g2 stays above 2·ωLO·Ctail at every
 code. Each power code has one divider code, held in ``spice/codes.spice``
 and used by every bench and the model. Stack current, Ctail and the class-C
-ratio are from the model's runs of the cell at tt (run S4); output power and
+ratio are from the model's runs of the cell at tt (run M1); output power and
 efficiency from ``make sweep-power`` at tt (run P1).
 
 .. list-table::
@@ -149,30 +149,30 @@ efficiency from ``make sweep-power`` at tt (run P1).
      - efficiency
    * - 0
      - 0
-     - IDC0
-     - CT0
-     - CC0
+     - 2.08 mA
+     - 3.28 pF
+     - 1.32
      - −6.15 dBm
      - 6.09 %
    * - 1
      - 0
-     - IDC1
-     - CT1
-     - CC1
+     - 2.58 mA
+     - 4.58 pF
+     - 1.05
      - −3.55 dBm
      - 9.06 %
    * - 2
      - 0
-     - IDC2
-     - CT2
-     - CC2
+     - 3.08 mA
+     - 5.83 pF
+     - 1.11
      - −1.85 dBm
      - 11.31 %
    * - 3
      - 0
-     - IDC3
-     - CT3
-     - CC3
+     - 3.57 mA
+     - 7.11 pF
+     - 1.83
      - −0.77 dBm
      - 12.57 %
 
@@ -266,7 +266,7 @@ Tuning gains
 The channel varactor's gain is the frequency change over vtune's 1.2 V span
 at 1.8 V: about −100 MHz/V at bank code 0 and −63 MHz/V at bank code 15 at
 tt (run S3). The GFSK varactor's gain, from the gfsk bench at bank code 9
-with vmod at 1.05 V and then 0.2 V above and below it (run S4):
+with vmod at 1.05 V and then 0.2 V above and below it (run G1):
 
 .. list-table::
    :header-rows: 1
@@ -465,22 +465,22 @@ extracted core unless it says model.
    * - phase noise at 2.5 MHz, model estimate
      - ≤ −120 dBc/Hz
      - —
-     - PN_TT
-     - PN_TT dBc/Hz
+     - −90.3
+     - −90.3 dBc/Hz, not met
      - tt
      - M1
    * - phase noise, stretch, model estimate
      - ≤ −126 dBc/Hz
      - —
-     - PN_TT
-     - PN_TT dBc/Hz
+     - −90.3
+     - −90.3 dBc/Hz, not met
      - tt
      - M1
    * - model output power against the transistors
      - ≤ 1 dB
      - —
-     - PE_TT
-     - PE_TT dB
+     - 0.27
+     - 0.27 dB
      - tt
      - M1
 
@@ -515,8 +515,8 @@ The coils are outside the core and are lumped models in
 
 The shunt coil and Cm form the high-pass L-match that presents about 400 ohm
 at the PA drain and feeds the PA's DC current. The model's AC run of the
-match with the PA off gives a drain resistance of MODEL_RNW ohm and a network
-efficiency of MODEL_ETANW (run S4).
+match with the PA off gives a drain resistance of 230 ohm and a network
+efficiency of 0.67 (run M1).
 
 Phase noise estimate
 --------------------
@@ -529,7 +529,33 @@ reads the noise densities of the tank loss and the devices from .noise at the
 operating point, and combines them with the closed-form expression for white
 noise, referred to the 2.44 GHz output.
 
-PN_TEXT
+In run M1 the estimate is −90.3 dBc/Hz at 2.5 MHz from the 2.44 GHz
+carrier at tt, against the specification's −120 dBc/Hz, so the row is not
+met. The ISF's rms value is 0.76 and its mean 0.002, and the tank's charge
+swing qmax is 3.2 pC; halving the injected charge halved the phase shift
+(ratio 0.51). The estimate is dominated by low-frequency noise of the stack
+current, which pushes the tank by about −17.6 MHz per mA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - noise source, referred to the 2.44 GHz output
+     - share at 2.5 MHz (estimate)
+   * - stack current (the nb reference diode, copied 396:1, and the mirror
+       units)
+     - −90.3 dBc/Hz
+   * - bias loop (vtref string and ota_bias, through V(tail))
+     - −114.4 dBc/Hz
+   * - tail mirror's white noise near 2f
+     - −120.5 dBc/Hz
+   * - cross-coupled pair
+     - −123.4 dBc/Hz
+   * - tank coil loss
+     - −130.8 dBc/Hz
+
+A filter on the nb line was reviewed and tried in the model (design notes,
+"Phase noise"); it cannot meet the row without longer mirror units in the
+drawn core and a quieter ota_bias.
 
 The model
 ---------
@@ -538,9 +564,36 @@ The Python model in ``model/`` runs as the command bench ``model`` at tt. It
 takes the centre-tap current of a short transient of the cell at each power
 code, computes its Fourier terms, the PA's g2 and the class-C ratio, the
 network's resistance and efficiency from an AC run, the stack efficiency
-ηPA·(1 − V(ct)/VDD), and the output power that these predict. In run S4:
+ηPA·(1 − V(ct)/VDD), and the output power that these predict. In run M1:
 
-MODEL_TABLE
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - stack current, top code
+     - 3.57 mA
+   * - centre-tap current at 2f, and its share of the DC
+     - 3.19 mA, 0.89
+   * - V(ct)
+     - 0.697 V
+   * - drain resistance RNW and network efficiency ηNW, at 2f
+     - 230 ohm, 0.67 (Rp 703 ohm)
+   * - PA efficiency ηPA and stack efficiency ηPA·(1 − V(ct)/VDD)
+     - 0.30, 0.18
+   * - efficiency predicted, all DC power
+     - 11.8 %
+   * - output power, model and transistors
+     - −1.04 and −0.77 dBm (0.27 dB apart; the specification allows 1 dB)
+   * - least g2 / (2 ωLO Ctail) over the power codes
+     - 1.05 (power code 1)
+   * - CPU time of the bench
+     - 430 s on one core, against the plan's 15 min
+
+The class-C row of the model (``model_class_c``, at least 1) is the one that
+the planted fault ``ctail_segments_swapped`` must fail: it swaps the sizes of
+the two switched Ctail segments in the schematic and the drawing alike.
 
 Plots
 -----
@@ -573,7 +626,7 @@ the GDS that ``make layout`` builds.
 .. figure:: plots/isf.png
 
    Impulse sensitivity function of the tank at tt, top power code, from
-   charge injection (model, run S4). The phase-noise figure made from it is
+   charge injection (model, run M1). The phase-noise figure made from it is
    an estimate.
 
 .. figure:: plots/core_layout.png
@@ -682,7 +735,7 @@ Limitations
   fast_cold transmits at bank code 5 (+0.42 dBm, 16.2 %), and tune at the
   lowest power code covers 2.104 to 2.747 GHz there. A PLL's coarse tuning
   should allow at least 100 ns after a bank step before it counts cycles.
-- The model estimates the phase noise at PN_TT dBc/Hz at 2.5 MHz, against
+- The model estimates the phase noise at −90.3 dBc/Hz at 2.5 MHz, against
   the specification's −120 dBc/Hz (see Phase noise estimate).
 - The two loops' unity-gain frequencies with the oscillator running stand
   1.1 to 1.9 apart, not the 3 that the plan asks for. Both loops damp a step
@@ -711,6 +764,12 @@ Runs
    * - S4
      - ``.ci/run`` on a clean clone at the commit that adds the model and
        this datasheet, the same design; the model bench and gfsk run in it
+   * - M1
+     - ``signoff sim signoff/stiltstack.toml model --corner tt`` on the same
+       design
+   * - G1
+     - ``signoff sim signoff/stiltstack.toml gfsk`` at the four corners on
+       the same design
    * - P1
      - ``make sweep-power``: tx at tt at each power code, no mismatch
    * - D1

@@ -69,9 +69,9 @@ The cell's verdict is SIGNOFF OPEN: everything that fails is in
 | feedthrough | ≤ −30 dBc | −55.9 dBc | tt, worst of 10 samples | extracted | S3 |
 | pm_bias | ≥ 45° | 71.3° | fast_cold | extracted | S3 |
 | pm_headroom | ≥ 45° | 77.3° | fast_cold | extracted | S3 |
-| phase_noise | ≤ −120 dBc/Hz | not measured, the model is not written | tt | model | — |
-| pn_stretch | ≤ −126 dBc/Hz (stretch) | not measured | tt | model | — |
-| model_agreement | ≤ 1 dB | not measured | tt | model | — |
+| phase_noise | ≤ −120 dBc/Hz | −90.3 dBc/Hz, not met (an estimate) | tt | model | M1 |
+| pn_stretch | ≤ −126 dBc/Hz (stretch) | −90.3 dBc/Hz, not met (an estimate) | tt | model | M1 |
+| model_agreement | ≤ 1 dB | 0.27 dB (model −1.04, transistors −0.77 dBm) | tt | model | M1 |
 
 The project's own rows:
 
@@ -88,6 +88,7 @@ The project's own rows:
 | tune_low_pwr0 | ≤ 2.39 GHz | 2.300 GHz | fast_hot, code 0 | extracted | S3 |
 | tune_high_pwr0 | ≥ 2.50 GHz | 2.722 GHz | slow_cold, code 0 | extracted | S3 |
 | tune_overlap_pwr0 | ≥ 0 MHz | 31.8 MHz | slow_cold, code 0 | extracted | S3 |
+| model_class_c | ≥ 1 | 1.05 (power code 1; 1.32, 1.11 and 1.83 at the others) | tt | model | M1 |
 | pdc_mismatch | ≤ 7.5 mW | 7.16 mW | tt, worst of 10 samples | extracted | S3 |
 | bank_overlap (core.toml) | ≥ 0 fF | 157.7 fF | slow_cold | extracted | S3 |
 
@@ -131,7 +132,8 @@ an 18-unit resistor string as vdd/9 and 7/18 vdd.
 
 The project needs, on the PATH: ngspice 45, xschem 3.4, Magic, GNU make,
 Python 3 with numpy and pytest, and the SKY130 PDK at `$PDK_ROOT/sky130A`;
-`make plot` also needs KLayout's Python module in `$PYTHON_EXE`. Sign-off is
+`make plot` also needs KLayout's Python module in `$PYTHON_EXE`, and
+`make plots` installs matplotlib from PyPI where it is missing. Sign-off is
 made by `signoff`, a tool that the project needs but does not contain. Only a
 last line of SIGNOFF PASS from `signoff run` means signed off.
 
@@ -191,6 +193,27 @@ the vg step and of V(ct) after the vgpa step, and the largest later excursion,
 both against the step's settled shift; a two-pole loop with 45° of margin
 overshoots 23 % and rings on at 5 %. The ripple is the peak-to-peak carrier
 envelope over the last 100 ns before each step ends, against its mean.
+
+## Model
+
+The model in `model/` is the command bench `model` (`model/bench.py`), run at
+tt. It simulates the cell through signoff's header and netlist in its own run
+folder and takes nothing from other benches: a 1 us transient at each power
+code with its divider code (the centre-tap current's Fourier terms, the PA's
+g2 and, from an AC run with the cell disabled, Ctail), an AC run of the match
+at 2f with the PA off (its drain resistance and the network efficiency), and
+the phase-noise estimate (`model/phase_noise.py`): an ISF from differential
+charge injections at 20 phases of the running tank, read from line fits of
+the zero crossings before and after each injection, combined with the noise
+densities of `.noise` at the operating point and with the tank's measured
+pushing by the stack current and by V(tail). The equations are in
+`model/equations.py`, `model/isf.py` and `model/noise.py`, with pytest cases
+of known answer. Run M1 is `signoff sim signoff/stiltstack.toml model
+--corner tt` on the design of run S3; it took 430 s of CPU against the
+plan's 15 min. Its figures are in the datasheet. The phase-noise figure is an
+estimate and misses the specification by about 30 dB, because the nb
+reference's noise is copied 396:1 into the stack current, which pushes the
+tank by about −17.6 MHz/mA (design notes, "Phase noise").
 
 ## Stack current moved by ±20 %
 
