@@ -231,7 +231,7 @@ Class-C ratio read from two node voltages
 -----------------------------------------
 
 The first form of the class-C figure took g2/(2 wLO Ctail) as
-|V(tail)|/|V(ct)| at 2f, on the argument that one 2f current flows through
+the ratio of V(tail) to V(ct) at 2f, on the argument that one 2f current flows through
 the PA's sources and Ctail. It read 0.82 at tt at the lowest power code. A
 scratch run with zero-volt probes on the Ctail MIMs gave 1.34, because only
 61 % of the PA's 2f current reaches Ctail; the rest charges the common-mode
