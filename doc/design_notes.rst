@@ -481,3 +481,53 @@ unequal magnitude, because the carrier was still drifting down by about
 1 MHz a microsecond while the loops settled. The bench now holds vmod for
 1.2 us first, returns to 1.05 V at the end, and prints the drift between the
 two reference holds (1 kHz at tt); the deviation is then ±141 kHz at tt.
+
+Phase noise
+-----------
+
+The model's first estimate is −90.3 dBc/Hz at 2.5 MHz from the 2.44 GHz
+carrier at tt (run M1), against −120. Its shares show why: low-frequency
+noise of the stack current gives −90.3 dBc/Hz, because the nb reference
+diode (3.5 um × 0.5 um at 10 uA, mostly flicker at 1.25 MHz) is copied 396:1
+into the tail and the tank moves by about −17.6 MHz per mA of stack current
+(measured in the model by a 50 uA step). Next come the bias loop (the vtref
+string and ota_bias moving V(tail), −114.4), the tail mirror's white noise
+near 2f (−120.5), the pair (−123.4) and the coil (−130.8).
+
+A filtered nb line was described in the plan's terms and reviewed (design
+review, F1 to F4), and three variants were tried in scratch copies of the
+bias cell's netlist with the model's settling run lengthened to 3 us. The
+filtered reference settles so slowly that the injections no longer spread
+over the cycle and the ISF's linearity check fails, so these figures were
+read with those two checks turned off in the scratch copies, and they are
+rougher than run M1's:
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - estimate at tt
+     - stack-current share
+     - largest remaining share
+   * - 20 kohm and 20 pF on nb, shorted by a switch during start-up
+     - −102.5 dBc/Hz
+     - −106.1
+     - bias loop −105.1
+   * - the same with 20 pF at vtref
+     - −99.6 dBc/Hz
+     - −106.2
+     - bias loop −100.7
+   * - 200 kohm and 20 pF on nb
+     - −114.7 dBc/Hz
+     - −132.9
+     - tail near 2f −117.6, bias loop −120.7, pair −122.3
+
+The third variant had not reached its full current when the model measured
+it (its charge swing was 2.1 pC against 3.2 pC), so its figure is optimistic.
+With the stack current's own noise filtered away, the tail mirror's white
+noise near 2f, the bias loop and the pair each come within a few dB of
+−120 dBc/Hz, and their sum stays near −115 dBc/Hz. The review also found that
+such a filter would miss the 500 ns start-up (F2). Meeting the row needs
+longer mirror units in the drawn core, a quieter ota_bias and a start-up
+scheme for a filter near 30 kHz. No variant was kept, and the row is listed
+with the estimate of run M1.
