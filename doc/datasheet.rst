@@ -763,7 +763,8 @@ Runs
        samples of tx at tt
    * - S4
      - ``.ci/run`` on a clean clone at the commit that adds the model and
-       this datasheet, the same design; the model bench and gfsk run in it
+       this datasheet, the same circuit: every figure of S3 again, the model
+       bench with the figures of M1, and both circuit faults caught
    * - M1
      - ``signoff sim signoff/stiltstack.toml model --corner tt`` on the same
        design

@@ -51,7 +51,12 @@ comes from the extracted core with the OTAs and the bias cell as schematics
 (source "extracted" below). The core alone passes DRC in Magic and KLayout,
 LVS and its own row, and its planted layout fault is caught (SIGNOFF PASS).
 The cell's verdict is SIGNOFF OPEN: everything that fails is in
-`signoff/pending`, which CI prints.
+`signoff/pending`, which CI prints. Run S4 is the same `.ci/run` at the
+commit that adds the model, the gfsk bench and the datasheet, with the
+circuit unchanged (the leaf schematics were redrawn with identical netlists):
+it gave every figure of run S3 again to the digit, ran the model bench with
+the figures of run M1, and caught both planted circuit faults, the model's
+(`ctail_segments_swapped`, least class-C ratio 0.91) among them.
 
 | row | limit | worst figure | where | source | run |
 |---|---|---|---|---|---|
@@ -168,7 +173,7 @@ read the waveforms that a deck writes and use the measurement scripts in
 | tx | Enable at 10 ns, then every bank code in turn at mid vtune, 100 ns each, and the code whose carrier is nearest 2.44 GHz is kept; a code whose tank shows no oscillation in its hold is skipped and counted. A second transient in the same ngspice run starts from enable again at that code and lasts 1 us. Power, frequency, efficiency and feedthrough come from 600 ns to 1 us. | pout_dbm, fout_ghz, eff_pct, pdc_mw, ft_dbc, and bank_code, search_skipped, tank_amp_v, pair_vds_min_v, ct_v, pa_vds_max_v, tail_min_v, i2f_ratio |
 | settle | An AC run of the tail node with the cell disabled gives Ctail for the power code. Then enable at 10 ns with a 1 fC kick into tp and no initial condition, at bank code 8 and power code `{pcode}`; a 3 uA step into vg at 2050 ns and a 1 uA step into vgpa at 2550 ns; 3.05 us in all. `iref_scale` scales the bench's reference. | err_pct, fout_ghz, tank_amp_v, ctail_pf, class_c_ratio, tail_step_mv, vg_overshoot_pct, vg_ring_pct, ct_step_mv, vgpa_overshoot_pct, vgpa_ring_pct, ripple_pct |
 | tune | One start-up, then all 16 bank codes at both vtune ends, 160 ns each, at power code `{pcode}`. | fmin_ghz, fmax_ghz, overlap_mhz |
-| gfsk | Enable at 10 ns at bank code 9 and mid vtune; after 1.2 us vmod steps from 1.05 V to 1.25 V, 0.85 V and back, 300 ns each, and the frequency is read over the last 150 ns of each hold. | fout_ghz, drift_khz, dev_up_khz, dev_down_khz, kmod_mhz_per_v |
+| gfsk (outside CI, as no row uses it) | Enable at 10 ns at bank code 9 and mid vtune; after 1.2 us vmod steps from 1.05 V to 1.25 V, 0.85 V and back, 300 ns each, and the frequency is read over the last 150 ns of each hold. | fout_ghz, drift_khz, dev_up_khz, dev_down_khz, kmod_mhz_per_v |
 | model | The Python model as a command bench at tt (see below). | pn_dbc, pout_error_db, class_c_min and the model's terms |
 | loops | AC loop gain of each loop at the DC operating point (the oscillator is not running there), broken at the OTA output by a probe with voltage and current injection. | pm_bias_deg, pm_headroom_deg |
 | tank (core.toml) | AC run of the extracted core alone, with the tail off, for the tank's differential capacitance at every bank code and both vtune ends. | overlap_ff |
@@ -255,7 +260,11 @@ fast_cold of the sign-off.
 ## CPU time
 
 The benches were not timed one by one on this design (`make times` was not
-run). In run S3 the whole of `.ci/run` took 1099 s of wall time and 93 min
-of CPU on 8 cores that other simulations shared at the time; in run S2, on an
-otherwise idle machine, it took 828 s and 80 min. A tune run is the longest, at about 6 min of CPU
-on the extracted core, against a budget of 8 min.
+run). In run S4 the whole of `.ci/run` took 1570 s of wall time and 108 min
+of CPU on 8 cores, which other simulations shared for its first minutes; the
+model bench took 490 s of CPU there and 430 s alone (run M1), against the
+plan's 15 min, and the model's fault, which rebuilds the netlists and the
+extraction and reruns the model, most of the 552 s of the faults check. In
+run S3, without the model, it took 1099 s and 93 min. A tune run is the
+longest plain bench, at about 6 min of CPU on the extracted core, against a
+budget of 8 min.
