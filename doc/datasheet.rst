@@ -111,9 +111,9 @@ Operation
 Start-up
 ~~~~~~~~
 
-1. Bring vdd up and the 10 uA reference on, with en low. The bias cell, both
-   OTAs and the tail mirror draw no current, and nb, vg and vgpa are held at
-   ground.
+1. Bring vdd up and the 10 uA reference on, with en low. The reference is
+   then sunk to ground inside the bias cell, the OTAs and the tail mirror
+   draw no current, and nb, vg and vgpa are held at ground.
 2. Set the power code, the divider code of that power code (table below) and
    the bank code.
 3. Raise en. A detector in the bias cell speeds nb up until it is within
@@ -485,9 +485,8 @@ extracted core unless it says model.
      - M1
 
 For the rows over mismatch samples the typical figure is the median of the
-samples. The phase
-margins are taken at the DC operating point, where the oscillator does not
-run; the loop-step rows of ``signoff/stiltstack.toml`` hold both loops with
+samples. The phase margins are taken at the DC operating point, where the
+oscillator does not run; the loop-step rows of ``signoff/stiltstack.toml`` hold both loops with
 the oscillator running (at most 9.7 % overshoot and 2.9 % ringing, run S3).
 
 Coils and match
@@ -513,10 +512,11 @@ The coils are outside the core and are lumped models in
    * - rfout pad
      - about 120 fF with its ESD
 
-The shunt coil and Cm form the high-pass L-match that presents about 400 ohm
-at the PA drain and feeds the PA's DC current. The model's AC run of the
-match with the PA off gives a drain resistance of 230 ohm and a network
-efficiency of 0.67 (run M1).
+The shunt coil and Cm form the high-pass L-match, which transforms the 50 ohm
+antenna to about 400 ohm at the PA drain and feeds the PA's DC current. With
+the coil's own loss in parallel, the model's AC run of the match with the PA
+off gives a drain resistance of 230 ohm and a network efficiency of 0.67
+(run M1).
 
 Phase noise estimate
 --------------------
