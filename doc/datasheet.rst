@@ -722,9 +722,47 @@ at typical; the specification's typical corner is 27 C, and the row for
 every corner (8 %) holds. At −40 C the PA peaks at 2.03 V, because the stack
 current is flat over temperature (see Limitations).
 
-Mismatch: ``make mismatch`` (100 fixed-seed samples of tx at tt) was not run
-for this datasheet. The sign-off runs ten samples (run S3): supply power 6.23
-to 7.16 mW and feedthrough −72.1 to −55.9 dBc.
+Mismatch (run MM1, ``make mismatch``: 100 fixed-seed samples of tx at tt,
+the pair, PA and mirror devices drawn; the bank code is searched again in
+each sample):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - least
+     - median
+     - most
+   * - output power
+     - −1.43 dBm
+     - −0.82 dBm
+     - −0.29 dBm
+   * - efficiency
+     - 11.8 %
+     - 12.5 %
+     - 12.9 %
+   * - supply power
+     - 6.07 mW
+     - 6.63 mW
+     - 7.39 mW
+   * - 1.22 GHz feedthrough
+     - −82.0 dBc
+     - −62.8 dBc
+     - −50.0 dBc
+   * - output frequency
+     - 2.409 GHz
+     - 2.420 GHz
+     - 2.474 GHz
+   * - PA peak VDS
+     - 1.80 V
+     - 1.87 V
+     - 1.94 V
+
+Every sample meets the rows that the specification holds over mismatch
+(supply power, at most 7.39 mW against 7.5, and feedthrough, at most
+−50.0 dBc against −30). The efficiency's 12 % at typical is a row of the
+nominal cell only, and 6 of the 100 samples fall under it, down to 11.8 %.
+The make target exited 0.
 
 Limitations
 -----------
@@ -746,7 +784,8 @@ Limitations
   power code dies; every other corner and code runs at ±20 %.
 - At slow_hot the tank amplitude at the lowest power code is 0.391 V, under
   the project's 0.4 V floor, although the cell settles and stays in class C.
-- Efficiency at tt is 12.6 %, short of the 15 % stretch target.
+- Efficiency at tt is 12.6 %, short of the 15 % stretch target, and 6 of 100
+  mismatch samples at tt fall under 12 % (11.8 % the least, run MM1).
 
 Runs
 ----
@@ -780,5 +819,7 @@ Runs
    * - T1
      - ``make sweep-temperature``: tx with tt devices and passives at 1.8 V,
        at −40, 0, 27 and 85 C
+   * - MM1
+     - ``make mismatch``: tx at tt, 100 fixed-seed mismatch samples
    * - X2
      - the crossings of the specification's ranges (README, Crossings)

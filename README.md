@@ -199,6 +199,15 @@ both against the step's settled shift; a two-pole loop with 45° of margin
 overshoots 23 % and rings on at 5 %. The ripple is the peak-to-peak carrier
 envelope over the last 100 ns before each step ends, against its mean.
 
+## Mismatch
+
+Run MM1 is `make mismatch`: tx at tt with 100 fixed-seed mismatch samples,
+outside CI, on the design of run S4. Supply power ranges from 6.07 to 7.39 mW
+and feedthrough from −82.0 to −50.0 dBc, so both rows that the specification
+holds over mismatch are met by every sample. Efficiency ranges from 11.8 to
+12.9 % (median 12.5 %), and 6 samples fall under the 12 % that the
+specification sets for the nominal cell. The datasheet gives the whole table.
+
 ## Model
 
 The model in `model/` is the command bench `model` (`model/bench.py`), run at
