@@ -268,12 +268,22 @@ fast_cold of the sign-off.
 
 ## CPU time
 
-The benches were not timed one by one on this design (`make times` was not
-run). In run S4 the whole of `.ci/run` took 1570 s of wall time and 108 min
-of CPU on 8 cores, which other simulations shared for its first minutes; the
-model bench took 490 s of CPU there and 430 s alone (run M1), against the
-plan's 15 min, and the model's fault, which rebuilds the netlists and the
-extraction and reruns the model, most of the 552 s of the faults check. In
-run S3, without the model, it took 1099 s and 93 min. A tune run is the
-longest plain bench, at about 6 min of CPU on the extracted core, against a
-budget of 8 min.
+Run T2 timed each bench with `/usr/bin/time` around `signoff sim ... --corner
+C --samples 0` on the design of run S4, several benches at once on 8 cores.
+The figures are user CPU time of one corner, with both power codes where the
+bench runs two (settle and tune), against the plan's budget for one run.
+
+| bench | tt | slow_cold | fast_hot | fast_cold | budget |
+|---|---|---|---|---|---|
+| tx | 136 s | 136 s | 136 s | 131 s | 5 min |
+| settle, codes 0 and 3 | 176 s | 177 s | 168 s | 176 s | 5 min each |
+| tune, codes 3 and 0 | 661 s | 650 s | 657 s | 648 s | 8 min each |
+| loops | 6 s | 8 s | 7 s | 7 s | 1 min |
+| model | 446 s | — | — | — | 15 min |
+
+Each bench stays inside its budget; a tune run at one power code takes
+about 5.5 min. In run S4 the whole of `.ci/run` took 1570 s of wall time and
+108 min of CPU on 8 cores, which other simulations shared for its first
+minutes; the model's fault, which rebuilds the netlists and the extraction
+and reruns the model, took most of the 552 s of the faults check. In run S3,
+without the model, it took 1099 s and 93 min.
