@@ -74,7 +74,7 @@ crossings: netlist extract pydeps
 	done; exit $$status
 
 # longer records, run outside CI; each writes its own folder under build/signoff and
-# exits 1 when a row misses, which the datasheet records with the figures
+# exits non-zero when a row misses, which the datasheet records with the figures
 sweep-power: netlist extract pydeps
 	signoff sim $(CONFIG) tx --corner tt --samples 0 --at pcode=0,1,2,3 --out build/signoff/sweep_power
 

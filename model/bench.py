@@ -1,7 +1,5 @@
-import math
 import os
 import sys
-import time
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
@@ -14,7 +12,6 @@ from equations import (
     class_c_ratio,
     dbm,
     harmonics,
-    network_efficiency,
     pa_power,
     power_error_db,
     stack_efficiency,
@@ -90,7 +87,7 @@ def main():
         t = wave["time"]
         f_out = carrier_frequency(t, wave["rfout"], start, stop)
         f_lo = f_out / 2
-        current = harmonics(t, wave["ict"], f_lo, start, stop, orders=(1, 2))
+        current = harmonics(t, wave["ict"], f_lo, start, stop, orders=(2,))
         voltage = harmonics(t, wave["ct"], f_lo, start, stop, orders=(2,))
         g2 = abs(current[2]) / abs(voltage[2])
         ratios[pcode] = class_c_ratio(g2, f_lo, c_tail)
@@ -122,11 +119,13 @@ def main():
     z_transfer = complex(read_point(path, "rt"), read_point(path, "xt"))
     r_nw = z_drain.real
     eta_nw = abs(z_transfer) ** 2 / 50 / r_nw
+
+    # the coil's loss that etaNW = 1 - RNW/Rp implies
     r_p = r_nw / (1 - eta_nw)
 
     # the stack: pa output, its efficiency, and what the VCO's share of the rail costs
     p_pa = pa_power(i_2f, r_nw)
-    p_model = p_pa * network_efficiency(r_nw, r_p)
+    p_model = p_pa * eta_nw
     eta_pa = p_pa / (i_dc * (vdd - v_ct))
     eta_stack = stack_efficiency(eta_pa, v_ct, vdd)
 

@@ -44,13 +44,6 @@ def pa_power(i2f, r_nw):
     return 0.5 * abs(i2f) ** 2 * r_nw
 
 
-def network_efficiency(r_nw, r_p):
-    # share of the drain power that reaches the load: the coil's loss Rp shunts the load
-    if not 0 < r_nw <= r_p:
-        raise ValueError(f"RNW {r_nw:g} ohm must lie between 0 and Rp {r_p:g} ohm")
-    return 1 - r_nw / r_p
-
-
 def stack_efficiency(eta_pa, v_vco, vdd):
     # the VCO takes V(ct) of the rail and returns its current to the PA
     if not 0 <= v_vco < vdd:

@@ -8,7 +8,6 @@ from equations import (
     class_c_ratio,
     dbm,
     harmonics,
-    network_efficiency,
     pa_power,
     power_error_db,
     stack_efficiency,
@@ -73,12 +72,9 @@ def test_class_c_ratio():
 
 
 def test_network_and_stack():
-    # 0.5 (3 mA)^2 280 ohm, and the plan's 400 ohm load against a 900 ohm coil
+    # 0.5 (3 mA)^2 280 ohm
     assert pa_power(3e-3, 280.0) == pytest.approx(1.26e-3)
-    assert network_efficiency(277.0, 900.0) == pytest.approx(0.6922, rel=1e-3)
     assert stack_efficiency(0.3, 0.6, 1.8) == pytest.approx(0.2)
-    with pytest.raises(ValueError):
-        network_efficiency(950.0, 900.0)
     with pytest.raises(ValueError):
         stack_efficiency(0.3, 1.9, 1.8)
 
