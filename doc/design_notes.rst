@@ -481,6 +481,7 @@ unequal magnitude, because the carrier was still drifting down by about
 1 MHz a microsecond while the loops settled. The bench now holds vmod for
 1.2 us first, returns to 1.05 V at the end, and prints the drift between the
 two reference holds (1 kHz at tt); the deviation is then ±141 kHz at tt.
+These are gfsk runs at tt on the extracted core.
 
 Phase noise
 -----------
@@ -531,3 +532,40 @@ such a filter would miss the 500 ns start-up (F2). Meeting the row needs
 longer mirror units in the drawn core, a quieter ota_bias and a start-up
 scheme for a filter near 30 kHz. No variant was kept, and the row is listed
 with the estimate of run M1.
+
+Model: network loss read with the PA conducting
+-----------------------------------------------
+
+The model's first AC run of the match drove pa_d with the cell enabled, so
+the PA sat at its silent operating point with the full stack current, and its
+output conductance loaded the drain. The run gave a drain resistance of
+187 ohm and a network efficiency of 0.44, and the model's output power came
+out 3.1 dB under the transistors' (−3.87 against −0.74 dBm at tt). In
+operation the PA conducts in pulses, and the transient's 2f current already
+carries its output conductance. The AC run now holds the cell disabled, so
+only the PA's output capacitance loads the drain: 230 ohm, 0.67, and 0.27 dB
+of error (run M1).
+
+Model: phase shifts read too early
+----------------------------------
+
+The first ISF read each injection's phase shift 16 ns after it, while the
+disturbed amplitude was still moving the phase through the bias loop and the
+varactors' amplitude dependence, and half the charge gave 0.29 of the shift
+instead of 0.5. The shift is now read 40 to 55 ns after each injection, where
+the ratio is 0.49 to 0.51. Three more faults of the method were found the same
+way and fixed: wrdata kept only 7 digits, about 1 ps at 2 us, so the run writes
+raw files; a single-ended injection gave a lopsided ISF and a false
+common-mode term, so the charge goes into tp and out of tn; and the tank's
+ISF alone predicted a fifth of the pushing that a 50 uA step shows, so the
+stack current's sources use the measured pushing. These are model runs at tt
+on the extracted core.
+
+Redrawn schematics: global supply nets
+--------------------------------------
+
+The first redrawn tail schematic used xschem's stock ground symbol, which
+marks its net global, and the netlist gained a ``.GLOBAL vss`` line that the
+device comparison did not show. Each such symbol now has ``global=false``, or
+the supplies are wired rails, and every redrawn netlist matches the previous
+one line for line apart from its comment.

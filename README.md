@@ -118,14 +118,14 @@ Operating point from tx in run S3, for the design review:
 | iref | in | 10 uA reference current, sunk by the cell |
 | en | in | enable, CMOS level; low pulls nb, vg and vgpa to ground |
 | pwr0, pwr1 | in | power code, CMOS levels |
-| bank0 to bank3 | in | coarse tuning code, binary, bank0 the smallest step (about 1.3 % in frequency) |
+| bank0 to bank3 | in | coarse tuning code, binary, bank0 the smallest step (about 1.3 % in frequency at tt, tune in run S3, extracted) |
 | div0 to div2 | in | PA divider code; each bit adds 0.1, 0.2 or 0.4 pF of shunt capacitance at both PA gates; code 0 for every power code (`spice/codes.spice`) |
 | vtune | in | channel varactor control, 0.3 V to vdd − 0.3 V |
 | vmod | in | GFSK varactor control, held at 1.05 V (its steepest point at tt) ± 0.2 V |
 | rfout | out | to the 50 ohm antenna through the on-chip series capacitor Cm |
 
 The tail mirror copies the 10 uA reference with ratios of 231 for the base
-segment, 55 for pwr0 and 110 for pwr1, so the four codes carry about 2.1,
+segment, 55 for pwr0 and 110 for pwr1, so the four codes carry (model, run M1) about 2.1,
 2.6, 3.1 and 3.55 mA. Divider code 0 gives the largest PA drive and is the
 code of every power code in the table `spice/codes.spice`, which every bench
 reads. The cell has no logic. Local inverters bias the bank switches and drive
@@ -202,7 +202,7 @@ envelope over the last 100 ns before each step ends, against its mean.
 ## Mismatch
 
 Run MM1 is `make mismatch`: tx at tt with 100 fixed-seed mismatch samples,
-outside CI, on the design of run S4. Supply power ranges from 6.07 to 7.39 mW
+outside CI, on the design of run S4 (extracted core). Supply power ranges from 6.07 to 7.39 mW
 and feedthrough from −82.0 to −50.0 dBc, so both rows that the specification
 holds over mismatch are met by every sample. Efficiency ranges from 11.8 to
 12.9 % (median 12.5 %), and 6 samples fall under the 12 % that the
