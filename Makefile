@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 # the kit's xschemrc is sourced through PDK, and xschem exits 10 without a word when it is unset
 export PDK ?= sky130A
 
-.PHONY: all netlist layout extract plot pydeps tx settle tune loops model check signoff times crossings sweep-power sweep-supply sweep-temperature sweep-divider mismatch plots clean
+.PHONY: all netlist layout extract plot pydeps tx settle tune loops model check signoff times crossings sweep-power sweep-supply sweep-temperature sweep-divider mismatch plots plots-model clean
 
 all: netlist
 
@@ -95,6 +95,11 @@ mismatch: netlist extract pydeps
 plots: pydeps
 	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) scripts/plots.py $(RUN) --sweep build/signoff/sweep_power --model $(MODEL)
+
+# the model's plots alone (ISF, phase noise against offset) from a run of the model bench
+plots-model: pydeps
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) scripts/plots.py --model $(MODEL)
 
 clean:
 	rm -rf build

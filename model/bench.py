@@ -1,3 +1,5 @@
+import cmath
+import math
 import os
 import sys
 
@@ -143,22 +145,43 @@ def main():
     print(f"pout_tx_dbm = {dbm(p_transistors):.3f}")
     print(f"pout_error_db = {power_error_db(p_model, p_transistors):.3f}")
 
-    # phase noise, an estimate from the ISF and the densities of .noise
+    # phase noise, an estimate from the ISF, the densities of .noise and the transfers at the offset
     noise = estimate(run_dir, header, netlist, vdd, BANK_CODE, TOP)
     print(f"pn_dbc = {noise['pn_dbc']:.2f}")
+    print(f"pn_tank_dbc = {noise['pn_tank_dbc']:.2f}")
     print(f"pn_gamma_rms = {noise['gamma_rms']:.4f}")
     print(f"pn_gamma_dc = {noise['gamma_dc']:.4f}")
     print(f"pn_qmax_pc = {noise['qmax_c'] * 1e12:.4f}")
     print(f"pn_linearity = {noise['linearity']:.3f}")
-    for group, value in sorted(noise["shares_db"].items()):
-        print(f"pn_{group}_dbc = {value:.2f}")
+    for share, value in noise["shares_db"].items():
+        print(f"pn_{share}_dbc = {value:.2f}")
 
-    # the measured ISF, for the datasheet's plot
+    # pushing by the stack current at the offset and static, tank MHz per mA; the modulation
+    # injects into the tail, which takes that much from the stack, hence the sign
+    static = noise["static_hz_a"]["tail"]
+    dynamic = -noise["transfers_hz_a"]["tail"]
+    print(f"pn_push_mhz_ma = {abs(dynamic) * 1e-9:.3f}")
+    print(f"pn_push_lag_deg = {-math.degrees(cmath.phase(dynamic / static)):.1f}")
+    print(f"pn_push_static_mhz_ma = {static * 1e-9:.3f}")
+    for port, transfer in noise["transfers_hz_a"].items():
+        if port != "tail":
+            print(f"pn_transfer_{port}_mhz_ua = {abs(transfer) * 1e-12:.5f}")
+
+    # the measured ISF, the estimate against offset and every term, for the datasheet
     with open(os.path.join(run_dir, "isf.txt"), "w") as table:
         table.write("phase_rad gamma\n")
         for phase, value in noise["isf"]:
             table.write(f"{phase:.6f} {value:.6f}\n")
-
+    shares = list(noise["curves_dbc"])
+    with open(os.path.join(run_dir, "pn_offsets.txt"), "w") as table:
+        table.write("offset_hz total " + " ".join(shares) + "\n")
+        for k, offset in enumerate(noise["plot_hz"]):
+            values = [noise["total_dbc"][k]] + [noise["curves_dbc"][share][k] for share in shares]
+            table.write(f"{offset:.6e} " + " ".join(f"{value:.3f}" for value in values) + "\n")
+    with open(os.path.join(run_dir, "pn_terms.txt"), "w") as table:
+        table.write("share\tsource\tmechanism\tdensity\ttransfer\tdbc\n")
+        for source, share, mechanism, density, transfer, level in sorted(noise["terms"], key=lambda term: -term[5]):
+            table.write(f"{share}\t{source}\t{mechanism}\t{density:.4e}\t{transfer:.4e}\t{level:.2f}\n")
 
 if __name__ == "__main__":
     started = os.times()

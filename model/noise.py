@@ -157,3 +157,32 @@ def owner(source, paths, prefix):
         if f".{prefix}{path}." in f".{source}.":
             return path
     return None
+
+
+def varactor_gates(text):
+    # the varactors' gate nets, {(control pin, tank side): net}: a gate is a p-channel device's
+    # gate whose source and drain sit on vtune or vmod, and its side is the tank node that its
+    # coupling capacitor reaches
+    found = devices(text)
+    controls = {}
+    for _, model, nodes in found:
+        if "pfet" in model and len(nodes) >= 3 and nodes[0] == nodes[2] and nodes[0] in ("vtune", "vmod"):
+            controls[nodes[1]] = nodes[0]
+    gates = {}
+    for _, model, nodes in found:
+        if "cap" not in model:
+            continue
+        for gate, control in controls.items():
+            if gate in nodes[:2]:
+                for tank, side in (("tp", "p"), ("tn", "n")):
+                    if tank in nodes[:2]:
+                        gates[(control, side)] = gate
+    wanted = [("vmod", "n"), ("vmod", "p"), ("vtune", "n"), ("vtune", "p")]
+    if sorted(gates) != wanted:
+        raise ValueError(f"varactor gates found for {sorted(gates)}, not one on each side for vtune and vmod")
+    return gates
+
+
+def resistors_on(text, nets):
+    # paths of the resistors with an end on one of nets
+    return [path for path, model, nodes in devices(text) if "res" in model and set(nodes[:2]) & set(nets)]

@@ -140,20 +140,64 @@ def isf(model, out):
     save(fig, out, "isf.png")
 
 
+LABELS = {
+    "reference": "nb reference",
+    "mirror": "tail mirror units",
+    "bias_loop": "bias loop",
+    "headroom_loop": "headroom loop",
+    "tail_2f": "tail node near 2f",
+    "pair": "pair",
+    "coil": "tank coil",
+    "varactor_bias": "varactor bias resistors",
+    "control_pins": "vtune and vmod pins",
+    "other": "other",
+}
+
+
+def phase_noise(model, out):
+    # the estimate against offset with its shares, from the table that the model wrote
+    run_dir = one(f"{model}/spec/model/tt")
+    found = figures(run_dir)
+    with open(os.path.join(run_dir, "pn_offsets.txt")) as handle:
+        names = handle.readline().split()
+    table = np.loadtxt(os.path.join(run_dir, "pn_offsets.txt"), skiprows=1)
+    if table.ndim != 2 or table.shape[1] != len(names):
+        raise ValueError(f"{run_dir}/pn_offsets.txt does not hold {len(names)} columns")
+    fig, ax = plt.subplots(figsize=(6.0, 4.0), dpi=100)
+    ax.set_title(f"phase noise of the 2.44 GHz output at tt, model estimate; {found['pn_dbc']:.1f} dBc/Hz at 2.5 MHz",
+                 fontsize=9)
+    ax.grid(True, which="both", linewidth=0.3)
+    ax.tick_params(labelsize=8)
+    offsets = table[:, 0]
+    ax.semilogx(offsets, table[:, 1], color="black", linewidth=1.6, label="estimate")
+    for k, name in enumerate(names[2:], start=2):
+        if np.max(table[:, k]) > -200:
+            ax.semilogx(offsets, table[:, k], linewidth=0.8, label=LABELS.get(name, name))
+    ax.axhline(-120, color="gray", linestyle="--", linewidth=0.8)
+    ax.axvline(2.5e6, color="gray", linestyle=":", linewidth=0.8)
+    ax.set_ylim(-180, max(-60, np.max(table[:, 1]) + 10))
+    ax.set_xlabel("offset from the carrier (Hz)", fontsize=8)
+    ax.set_ylabel("dBc/Hz", fontsize=8)
+    ax.legend(fontsize=6, loc="upper right", ncol=2)
+    save(fig, out, "phase_noise.png")
+
+
 def main():
     parser = argparse.ArgumentParser(description="datasheet plots from the run folders of signoff")
-    parser.add_argument("run", help="folder of a whole signoff run of signoff/stiltstack.toml")
+    parser.add_argument("run", nargs="?", help="folder of a whole signoff run of signoff/stiltstack.toml")
     parser.add_argument("--sweep", help="folder of make sweep-power")
     parser.add_argument("--model", help="folder of a signoff run that holds the model bench")
     parser.add_argument("--out", default="doc/plots")
     args = parser.parse_args()
-    spectrum(args.run, args.out)
-    startup(args.run, args.out)
-    tuning(args.run, args.out)
+    if args.run:
+        spectrum(args.run, args.out)
+        startup(args.run, args.out)
+        tuning(args.run, args.out)
     if args.sweep:
         power_codes(args.sweep, args.out)
     if args.model:
         isf(args.model, args.out)
+        phase_noise(args.model, args.out)
 
 
 if __name__ == "__main__":
