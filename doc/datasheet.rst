@@ -62,7 +62,7 @@ code nearest 2.44 GHz (code 9), mid vtune, run S3:
    * - amplitude error 500 ns after enable
      - 0.31 %
    * - phase noise at 2.5 MHz
-     - −90.3 dBc/Hz, a model estimate, against −120 (not met)
+     - −100.9 dBc/Hz, a model estimate (run M2), against −120 (not met)
 
 Pins
 ----
@@ -465,24 +465,24 @@ extracted core unless it says model.
    * - phase noise at 2.5 MHz, model estimate
      - ≤ −120 dBc/Hz
      - —
-     - −90.3
-     - −90.3 dBc/Hz, not met
+     - −100.9
+     - −100.9 dBc/Hz, not met
      - tt
-     - M1
+     - M2
    * - phase noise, stretch, model estimate
      - ≤ −126 dBc/Hz
      - —
-     - −90.3
-     - −90.3 dBc/Hz, not met
+     - −100.9
+     - −100.9 dBc/Hz, not met
      - tt
-     - M1
+     - M2
    * - model output power against the transistors
      - ≤ 1 dB
      - —
      - 0.27
      - 0.27 dB
      - tt
-     - M1
+     - M2
 
 For the rows over mismatch samples the typical figure is the median of the
 samples. The phase margins are taken at the DC operating point, where the
@@ -525,37 +525,90 @@ ngspice has no periodic noise analysis and its devices are silent in
 transient, so the phase noise is an estimate of the model and is labelled so
 wherever it appears. The model measures the tank's impulse sensitivity
 function by injecting small charges at 20 phases of the running oscillator,
-reads the noise densities of the tank loss and the devices from .noise at the
-operating point, and combines them with the closed-form expression for white
-noise, referred to the 2.44 GHz output.
+reads the noise densities of every device from .noise at the operating point,
+each referred to the port through which it reaches the tank, and measures
+the frequency modulation that a small current at 2.5 MHz into each such port
+causes. White noise near the carrier enters through the ISF, low-frequency
+noise through the measured modulation. The PA doubles the tank's phase at the
+same offset, so the output's density is the tank's plus 6.02 dB.
 
-In run M1 the estimate is −90.3 dBc/Hz at 2.5 MHz from the 2.44 GHz
+In run M2 the estimate is −100.9 dBc/Hz at 2.5 MHz from the 2.44 GHz
 carrier at tt, against the specification's −120 dBc/Hz, so the row is not
 met. The ISF's rms value is 0.76 and its mean 0.002, and the tank's charge
 swing qmax is 3.2 pC; halving the injected charge halved the phase shift
-(ratio 0.51). The estimate is dominated by low-frequency noise of the stack
-current, which pushes the tank by about −17.6 MHz per mA:
+(ratio 0.51). Each share is referred to the 2.44 GHz output:
 
 .. list-table::
    :header-rows: 1
 
-   * - noise source, referred to the 2.44 GHz output
+   * - share
+     - how it reaches the tank
+     - largest source, its density and transfer at 2.5 MHz
      - share at 2.5 MHz (estimate)
-   * - stack current (the nb reference diode, copied 396:1, and the mirror
-       units)
-     - −90.3 dBc/Hz
-   * - bias loop (vtref string and ota_bias, through V(tail))
-     - −114.4 dBc/Hz
-   * - tail mirror's white noise near 2f
-     - −120.5 dBc/Hz
-   * - cross-coupled pair
-     - −123.4 dBc/Hz
+   * - nb reference
+     - tail current, 11.5 MHz/mA at 2.5 MHz
+     - the nb diode, 1.7·10⁻¹⁸ A²/Hz at the tail
+     - −101.5 dBc/Hz
+   * - headroom loop (ota_headroom, the ib2 copy, the string)
+     - vctref, 6.5 MHz/uA
+     - ota_headroom's input pair, 5.0·10⁻²⁶ A²/Hz each at vctref
+     - −112.7 dBc/Hz
+   * - bias loop (the vtref string, ota_bias, the ib1 copy)
+     - vtref, 4.0 MHz/uA
+     - the two string resistors under vtref, 2.2·10⁻²⁵ A²/Hz each
+     - −114.2 dBc/Hz
+   * - tail node near 2f (every device but the pair and the coil)
+     - the pair's switching, effective ISF 0.35
+     - the tail mirror, 8.8·10⁻²² A²/Hz at the tail
+     - −126.5 dBc/Hz
+   * - tail mirror units and their switches
+     - tail current, 11.5 MHz/mA
+     - the base segment, 2.9·10⁻²¹ A²/Hz
+     - −126.7 dBc/Hz
+   * - cross-coupled pair and its gate resistors
+     - the ISF, weighted by conduction
+     - each device, 2.0·10⁻²² A²/Hz across the tank
+     - −128.9 dBc/Hz
+   * - varactor gate bias resistors
+     - the tune varactor's gate, 0.20 MHz/uA
+     - each tune gate's resistor, 1.8·10⁻²⁴ A²/Hz
+     - −133.0 dBc/Hz
+   * - vtune and vmod pins
+     - vtune, 0.064 MHz/uA
+     - the 1 kohm source on vtune, 1.7·10⁻²³ A²/Hz
+     - −136.6 dBc/Hz
    * - tank coil loss
-     - −130.8 dBc/Hz
+     - the ISF
+     - each half, 2.3·10⁻²³ A²/Hz across the tank
+     - −136.8 dBc/Hz
+   * - every other device
+     - the ISF
+     - a bank switch, 1.5·10⁻²⁴ A²/Hz
+     - −148.3 dBc/Hz
 
-A filter on the nb line was reviewed and tried in the model (design notes,
-"Phase noise"); it cannot meet the row without longer mirror units in the
-drawn core and a quieter ota_bias.
+The transfers are those of the tank (the output moves twice as far). The
+stack current's transfer at 2.5 MHz lags the static one by 21.7°, and it is
+smaller: a 50 uA step taken once the cell has settled moves the tank by
+−14.4 MHz/mA. The string's resistors count in both loops, and the correlation
+of their two paths is left out. Devices that reach the tank through more than
+one port count at each.
+
+Run M1 gave −90.3 dBc/Hz for the same circuit. It evaluated the tank at
+1.25 MHz, half the output's offset, and took the pushing from a static step
+1 us after enable, so its nb share (−90.3) was about 11 dB pessimistic, and
+it folded the headroom loop into the bias loop through V(tail), where its
+noise barely shows. The design notes record the error ("Phase-noise estimate
+at half the offset") and what causes the pushing ("Pushing by the stack
+current").
+
+.. figure:: plots/phase_noise.png
+
+   Phase noise of the 2.44 GHz output at tt, top power code, against offset,
+   with each share (model estimate, run M2). The dashed line is the
+   specification's −120 dBc/Hz, the dotted one the 2.5 MHz offset. Between
+   zero and 2.5 MHz the tail's and vtref's transfers follow one pole through
+   their static and measured values, and every other transfer is held at its
+   value at 2.5 MHz.
 
 The model
 ---------
@@ -564,7 +617,8 @@ The Python model in ``model/`` runs as the command bench ``model`` at tt. It
 takes the centre-tap current of a short transient of the cell at each power
 code, computes its Fourier terms, the PA's g2 and the class-C ratio, the
 network's resistance and efficiency from an AC run, the stack efficiency
-ηPA·(1 − V(ct)/VDD), and the output power that these predict. In run M1:
+ηPA·(1 − V(ct)/VDD), and the output power that these predict. Runs M1 and
+M2 give the same figures here:
 
 
 .. list-table::
@@ -589,7 +643,8 @@ network's resistance and efficiency from an AC run, the stack efficiency
    * - least g2 / (2 ωLO Ctail) over the power codes
      - 1.05 (power code 1)
    * - CPU time of the bench
-     - 430 s on one core, against the plan's 15 min
+     - 786 s on one core in run M2 (430 s in M1, before the modulation
+       runs), against the plan's 15 min
 
 The class-C row of the model (``model_class_c``, at least 1) is the one that
 the planted fault ``ctail_segments_swapped`` must fail: it swaps the sizes of
@@ -626,7 +681,7 @@ the GDS that ``make layout`` builds.
 .. figure:: plots/isf.png
 
    Impulse sensitivity function of the tank at tt, top power code, from
-   charge injection (model, run M1). The phase-noise figure made from it is
+   charge injection (model, run M2). The phase-noise figure made from it is
    an estimate.
 
 .. figure:: plots/core_layout.png
@@ -773,8 +828,8 @@ Limitations
   fast_cold transmits at bank code 5 (+0.42 dBm, 16.2 %), and tune at the
   lowest power code covers 2.104 to 2.747 GHz there. A PLL's coarse tuning
   should allow at least 100 ns after a bank step before it counts cycles.
-- The model estimates the phase noise at −90.3 dBc/Hz at 2.5 MHz, against
-  the specification's −120 dBc/Hz (see Phase noise estimate).
+- The model estimates the phase noise at −100.9 dBc/Hz at 2.5 MHz (run M2),
+  against the specification's −120 dBc/Hz (see Phase noise estimate).
 - The two loops' unity-gain frequencies with the oscillator running stand
   1.1 to 1.9 apart, not the 3 that the plan asks for. Both loops damp a step
   with at most 9.7 % overshoot and 2.9 % ringing at every corner.
@@ -806,7 +861,9 @@ Runs
        bench with the figures of M1, and both circuit faults caught
    * - M1
      - ``signoff sim signoff/stiltstack.toml model --corner tt`` on the same
-       design
+       design, with the phase-noise estimate at half the offset
+   * - M2
+     - the same command on the same design with the corrected estimate
    * - G1
      - ``signoff sim signoff/stiltstack.toml gfsk`` at the four corners on
        the same design

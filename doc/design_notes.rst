@@ -523,8 +523,9 @@ rougher than run M1's:
      - −132.9
      - tail near 2f −117.6, bias loop −120.7, pair −122.3
 
-The third variant had not reached its full current when the model measured
-it (its charge swing was 2.1 pC against 3.2 pC), so its figure is optimistic.
+These figures were made with the estimate at half the offset (see
+"Phase-noise estimate at half the offset"). The third variant had not
+reached its full current when the model measured it (its charge swing was 2.1 pC against 3.2 pC), so its figure is optimistic.
 With the stack current's own noise filtered away, the tail mirror's white
 noise near 2f, the bias loop and the pair each come within a few dB of
 −120 dBc/Hz, and their sum stays near −115 dBc/Hz. The review also found that
@@ -532,6 +533,123 @@ such a filter would miss the 500 ns start-up (F2). Meeting the row needs
 longer mirror units in the drawn core, a quieter ota_bias and a start-up
 scheme for a filter near 30 kHz. No variant was kept, and the row is listed
 with the estimate of run M1.
+
+Phase-noise estimate at half the offset
+---------------------------------------
+
+The PA takes the tank's second harmonic, so the output's phase is twice the
+tank's at the same offset, and the output's density at 2.5 MHz is the
+tank's density at 2.5 MHz plus 20·log10(2). The model of run M1 instead
+evaluated the tank at 1.25 MHz and added 6 dB. Every 1/f² term came out
+6 dB high, and every term fed by flicker noise up to 3 dB more, because its
+density was also read at 1.25 MHz. The same run took the pushing by the
+stack current from a 50 uA step 1 us after enable, while the loops were still
+settling (−17.6 MHz/mA at the tank), and used it at every offset. A small
+modulation of the tail current at 2.5 MHz moves the tank by 11.5 MHz/mA with
+21.7° of lag, against −14.4 MHz/mA for the same step taken once the cell has
+settled (run M2). The bias-loop share of M1 also carried ota_headroom and the
+upper string through V(tail), where they barely show, so the headroom loop
+had no share of its own.
+
+The model now reads every density at the output's offset, takes each
+low-frequency source's transfer from a modulation at 2.5 MHz into the port
+that the source drives (the tail node, vtref, vctref, vtune, vmod and one
+varactor gate of each kind), and names each share. The estimate of the same
+circuit went from −90.3 dBc/Hz (run M1) to −100.9 dBc/Hz (run M2). Of the
+11.2 dB that the nb reference's share moved, about 8 dB come from the offset
+and about 3.7 dB from the pushing. The stages of the estimate were split
+(running tank, ISF, densities, transfers, sum) in the same change, so the
+split alone was not run against the figure of M1. The phase-noise row stays
+open, and the shares are in the datasheet.
+
+Model runs outside signoff
+--------------------------
+
+The first scratch runs of the corrected model called it directly, with
+signoff's header and netlist but not its ngspice start-up file, which sets
+``ngbehavior=hsa`` for the kit. Without it the pair's transconductance at the
+operating point came out 10 % higher (32.7 against 29.3 mS), the tank ran at
+1.2013 GHz instead of 1.2067 GHz, and the estimate read −99.0 instead of
+−100.9 dBc/Hz. Every figure quoted here comes from ``signoff sim``, which
+supplies the file. Scratch runs that call ngspice themselves copy it into
+their run folder.
+
+Pushing by the stack current
+----------------------------
+
+Scratch copies of the extracted netlist held one capacitance at a time
+linear, each replaced by a fixed capacitor of its weighted value in
+operation and trimmed so that the tank stays within 0.5 % of its frequency,
+and the static pushing was measured again with the model's 50 uA step (power
+code 3, divider code 0, bank code 9, tt). The share is the part of the
+baseline pushing that a variant removes. It is a first-order figure, because
+each change also moves the amplitude and the bias a little.
+
+.. list-table::
+   :header-rows: 1
+
+   * - held linear
+     - pushing at the tank, without the start-up file
+     - share
+     - with signoff's start-up file
+     - share
+   * - nothing
+     - −16.2 MHz/mA
+     - 0
+     - −14.4 MHz/mA
+     - 0
+   * - varactors (fixed C from each gate to its control)
+     - −15.7
+     - 3.5 %
+     - −13.8
+     - 4.0 %
+   * - pair, junctions and intrinsic charge (a copy of the lvt model
+       with its charge replaced by fixed capacitors)
+     - −14.3
+     - 11.9 %
+     - −12.4
+     - 13.6 %
+   * - PA gates, driven through ideal buffers and loaded by fixed C
+     - −15.1
+     - 7.3 %
+     - −13.1
+     - 9.2 %
+   * - bank switches (junctions fixed, plate bias ideal)
+     - −16.4
+     - −0.8 %, under the numerical floor of about 1 %
+     - not run
+     - —
+   * - all of the above
+     - −12.6
+     - 22.7 %
+     - −10.5
+     - 27.1 %
+   * - PA gates tied to vgpa, so the PA is not boosted
+     - −10.8
+     - 33.8 %
+     - −8.8
+     - 38.6 %
+   * - all of the above with the PA gates tied to vgpa
+     - −8.9
+     - 45.1 %
+     - −6.8
+     - 52.4 %
+
+The capacitances carry about a quarter of the pushing, and the pair's
+intrinsic charge half of that. The largest single part is not a capacitance: taking the
+PA's tank-phase gate drive away removes about a quarter to 30 % more, through
+the way the boosted PA switches the stack current at the centre tap. What
+remains (about half) could not be split by these runs. The candidates are the
+pair's conduction (its harmonic currents and the triode phase that joins the
+tank to the tail node) and the Groszkowski shift. Across the 50 uA step
+every probed device's weighted capacitance moved by under 1.2 fF against the
+10 fF a node that the shift needs. The work that lowers the pushing should
+therefore look at the pair's conduction angle and the PA's boost before the
+varactors and the bank. The second column comes from runs that did not load
+signoff's ngspice start-up file (see "Model runs outside signoff"), the
+fourth from the same netlists with it, where each variant's frequency stays
+within 0.5 % of the baseline's although its fixed values were trimmed
+without the file.
 
 Model: network loss read with the PA conducting
 -----------------------------------------------

@@ -346,3 +346,66 @@ Found right by the reviewer: both new poles lie outside the two loops, so
 their margins are unchanged; the bypass switch's charge injection (about
 0.2 % of the current), its leakage and on-resistance; sensing the filtered
 nb in the detector; disable and re-enable; the area of two 100 um MIMs.
+
+Review of the model's phase-noise estimate
+------------------------------------------
+
+The landing with the drawn core, the model and the datasheet was read as
+built, with review runs of tx at tt in which the reference current was
+modulated at the offset. The findings on the phase-noise estimate and on CI's
+time are kept here; the others of that reading belong to the circuit work
+that follows and are not yet built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - R22
+     - blocker
+     - The model evaluated the tank at 1.25 MHz and added 6 dB. The PA
+       doubles the tank's phase at the same offset, so every 1/f² share was
+       6 dB and every flicker share up to 3 dB more pessimistic than it is.
+     - The tank is evaluated at 2.5 MHz and the doubling adds 20·log10(2).
+       The estimate of the same circuit went from −90.3 (run M1) to
+       −100.9 dBc/Hz (run M2).
+     - ``tests/test_fm.py``: a carrier phase-modulated at the offset and
+       squared shows its sideband 6.02 dB higher at the same offset, read
+       by the project's spectrum code, and the model's ``output_dbc`` gives
+       the same; the model's ``pn_dbc`` (run M2).
+   * - R25
+     - major
+     - The pushing was a static 50 uA step read while the loops still
+       settled. At 2.5 MHz the stack current moves the tank less and with a
+       lag, through the nb node's pole and the loops.
+     - Each low-frequency source's transfer is read from a small sinusoidal
+       current at 2.5 MHz into the port that the source drives (tail,
+       vtref, vctref, vtune, vmod, one varactor gate of each kind), as FM
+       from the tank's zero crossings. The tail's is 11.5 MHz/mA with 21.7°
+       of lag, beside a static −14.4 MHz/mA from a step taken once the cell
+       has settled (run M2). The nb reference's share is −101.5 dBc/Hz.
+     - ``tests/test_fm.py``: the FM read-out on synthetic records of known
+       deviation and phase, through a drift, two deviations read in either
+       order, and garbled crossings; the model's ``pn_push_mhz_ma`` and
+       ``pn_reference_dbc`` (run M2).
+   * - R26
+     - major
+     - CI printed no CPU time, and a machine with 2 cores may run it near the
+       two-hour limit.
+     - ``.ci/run`` prints its wall and CPU time at its end, pass or fail,
+       children included. The model's new runs add about 6 CPU-minutes to the
+       bench and the same to its fault.
+     - ``.ci/run``'s printed times (README, "CPU time").
+   * - R31
+     - major
+     - The tail mirror's own noise bypasses any filter on nb and had no
+       share of its own.
+     - The mirror units (and their switches) are a share of their own,
+       through the tail's transfer at the offset: −126.7 dBc/Hz (run M2),
+       1.3 dB above its budget of −128 dBc/Hz, which longer mirror units
+       must meet; the present mirror is unchanged.
+     - the model's ``pn_mirror_dbc`` (run M2).

@@ -15,7 +15,7 @@ from isf import (
     rising_crossings,
     rms_and_dc,
 )
-from noise import devices, gate_resistors, owner, pair_devices, read_raw, referred, sources
+from noise import devices, gate_resistors, owner, pair_devices, read_raw, referred, resistors_on, sources, varactor_gates
 
 F_TANK = 1.22e9
 OMEGA = 2 * math.pi * F_TANK
@@ -258,3 +258,31 @@ def test_netlist_without_pair_raises():
         devices(NETLIST.replace("core", "nocore"))
     with pytest.raises(ValueError, match="pair devices"):
         pair_devices(NETLIST.replace("s vss sky130", "vss vss sky130"))
+
+
+VARACTORS = """* the varactors flat, as the extraction gives them
+.subckt core tp tn vtune vmod vdd vss
+XM7 vtune xvar_tune_gate_p vtune vdd sky130_fd_pr__pfet_01v8 w=264 l=0.5
+XM9 vtune xvar_tune_gate_n vtune vdd sky130_fd_pr__pfet_01v8 w=264 l=0.5
+XM18 vmod xvar_mod_gate_n vmod vdd sky130_fd_pr__pfet_01v8 w=1.65 l=0.5
+XM32 vmod xvar_mod_gate_p vmod vdd sky130_fd_pr__pfet_01v8 w=1.65 l=0.5
+X1 tp xvar_tune_gate_p sky130_fd_pr__cap_mim_m3_1 l=27.9 w=27.9
+X2 tn xvar_tune_gate_n sky130_fd_pr__cap_mim_m3_1 l=27.9 w=27.9
+X3 xvar_mod_gate_p tp sky130_fd_pr__cap_mim_m3_1 l=6.6 w=6.6
+X4 tn xvar_mod_gate_n sky130_fd_pr__cap_mim_m3_1 l=6.6 w=6.6
+X5 vss xvar_tune_gate_p vss sky130_fd_pr__res_high_po_0p35 l=7.6
+X6 vss xvar_mod_gate_n vss sky130_fd_pr__res_high_po_0p35 l=52
+.ends core
+"""
+
+
+def test_varactor_gates_by_control_and_side():
+    gates = varactor_gates(VARACTORS)
+    assert gates == {("vtune", "p"): "xvar_tune_gate_p", ("vtune", "n"): "xvar_tune_gate_n",
+                     ("vmod", "p"): "xvar_mod_gate_p", ("vmod", "n"): "xvar_mod_gate_n"}
+    assert resistors_on(VARACTORS, ["xvar_tune_gate_p"]) == ["x5"]
+    assert resistors_on(VARACTORS, ["xvar_tune_gate_n"]) == []
+
+    # a coupling capacitor that misses its tank node leaves that side without a gate
+    with pytest.raises(ValueError, match="not one on each side"):
+        varactor_gates(VARACTORS.replace("X4 tn", "X4 vss"))

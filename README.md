@@ -74,9 +74,9 @@ the figures of run M1, and caught both planted circuit faults, the model's
 | feedthrough | ≤ −30 dBc | −55.9 dBc | tt, worst of 10 samples | extracted | S3 |
 | pm_bias | ≥ 45° | 71.3° | fast_cold | extracted | S3 |
 | pm_headroom | ≥ 45° | 77.3° | fast_cold | extracted | S3 |
-| phase_noise | ≤ −120 dBc/Hz | −90.3 dBc/Hz, not met (an estimate) | tt | model | M1 |
-| pn_stretch | ≤ −126 dBc/Hz (stretch) | −90.3 dBc/Hz, not met (an estimate) | tt | model | M1 |
-| model_agreement | ≤ 1 dB | 0.27 dB (model −1.04, transistors −0.77 dBm) | tt | model | M1 |
+| phase_noise | ≤ −120 dBc/Hz | −100.9 dBc/Hz, not met (an estimate) | tt | model | M2 |
+| pn_stretch | ≤ −126 dBc/Hz (stretch) | −100.9 dBc/Hz, not met (an estimate) | tt | model | M2 |
+| model_agreement | ≤ 1 dB | 0.27 dB (model −1.04, transistors −0.77 dBm) | tt | model | M2 |
 
 The project's own rows:
 
@@ -93,7 +93,7 @@ The project's own rows:
 | tune_low_pwr0 | ≤ 2.39 GHz | 2.300 GHz | fast_hot, code 0 | extracted | S3 |
 | tune_high_pwr0 | ≥ 2.50 GHz | 2.722 GHz | slow_cold, code 0 | extracted | S3 |
 | tune_overlap_pwr0 | ≥ 0 MHz | 31.8 MHz | slow_cold, code 0 | extracted | S3 |
-| model_class_c | ≥ 1 | 1.05 (power code 1; 1.32, 1.11 and 1.83 at the others) | tt | model | M1 |
+| model_class_c | ≥ 1 | 1.05 (power code 1; 1.32, 1.11 and 1.83 at the others) | tt | model | M2 |
 | pdc_mismatch | ≤ 7.5 mW | 7.16 mW | tt, worst of 10 samples | extracted | S3 |
 | bank_overlap (core.toml) | ≥ 0 fF | 157.7 fF | slow_cold | extracted | S3 |
 
@@ -154,6 +154,7 @@ last line of SIGNOFF PASS from `signoff run` means signed off.
 | `make settle`, `make tune`, `make loops`, `make model` | one bench at tt, as `make tx` |
 | `make sweep-power`, `make sweep-supply`, `make sweep-temperature`, `make sweep-divider`, `make mismatch` | the longer records of the datasheet, outside CI |
 | `make plots RUN=... MODEL=...` | the datasheet's plots from the folders of a whole `signoff run` and of the model bench |
+| `make plots-model MODEL=...` | the ISF and the phase noise against offset from the folder of a run that holds the model bench |
 | `make crossings` | every bench once at the crossings of the specification's ranges, outside CI |
 | `make times` | CPU time of every bench at every corner, one run at a time |
 
@@ -216,18 +217,34 @@ folder and takes nothing from other benches: a 1 us transient at each power
 code with its divider code (the centre-tap current's Fourier terms, the PA's
 g2 and, from an AC run with the cell disabled, Ctail), an AC run of the match
 at 2f with the PA off (its drain resistance and the network efficiency), and
-the phase-noise estimate (`model/phase_noise.py`): an ISF from differential
-charge injections at 20 phases of the running tank, read from line fits of
-the zero crossings before and after each injection, combined with the noise
-densities of `.noise` at the operating point and with the tank's measured
-pushing by the stack current and by V(tail). The equations are in
-`model/equations.py`, `model/isf.py` and `model/noise.py`, with pytest cases
-of known answer. Run M1 is `signoff sim signoff/stiltstack.toml model
---corner tt` on the design of run S3; it took 430 s of CPU against the
-plan's 15 min. Its figures are in the datasheet. The phase-noise figure is an
-estimate and misses the specification by about 30 dB, because the nb
-reference's noise is copied 396:1 into the stack current, which pushes the
-tank by about −17.6 MHz/mA (design notes, "Phase noise").
+the phase-noise estimate (`model/phase_noise.py`). The estimate runs in
+stages. One transient settles the tank and then drives a small current at
+2.5 MHz into each port through which low-frequency noise reaches the tank
+(the tail node, vtref, vctref, vtune, vmod and one varactor gate of each
+kind), two cycles each, and reads the frequency modulation from the tank's
+zero crossings (`model/fm.py`), followed by the static pushing of a 50 uA
+step. A second transient gives the ISF from differential charge injections
+at 20 phases of the running tank. One `.noise` deck refers every device's
+density to each port at 2.5 MHz and at the tank frequency, and sweeps 100 kHz
+to 10 MHz for the plot. The sum takes white noise near the carrier through
+the ISF and low-frequency noise through the measured transfers, share by
+share, and adds 20·log10(2) for the PA's doubling at the same offset. The
+bench writes `pn_terms.txt` (every source with its density, transfer and
+share) and `pn_offsets.txt` (the estimate against offset), which
+`make plots-model MODEL=...` plots. The equations are in
+`model/equations.py`, `model/isf.py`, `model/fm.py` and `model/noise.py`,
+with pytest cases of known answer.
+
+Run M1 is `signoff sim signoff/stiltstack.toml model --corner tt` on the
+design of run S3, with the estimate of that time, which read the tank at half
+the output's offset and took a static pushing (−90.3 dBc/Hz). Run M2 is the
+same command on the same design with the corrected estimate, and it took
+786 s of CPU against the plan's 15 min. Its figures are in the datasheet. The
+phase-noise figure is an estimate, −100.9 dBc/Hz against −120. The nb
+reference's noise, copied 396:1 into the stack current, which moves the tank
+by 11.5 MHz/mA at 2.5 MHz, gives −101.5 dBc/Hz. The headroom loop (−112.7)
+and the bias loop (−114.2) come next (design notes, "Phase-noise estimate at
+half the offset" and "Pushing by the stack current").
 
 ## Stack current moved by ±20 %
 
@@ -279,7 +296,7 @@ bench runs two (settle and tune), against the plan's budget for one run.
 | settle, codes 0 and 3 | 176 s | 177 s | 168 s | 176 s | 5 min each |
 | tune, codes 3 and 0 | 661 s | 650 s | 657 s | 648 s | 8 min each |
 | loops | 6 s | 8 s | 7 s | 7 s | 1 min |
-| model | 446 s | — | — | — | 15 min |
+| model | 446 s (786 s in run M2) | — | — | — | 15 min |
 
 Each bench stays inside its budget; a tune run at one power code takes
 about 5.5 min. In run S4 the whole of `.ci/run` took 1570 s of wall time and
