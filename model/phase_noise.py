@@ -194,14 +194,18 @@ def owners(text, pairs, gates):
     return found, pair_of, port_of
 
 
-def owner_of(source, table):
-    # the owner of a noise source by the longest device path that its name holds
+def owned(source, table):
+    # the device path that a noise source's name holds, the longest if several, and its owner
     name = f".{source}."
-    best = None
+    best = (None, None)
     for path, who in table.items():
-        if f".{path}." in name and (best is None or len(path) > len(best[0])):
+        if f".{path}." in name and (best[0] is None or len(path) > len(best[0])):
             best = (path, who)
-    return best[1] if best else None
+    return best
+
+
+def owner_of(source, table):
+    return owned(source, table)[1]
 
 
 # stage 1: the running tank, its transfers at the offset and its static pushing
@@ -270,7 +274,6 @@ write isf_settle.raw vd vtail
     static_transfers = {
         "tail": (1 / pushed - 1 / before) / PUSH,
         "vtref": (1 / moved - 1 / pushed) / PUSH_REFERENCE,
-        "vtref_tail_v": step / PUSH_REFERENCE,
     }
     return period, reference, amplitude, transfers, static_transfers
 
@@ -482,11 +485,11 @@ def terms(found, table, pair_of, port_of, transfers, statics, isf_grid, weights,
     offset = found[("tank", "offset")][1]
     sweep = found[("tank", "plot")][1]
     for source, (total, _) in offset.items():
-        who = owner_of(source, table)
+        path, who = owned(source, table)
         if who == "pair":
-            effective = pair_isfs[pair_index[next(p for p in pair_index if f".{p}." in f".{source}.")]]
+            effective = pair_isfs[pair_index[path]]
         elif who == "pair_gates":
-            effective = gate_isfs[pair_of[next(p for p in pair_of if f".{p}." in f".{source}.")]]
+            effective = gate_isfs[pair_of[path]]
         else:
             effective = isf_grid
         share = OWNER_SHARE.get(who, "other")
@@ -521,8 +524,8 @@ def terms(found, table, pair_of, port_of, transfers, statics, isf_grid, weights,
         offset = found[(port, "offset")][1]
         sweep = found[(port, "plot")][1]
         for source, (total, _) in offset.items():
-            who = owner_of(source, table)
-            if who not in wanted or (who == "varactor_bias" and port_of[next(p for p in port_of if f".{p}." in f".{source}.")] != port):
+            path, who = owned(source, table)
+            if who not in wanted or (who == "varactor_bias" and port_of[path] != port):
                 continue
             density = float(total[0])
             curve = np.array([fm_ratio(k, d, f) for k, d, f in zip(magnitude, sweep[source][0], plot)])
