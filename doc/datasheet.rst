@@ -586,7 +586,11 @@ swing qmax is 3.2 pC; halving the injected charge halved the phase shift
      - a bank switch, 1.5·10⁻²⁴ A²/Hz
      - −148.3 dBc/Hz
 
-The transfers are those of the tank (the output moves twice as far). The
+Inside the two loops the shares split as follows (run M2, from the bench's
+``pn_terms.txt``): the string gives −115.5 dBc/Hz through vtref and −115.4
+through vctref, ota_bias −120.1 and ota_headroom −116.1, the ib1 copy −142.1
+and the ib2 copy −133.3. The transfers are those of the tank (the output
+moves twice as far). The
 stack current's transfer at 2.5 MHz lags the static one by 21.7°, and it is
 smaller: a 50 uA step taken once the cell has settled moves the tank by
 −14.4 MHz/mA. The string's resistors count in both loops, and the correlation
