@@ -399,7 +399,8 @@ that follows and are not yet built.
      - ``.ci/run`` prints its wall and CPU time at its end, pass or fail,
        children included. The model's new runs add about 6 CPU-minutes to the
        bench and the same to its fault.
-     - ``.ci/run``'s printed times (README, "CPU time").
+     - ``.ci/run``'s printed times: 2140 s of wall and 114 CPU-minutes on
+       8 cores in run S5 (README, "CPU time").
    * - R31
      - major
      - The tail mirror's own noise bypasses any filter on nb and had no

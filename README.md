@@ -304,3 +304,14 @@ about 5.5 min. In run S4 the whole of `.ci/run` took 1570 s of wall time and
 minutes; the model's fault, which rebuilds the netlists and the extraction
 and reruns the model, took most of the 552 s of the faults check. In run S3,
 without the model, it took 1099 s and 93 min.
+
+`.ci/run` prints its wall and CPU time at its end, the CPU time taken from
+the shell's own count of its finished children. Run S5 is `.ci/run` on a
+clean clone with an empty HOME and `PDK` unset, at the commit that corrects
+the phase-noise estimate, with the circuit unchanged: 137 tests passed, the
+core SIGNOFF PASS, the cell SIGNOFF OPEN with 23 of 28 rows met and every
+failure in `signoff/pending`, both circuit faults caught, and the model gave
+the figures of run M2 again (−100.92 dBc/Hz). It printed 2140 s of wall time
+and 6870 s (114 min) of CPU on 8 cores, of which the faults check took 811 s
+of wall, most of it the model's fault with its rebuild and the model's
+longer estimate.
