@@ -183,6 +183,7 @@ def main():
         for source, share, mechanism, density, transfer, level in sorted(noise["terms"], key=lambda term: -term[5]):
             table.write(f"{share}\t{source}\t{mechanism}\t{density:.4e}\t{transfer:.4e}\t{level:.2f}\n")
 
+
 if __name__ == "__main__":
     started = os.times()
     main()
