@@ -151,14 +151,6 @@ def gate_resistors(text, gates):
     return found
 
 
-def owner(source, paths, prefix):
-    # the device path among paths whose noise source this is, or None
-    for path in paths:
-        if f".{prefix}{path}." in f".{source}.":
-            return path
-    return None
-
-
 def varactor_gates(text):
     # the varactors' gate nets, {(control pin, tank side): net}: a gate is a p-channel device's
     # gate whose source and drain sit on vtune or vmod, and its side is the tank node that its

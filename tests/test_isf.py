@@ -15,7 +15,8 @@ from isf import (
     rising_crossings,
     rms_and_dc,
 )
-from noise import devices, gate_resistors, owner, pair_devices, read_raw, referred, resistors_on, sources, varactor_gates
+from noise import devices, gate_resistors, pair_devices, read_raw, referred, resistors_on, sources, varactor_gates
+from phase_noise import owned
 
 F_TANK = 1.22e9
 OMEGA = 2 * math.pi * F_TANK
@@ -248,9 +249,9 @@ def test_pair_found_through_hierarchy():
     assert gates == {"xpair.gate1", "xpair.gate2"}
     assert gate_resistors(NETLIST, gates) == {"xpair.gate1": ["xpair.xr1"], "xpair.gate2": ["xpair.xr2"]}
 
-    names = ["xpair.xm1", "xpair.xm2"]
-    assert owner("m.xcell.xc.xcore.xpair.xm2.msky130_fd_pr__nfet_01v8_lvt", names, "xcell.xc.xcore.") == "xpair.xm2"
-    assert owner("m.xcell.xc.xcore.xm9.msky130_fd_pr__nfet_01v8", names, "xcell.xc.xcore.") is None
+    table = {"xcell.xc.xcore.xpair.xm1": "pair", "xcell.xc.xcore.xpair.xm2": "pair"}
+    assert owned("m.xcell.xc.xcore.xpair.xm2.msky130_fd_pr__nfet_01v8_lvt", table) == ("xcell.xc.xcore.xpair.xm2", "pair")
+    assert owned("m.xcell.xc.xcore.xm9.msky130_fd_pr__nfet_01v8", table) == (None, None)
 
 
 def test_netlist_without_pair_raises():
