@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 # the kit's xschemrc is sourced through PDK, and xschem exits 10 without a word when it is unset
 export PDK ?= sky130A
 
-.PHONY: all netlist layout extract plot pydeps tx settle tune loops model check signoff times crossings sweep-power sweep-supply sweep-temperature sweep-divider mismatch plots plots-model clean
+.PHONY: all netlist layout extract plot pydeps tx settle tune loops model class_c check signoff times crossings sweep-power sweep-supply sweep-temperature sweep-divider mismatch plots plots-model clean
 
 all: netlist
 
@@ -42,7 +42,7 @@ plot: build/layout/core.gds
 
 # the nominal cell only; its figures are printed and judged by make signoff, so a
 # missed row does not fail here, only a bench that printed no figures
-tx settle tune loops model: netlist extract pydeps
+tx settle tune loops model class_c: netlist extract pydeps
 	@mkdir -p build
 	@signoff sim $(CONFIG) $@ --corner tt --samples 0 --out build/signoff/$@ | tee build/$@.log; \
 	grep -q '^$@ tt[^:]*: [a-z_0-9]*=[-0-9]' build/$@.log || \

@@ -7,49 +7,16 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
 sys.path.insert(0, HERE)
 
+from class_c import BANK_CODE, WINDOW, centre_tap, code_run
 from codes import divider_codes
 from decks import ROOT, cell_deck, run
 from efficiency import dc_power
-from equations import (
-    class_c_ratio,
-    dbm,
-    harmonics,
-    pa_power,
-    power_error_db,
-    stack_efficiency,
-    worst,
-)
-from frequency import carrier_frequency
+from equations import dbm, pa_power, power_error_db, stack_efficiency
 from phase_noise import estimate
 from spectrum import carrier_power
-from waveforms import read_point, read_table
+from waveforms import read_point
 
-# the bank code that tx's coarse tuning chooses at tt, held here so that one run serves
-BANK_CODE = 9
 TOP = 3
-
-# the tx window; the lower codes settle by the same time
-WINDOW = (600e-9, 1000e-9)
-
-TAIL_AC = """
-* tail node's capacitance with the cell disabled, where pcode alone sets Ctail's segments
-ac lin 1 2.44g 2.44g
-let ctail = imag(1/v(xcell.xc.tail))/(2*pi*real(frequency))
-wrdata {name}_ac.txt ctail
-destroy all
-"""
-
-TRANSIENT = """
-save v(vdd) v(rfout) i(vsup) v(xcell.xc.ct)
-save l.xcell.xc.xltank.l1#branch l.xcell.xc.xltank.l2#branch
-tran 10p 1u 0 10p
-let rfout = v(rfout)
-let vsup = v(vdd)
-let isup = -i(vsup)
-let ct = v(xcell.xc.ct)
-let ict = i(l.xcell.xc.xltank.l2) - i(l.xcell.xc.xltank.l1)
-wrdata {name}.txt rfout vsup isup ct ict
-"""
 
 NETWORK = """
 * drain impedance and transfer to the load at 2f, the pa off so that only its output capacitance loads the drain
@@ -64,16 +31,6 @@ wrdata network_ac.txt rd xd rt xt
 """
 
 
-def code_run(run_dir, header, netlist, pcode, div):
-    name = f"pcode{pcode}"
-    control = TAIL_AC.format(name=name) + TRANSIENT.format(name=name)
-    extra = "itail_ac 0 xcell.xc.tail dc 0 ac 1"
-    run(cell_deck(name, header, netlist, pcode, div, BANK_CODE, control, extra=extra), name, run_dir)
-    wave = read_table(os.path.join(run_dir, f"{name}.txt"), ["rfout", "vsup", "isup", "ct", "ict"])
-    c_tail = read_point(os.path.join(run_dir, f"{name}_ac.txt"), "ctail")
-    return wave, c_tail
-
-
 def main():
     run_dir = os.environ["SIGNOFF_DIR"]
     header = os.environ["SIGNOFF_HEADER"]
@@ -82,27 +39,9 @@ def main():
     codes = divider_codes(os.path.join(ROOT, "spice", "codes.spice"))
     start, stop = WINDOW
 
-    # each power code with its divider code: the centre tap's Fourier terms, g2 and Ctail
-    ratios = {}
-    for pcode in range(4):
-        wave, c_tail = code_run(run_dir, header, netlist, pcode, codes[pcode])
-        t = wave["time"]
-        f_out = carrier_frequency(t, wave["rfout"], start, stop)
-        f_lo = f_out / 2
-        current = harmonics(t, wave["ict"], f_lo, start, stop, orders=(2,))
-        voltage = harmonics(t, wave["ct"], f_lo, start, stop, orders=(2,))
-        g2 = abs(current[2]) / abs(voltage[2])
-        ratios[pcode] = class_c_ratio(g2, f_lo, c_tail)
-        print(f"idc_ma_p{pcode} = {current[0].real * 1e3:.4f}")
-        print(f"g2_ms_p{pcode} = {g2 * 1e3:.3f}")
-        print(f"ctail_pf_p{pcode} = {c_tail * 1e12:.4f}")
-        print(f"class_c_p{pcode} = {ratios[pcode]:.4f}")
-        if pcode == TOP:
-            top = (wave, f_out, current)
-    print(f"class_c_min = {worst(ratios)[1]:.4f}")
-
-    # the transistors' output power at the top code, from the same transient
-    wave, f_out, current = top
+    # the transistors' output power at the top code; the class-C bench runs every code
+    wave, _ = code_run(run_dir, header, netlist, TOP, codes[TOP])
+    f_out, current, _ = centre_tap(wave, start, stop)
     t = wave["time"]
     p_transistors = carrier_power(t, wave["rfout"], f_out, start, stop)
     p_dc = dc_power(t, wave["vsup"], wave["isup"], start, stop)
