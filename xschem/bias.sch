@@ -6,9 +6,9 @@ S {}
 E {}
 C {sky130_fd_pr/nfet_01v8.sym} -40 -650 2 1 {name=M1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {iref switch, 20 mv at 10 ua} -10 -735 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 180 -380 0 1 {name=M2 L=0.5 W=3.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 180 -380 0 1 {name=M2 L=1.5 W=3.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {tail mirror unit, carries iref} 180 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 -380 0 0 {name=M3 L=0.5 W=3.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 -380 0 0 {name=M3 L=1.5 W=3.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {1:1 copy into the pmos bias} 390 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 -680 0 1 {name=M4 L=0.35 W=7 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {pmos unit, 10 ua, small gate for a fast start} 650 -600 0 0 0.2 0.2 {}
@@ -16,7 +16,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 900 -680 0 0 {name=M5 L=0.35 W=3.5 nf=1 mult=1 mo
 T {half unit, 6 ua} 930 -770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -380 0 0 {name=M6 L=0.5 W=14 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 T {nmos unit, vdsat 0.06 v} 930 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 340 0 0 {name=M7 L=0.5 W=3.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 340 0 0 {name=M7 L=1.5 W=3.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {detector, same as the tail unit} 230 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M8 L=6 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {1.4 to 2.5 ua, trips 90 mv below the final nb} 30 -70 0 0 0.2 0.2 {}
