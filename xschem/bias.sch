@@ -19,7 +19,7 @@ T {nmos unit, vdsat 0.06 v} 930 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 340 0 0 {name=M7 L=1.5 W=3.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {detector, same as the tail unit} 230 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M8 L=6 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {1.4 to 2.5 ua, trips 90 mv below the final nb} 30 -70 0 0 0.2 0.2 {}
+T {1.4 to 2.5 ua, trips 115 mv below the final nb} 30 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 460 0 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {detector inverter} 490 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 340 0 0 {name=M10 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -88,7 +88,7 @@ C {sky130_fd_pr/res_high_po.sym} 1340 -770 0 0 {name=R17 W=1 L=56 model=res_high
 T {20 kohm unit, equal units for the ratio} 1440 -776 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1340 -830 0 0 {name=R18 W=1 L=56 model=res_high_po spiceprefix=X}
 T {20 kohm unit, equal units for the ratio} 1440 -836 0 0 0.2 0.2 {}
-T {the boost runs from enable until nb is about 90 mv short of its final value, and then leaves nb to iref} -340 -200 0 0 0.3 0.3 {}
+T {the boost runs from enable until nb is about 115 mv short of its final value, and then leaves nb to iref} -340 -200 0 0 0.3 0.3 {}
 T {vtref = vdd/9 and vctref = 7/18 vdd, and the string stays on when en is low} 1300 -950 0 0 0.3 0.3 {}
 C {iopin.sym} -340 -760 0 1 {name=p1 lab=iref}
 C {ipin.sym} -340 170 0 0 {name=p2 lab=en}
