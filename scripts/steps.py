@@ -15,10 +15,16 @@ def window_means(t, v, width, centers):
         raise ValueError("the waveform holds a value that is not finite")
     low = centers - width / 2
     high = centers + width / 2
-    if low.min() < t[0] or high.max() > t[-1]:
+
+    # a window that ends on the record's last point may overrun it by a rounding step
+    slack = 1e-9 * width
+    if low.min() < t[0] - slack or high.max() > t[-1] + slack:
         raise ValueError(
             f"windows {low.min():g} to {high.max():g} s run past the data ({t[0]:g} to {t[-1]:g} s)"
         )
+
+    low = np.clip(low, t[0], t[-1])
+    high = np.clip(high, t[0], t[-1])
 
     # exact boxcar on the piecewise-linear signal
     area = np.concatenate(([0.0], np.cumsum((v[1:] + v[:-1]) * np.diff(t) / 2)))

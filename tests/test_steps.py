@@ -179,3 +179,19 @@ def test_bandwidth_ratio_both_orders():
     for bad in ([5e6], [5e6, 0.0], [5e6, float("nan")]):
         with pytest.raises(ValueError):
             bandwidth_ratio(bad)
+
+
+def test_window_ending_on_the_last_point_by_rounding():
+    # the centre and half-width of a window that ends on the record's end need not add up exactly
+    t = np.linspace(0, 3.05e-6, 122001)
+    v = np.ones_like(t)
+    width = 12 / 2.32132e9
+    center = t[-1] - width / 2
+    assert center + width / 2 >= t[-1]
+    assert window_means(t, v, width, [center * (1 + 1e-15)])[0] == pytest.approx(1.0)
+
+
+def test_window_past_the_record_still_fails():
+    t = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(ValueError):
+        window_means(t, np.ones_like(t), 10e-9, [1e-6])
