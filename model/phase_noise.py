@@ -91,6 +91,10 @@ PORT_OWNERS = {
     "vmod": {"vmod_pin": "control_pins"},
 }
 
+# the bias cell's nets that carry the reference to the tail mirror; the filter resistor
+# between nb and nf counts here, never in the string
+REFERENCE_NETS = {"nb", "nf", "diode", "shift"}
+
 # the share of each owner's terms at the tank port
 OWNER_SHARE = {
     "reference": "reference", "mirror": "mirror", "pair": "pair", "pair_gates": "pair", "coil": "coil",
@@ -178,10 +182,10 @@ def owners(text, pairs, gates):
             found[CORE + path] = "mirror"
     for path, model, nodes in devices(text, "bias"):
         ends = [nodes[0], nodes[2]] if "fet" in model else nodes[:2]
-        if "res" in model:
-            found[CELL + "xbias." + path] = "string"
-        elif "nb" in ends:
+        if REFERENCE_NETS & set(ends):
             found[CELL + "xbias." + path] = "reference"
+        elif "res" in model:
+            found[CELL + "xbias." + path] = "string"
         elif "ib1" in ends:
             found[CELL + "xbias." + path] = "bias_ib1"
         elif "ib2" in ends:

@@ -10,12 +10,12 @@ xc vdd vss en iref pwr0 pwr1 bank0 bank1 bank2 bank3 div0 div1 div2 vtune vmod r
 * the cell above ties vg_ota to vg and vgpa_ota to vgpa
 .subckt stiltstack_open vdd vss en iref pwr0 pwr1 bank0 bank1 bank2 bank3 div0 div1 div2 vtune vmod rfout
 + vg_ota vg vgpa_ota vgpa
-xcore tp tn ct pa_d tail vg vgpa nb en pwr0 pwr1 bank0 bank1 bank2 bank3 div0 div1 div2 vtune vmod vdd vss core
+xcore tp tn ct pa_d tail vg vgpa nf en pwr0 pwr1 bank0 bank1 bank2 bank3 div0 div1 div2 vtune vmod vdd vss core
 xltank tp tn ct vss ltank
 xlpa vdd pa_d vss lpa
 xcm pa_d rfout sky130_fd_pr__cap_mim_m3_1 W=15.75 L=15.75 MF=1 m=1
 
-xbias iref en nb vtref vctref ib1 ib2 vg_ota vgpa_ota vdd vss bias
+xbias iref en nb nf win winb vtref vctref ib1 ib2 vg_ota vgpa_ota vdd vss bias
 xotab vtref tail_ota vg_ota ib1 vdd vss ota_bias
 xotah vctref ct_ota vgpa_ota ib2 vdd vss ota_headroom
 
@@ -28,7 +28,7 @@ csense_ct ct_ota vss 6f
 * bias lines
 cvg vg vss 6f
 cvgpa vgpa vss 6f
-cnb nb vss 6f
+cnf nf vss 6f
 cvtref vtref vss 6f
 cvctref vctref vss 6f
 

@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8.sym} -40 -650 2 1 {name=M1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {iref switch, 20 mv at 10 ua} -10 -735 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -40 -650 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {iref switch, pmos as shift sits near 1.4 v} -10 -735 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 180 -380 0 1 {name=M2 L=0.5 W=3.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {tail mirror unit, carries iref} 180 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 -380 0 0 {name=M3 L=0.5 W=3.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -93,6 +93,9 @@ T {vtref = vdd/9 and vctref = 7/18 vdd, and the string stays on when en is low} 
 C {iopin.sym} -340 -760 0 1 {name=p1 lab=iref}
 C {ipin.sym} -340 170 0 0 {name=p2 lab=en}
 C {opin.sym} 1180 -680 0 0 {name=p3 lab=nb}
+C {opin.sym} 1180 -740 0 0 {name=p12 lab=nf}
+C {opin.sym} 1180 -800 0 0 {name=p13 lab=win}
+C {opin.sym} 1180 -860 0 0 {name=p14 lab=winb}
 C {opin.sym} 2120 -440 0 0 {name=p4 lab=vtref}
 C {opin.sym} 2120 -740 0 0 {name=p5 lab=vctref}
 C {opin.sym} 1180 -620 0 0 {name=p6 lab=ib1}
@@ -102,8 +105,8 @@ C {iopin.sym} 1180 250 0 0 {name=p9 lab=vgpa}
 C {iopin.sym} -420 -880 0 1 {name=p10 lab=vdd}
 C {iopin.sym} -420 560 0 1 {name=p11 lab=vss}
 C {lab_pin.sym} -240 -670 0 0 {name=l1 lab=enb}
-C {lab_pin.sym} -60 -650 0 0 {name=l2 lab=en}
-C {lab_pin.sym} 60 -650 0 1 {name=l3 lab=vss}
+C {lab_pin.sym} -60 -650 0 0 {name=l2 lab=enb}
+C {lab_pin.sym} 60 -650 0 1 {name=l3 lab=vdd}
 C {lab_wire.sym} 160 -500 0 0 {name=l4 lab=nb}
 C {lab_pin.sym} 0 -470 0 0 {name=l5 lab=enb}
 C {lab_pin.sym} 120 -680 0 0 {name=l6 lab=kb}
@@ -149,8 +152,8 @@ N -200 -670 -200 -640 {}
 N -200 -640 -200 -250 {}
 N -20 -650 60 -650 {}
 N -20 -620 -20 -560 {}
-N -20 -560 160 -560 {}
-N 160 -650 160 -410 {}
+N 40 -560 160 -560 {}
+N 160 -650 160 -500 {}
 N 40 -500 40 -560 {}
 N 40 -470 40 -440 {}
 N 40 -440 40 -250 {}
@@ -170,8 +173,8 @@ N 920 -680 920 -710 {}
 N 920 -710 920 -880 {}
 N 200 -380 230 -380 {}
 N 230 -380 340 -380 {}
-N 230 -380 230 -440 {}
-N 230 -440 160 -440 {}
+N 230 -380 230 -420 {}
+N 160 -410 160 -440 {}
 N 380 -410 380 -560 {}
 N 380 -560 620 -560 {}
 N 620 -560 620 -650 {}
@@ -266,5 +269,308 @@ N 1340 -300 1680 -300 {}
 N 1680 -300 1680 -860 {}
 N 1680 -860 1760 -860 {}
 N 1760 -320 1760 -250 {}
-N 1760 -440 2120 -440 {}
-N 1760 -740 2120 -740 {}
+N 1760 -440 1820 -440 {}
+N 1760 -740 1820 -740 {}
+C {lab_pin.sym} -20 -560 0 0 {name=l101 lab=shift}
+C {lab_pin.sym} 160 -440 0 1 {name=l102 lab=diode}
+C {lab_pin.sym} 230 -420 0 1 {name=l103 lab=nb}
+C {lab_pin.sym} 1820 -440 0 1 {name=l104 lab=vtref_tap}
+C {lab_pin.sym} 1820 -740 0 1 {name=l105 lab=vctref_tap}
+T {while the window is closed the follower drives nb from the diode's drain, and the diode carries exactly iref} -1740 680 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1700 800 0 0 {name=M25 L=0.5 W=3.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+N -1680 770 -1680 750 {}
+C {lab_pin.sym} -1680 750 0 1 {name=l106 lab=shift}
+N -1720 800 -1740 800 {}
+C {lab_pin.sym} -1740 800 0 0 {name=l107 lab=shift}
+N -1680 830 -1680 850 {}
+C {lab_pin.sym} -1680 850 0 1 {name=l108 lab=diode}
+N -1680 800 -1660 800 {}
+C {lab_pin.sym} -1660 800 0 1 {name=l109 lab=vss}
+T {level shift, 10 ua} -1640 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1300 800 0 0 {name=M26 L=0.5 W=10.5 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+N -1280 770 -1280 750 {}
+C {lab_pin.sym} -1280 750 0 1 {name=l110 lab=follow}
+N -1320 800 -1340 800 {}
+C {lab_pin.sym} -1340 800 0 0 {name=l111 lab=shift}
+N -1280 830 -1280 850 {}
+C {lab_pin.sym} -1280 850 0 1 {name=l112 lab=nb}
+N -1280 800 -1260 800 {}
+C {lab_pin.sym} -1260 800 0 1 {name=l113 lab=vss}
+T {follower, three shift units at 30 ua, so diode sits at nb} -1240 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -900 1000 0 0 {name=M27 L=0.5 W=10.5 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+N -880 970 -880 950 {}
+C {lab_pin.sym} -880 950 0 1 {name=l114 lab=sink}
+N -920 1000 -940 1000 {}
+C {lab_pin.sym} -940 1000 0 0 {name=l115 lab=nb}
+N -880 1030 -880 1050 {}
+C {lab_pin.sym} -880 1050 0 1 {name=l116 lab=vss}
+N -880 1000 -860 1000 {}
+C {lab_pin.sym} -860 1000 0 1 {name=l117 lab=vss}
+T {three tail units, 30 ua} -840 1010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -900 800 0 0 {name=M28 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N -880 770 -880 750 {}
+C {lab_pin.sym} -880 750 0 1 {name=l118 lab=nb}
+N -920 800 -940 800 {}
+C {lab_pin.sym} -940 800 0 0 {name=l119 lab=drive}
+N -880 830 -880 850 {}
+C {lab_pin.sym} -880 850 0 1 {name=l120 lab=sink}
+N -880 800 -860 800 {}
+C {lab_pin.sym} -860 800 0 1 {name=l121 lab=vss}
+T {sink switch} -840 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1700 1000 0 0 {name=M29 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N -1680 970 -1680 950 {}
+C {lab_pin.sym} -1680 950 0 1 {name=l122 lab=diode}
+N -1720 1000 -1740 1000 {}
+C {lab_pin.sym} -1740 1000 0 0 {name=l123 lab=driveb}
+N -1680 1030 -1680 1050 {}
+C {lab_pin.sym} -1680 1050 0 1 {name=l124 lab=nb}
+N -1680 1000 -1660 1000 {}
+C {lab_pin.sym} -1660 1000 0 1 {name=l125 lab=vss}
+T {diode connection once the follower is off} -1640 1010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1300 550 0 0 {name=M41 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N -1280 520 -1280 540 {}
+C {lab_pin.sym} -1280 540 0 1 {name=l126 lab=feed}
+N -1320 550 -1340 550 {}
+C {lab_pin.sym} -1340 550 0 0 {name=l127 lab=driveb}
+N -1280 580 -1280 560 {}
+C {lab_pin.sym} -1280 560 0 1 {name=l128 lab=follow}
+N -1280 550 -1260 550 {}
+C {lab_pin.sym} -1260 550 0 1 {name=l129 lab=vdd}
+T {follower supply, 1 ma at start} -1240 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1300 350 0 0 {name=M46 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N -1280 320 -1280 340 {}
+C {lab_pin.sym} -1280 340 0 1 {name=l130 lab=vdd}
+N -1320 350 -1340 350 {}
+C {lab_pin.sym} -1340 350 0 0 {name=l131 lab=enb}
+N -1280 380 -1280 360 {}
+C {lab_pin.sym} -1280 360 0 1 {name=l132 lab=feed}
+N -1280 350 -1260 350 {}
+C {lab_pin.sym} -1260 350 0 1 {name=l133 lab=vdd}
+T {no follower current while disabled} -1240 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1700 550 0 0 {name=M38 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N -1680 520 -1680 500 {}
+C {lab_pin.sym} -1680 500 0 1 {name=l134 lab=vdd}
+N -1720 550 -1740 550 {}
+C {lab_pin.sym} -1740 550 0 0 {name=l135 lab=enb}
+N -1680 580 -1680 600 {}
+C {lab_pin.sym} -1680 600 0 1 {name=l136 lab=shift}
+N -1680 550 -1660 550 {}
+C {lab_pin.sym} -1660 550 0 1 {name=l137 lab=vss}
+T {holds shift a vt under vdd, near its final value} -1640 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -500 600 0 0 {name=R20 W=0.35 L=10 model=res_high_po spiceprefix=X}
+N -500 570 -500 550 {}
+C {lab_pin.sym} -500 550 0 1 {name=l138 lab=shift}
+N -500 630 -500 650 {}
+C {lab_pin.sym} -500 650 0 1 {name=l139 lab=comp}
+N -520 600 -500 600 {}
+C {lab_pin.sym} -500 600 0 0 {name=l140 lab=vss}
+T {10 kohm, zero near the follower pole} -440 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -500 800 0 0 {name=C2 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+N -500 770 -500 750 {}
+C {lab_pin.sym} -500 750 0 1 {name=l141 lab=comp}
+N -500 830 -500 850 {}
+C {lab_pin.sym} -500 850 0 1 {name=l142 lab=vss}
+T {0.24 pf, 65 deg or more with 4 x the mirror's gates} -440 810 0 0 0.2 0.2 {}
+T {nf follows nb through the switches until the window opens, and then through a 6.5 khz pole} 1260 680 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 1300 800 0 0 {name=R19 W=0.35 L=600 model=res_high_po spiceprefix=X}
+N 1300 770 1300 750 {}
+C {lab_pin.sym} 1300 750 0 1 {name=l143 lab=nb}
+N 1300 830 1300 850 {}
+C {lab_pin.sym} 1300 850 0 1 {name=l144 lab=nf}
+N 1280 800 1300 800 {}
+C {lab_pin.sym} 1300 800 0 0 {name=l145 lab=vss}
+T {600 kohm, its noise at 2.5 mhz 40 db under the diode's} 1360 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1050 0 0 {name=C1 W=30 L=30 MF=20 model=cap_mim_m3_1 spiceprefix=X}
+N 1300 1020 1300 1000 {}
+C {lab_pin.sym} 1300 1000 0 1 {name=l146 lab=nf}
+N 1300 1080 1300 1100 {}
+C {lab_pin.sym} 1300 1100 0 1 {name=l147 lab=vss}
+T {36 pf, so the tail's swing through the mirror's cgd moves nf 1 %} 1360 1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 800 0 0 {name=M30 L=0.15 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+N 1820 770 1820 750 {}
+C {lab_pin.sym} 1820 750 0 1 {name=l148 lab=nb}
+N 1780 800 1760 800 {}
+C {lab_pin.sym} 1760 800 0 0 {name=l149 lab=win}
+N 1820 830 1820 850 {}
+C {lab_pin.sym} 1820 850 0 1 {name=l150 lab=nf}
+N 1820 800 1840 800 {}
+C {lab_pin.sym} 1840 800 0 1 {name=l151 lab=vss}
+T {lvt, on at slow_cold} 1860 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1050 0 0 {name=M31 L=0.15 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 1820 1020 1820 1040 {}
+C {lab_pin.sym} 1820 1040 0 1 {name=l152 lab=nb}
+N 1780 1050 1760 1050 {}
+C {lab_pin.sym} 1760 1050 0 0 {name=l153 lab=winb}
+N 1820 1080 1820 1060 {}
+C {lab_pin.sym} 1820 1060 0 1 {name=l154 lab=nf}
+N 1820 1050 1840 1050 {}
+C {lab_pin.sym} 1840 1050 0 1 {name=l155 lab=vdd}
+T {wide, cancels the nmos charge} 1860 1060 0 0 0.2 0.2 {}
+T {from enable a resistor charges the timer, and the window opens when the first inverter trips; the follower hands over some 20 ns later} -440 1450 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 1350 0 0 {name=M33 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N -380 1320 -380 1340 {}
+C {lab_pin.sym} -380 1340 0 1 {name=l156 lab=vdd}
+N -420 1350 -440 1350 {}
+C {lab_pin.sym} -440 1350 0 0 {name=l157 lab=enb}
+N -380 1380 -380 1360 {}
+C {lab_pin.sym} -380 1360 0 1 {name=l158 lab=charge}
+N -380 1350 -360 1350 {}
+C {lab_pin.sym} -360 1350 0 1 {name=l159 lab=vdd}
+T {no current while disabled} -340 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -400 1540 0 0 {name=R24 W=0.35 L=265 model=res_high_po spiceprefix=X}
+N -400 1510 -400 1490 {}
+C {lab_pin.sym} -400 1490 0 1 {name=l160 lab=charge}
+N -400 1570 -400 1590 {}
+C {lab_pin.sym} -400 1590 0 1 {name=l161 lab=timer}
+N -420 1540 -400 1540 {}
+C {lab_pin.sym} -400 1540 0 0 {name=l162 lab=vss}
+T {265 kohm} -340 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -400 1800 0 0 {name=M32 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N -380 1770 -380 1750 {}
+C {lab_pin.sym} -380 1750 0 1 {name=l163 lab=timer}
+N -420 1800 -440 1800 {}
+C {lab_pin.sym} -440 1800 0 0 {name=l164 lab=enb}
+N -380 1830 -380 1850 {}
+C {lab_pin.sym} -380 1850 0 1 {name=l165 lab=vss}
+N -380 1800 -360 1800 {}
+C {lab_pin.sym} -360 1800 0 1 {name=l166 lab=vss}
+T {empties the timer while disabled} -340 1810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 1700 0 0 {name=C3 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+N -100 1670 -100 1650 {}
+C {lab_pin.sym} -100 1650 0 1 {name=l167 lab=timer}
+N -100 1730 -100 1750 {}
+C {lab_pin.sym} -100 1750 0 1 {name=l168 lab=vss}
+T {1.8 pf, opens 280 to 420 ns after enable, once the tail has settled} -40 1710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1540 0 0 {name=M34 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 320 1510 320 1530 {}
+C {lab_pin.sym} 320 1530 0 1 {name=l169 lab=vdd}
+N 280 1540 260 1540 {}
+C {lab_pin.sym} 260 1540 0 0 {name=l170 lab=timer}
+N 320 1570 320 1550 {}
+C {lab_pin.sym} 320 1550 0 1 {name=l171 lab=win}
+N 320 1540 340 1540 {}
+C {lab_pin.sym} 340 1540 0 1 {name=l172 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1800 0 0 {name=M35 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 320 1770 320 1750 {}
+C {lab_pin.sym} 320 1750 0 1 {name=l173 lab=win}
+N 280 1800 260 1800 {}
+C {lab_pin.sym} 260 1800 0 0 {name=l174 lab=timer}
+N 320 1830 320 1850 {}
+C {lab_pin.sym} 320 1850 0 1 {name=l175 lab=vss}
+N 320 1800 340 1800 {}
+C {lab_pin.sym} 340 1800 0 1 {name=l176 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1540 0 0 {name=M36 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 620 1510 620 1530 {}
+C {lab_pin.sym} 620 1530 0 1 {name=l177 lab=vdd}
+N 580 1540 560 1540 {}
+C {lab_pin.sym} 560 1540 0 0 {name=l178 lab=win}
+N 620 1570 620 1550 {}
+C {lab_pin.sym} 620 1550 0 1 {name=l179 lab=winb}
+N 620 1540 640 1540 {}
+C {lab_pin.sym} 640 1540 0 1 {name=l180 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1800 0 0 {name=M37 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 620 1770 620 1750 {}
+C {lab_pin.sym} 620 1750 0 1 {name=l181 lab=winb}
+N 580 1800 560 1800 {}
+C {lab_pin.sym} 560 1800 0 0 {name=l182 lab=win}
+N 620 1830 620 1850 {}
+C {lab_pin.sym} 620 1850 0 1 {name=l183 lab=vss}
+N 620 1800 640 1800 {}
+C {lab_pin.sym} 640 1800 0 1 {name=l184 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1000 1540 0 0 {name=R23 W=0.35 L=200 model=res_high_po spiceprefix=X}
+N 1000 1510 1000 1490 {}
+C {lab_pin.sym} 1000 1490 0 1 {name=l185 lab=win}
+N 1000 1570 1000 1590 {}
+C {lab_pin.sym} 1000 1590 0 1 {name=l186 lab=delay}
+N 980 1540 1000 1540 {}
+C {lab_pin.sym} 1000 1540 0 0 {name=l187 lab=vss}
+T {200 kohm} 1060 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1800 0 0 {name=C6 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+N 1000 1770 1000 1750 {}
+C {lab_pin.sym} 1000 1750 0 1 {name=l188 lab=delay}
+N 1000 1830 1000 1850 {}
+C {lab_pin.sym} 1000 1850 0 1 {name=l189 lab=vss}
+T {the follower stays on until nf is parted from nb} 1060 1810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1540 0 0 {name=M42 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 1420 1510 1420 1530 {}
+C {lab_pin.sym} 1420 1530 0 1 {name=l190 lab=vdd}
+N 1380 1540 1360 1540 {}
+C {lab_pin.sym} 1360 1540 0 0 {name=l191 lab=delay}
+N 1420 1570 1420 1550 {}
+C {lab_pin.sym} 1420 1550 0 1 {name=l192 lab=driveb}
+N 1420 1540 1440 1540 {}
+C {lab_pin.sym} 1440 1540 0 1 {name=l193 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1800 0 0 {name=M43 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1420 1770 1420 1750 {}
+C {lab_pin.sym} 1420 1750 0 1 {name=l194 lab=driveb}
+N 1380 1800 1360 1800 {}
+C {lab_pin.sym} 1360 1800 0 0 {name=l195 lab=delay}
+N 1420 1830 1420 1850 {}
+C {lab_pin.sym} 1420 1850 0 1 {name=l196 lab=vss}
+N 1420 1800 1440 1800 {}
+C {lab_pin.sym} 1440 1800 0 1 {name=l197 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 1540 0 0 {name=M44 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 1720 1510 1720 1530 {}
+C {lab_pin.sym} 1720 1530 0 1 {name=l198 lab=vdd}
+N 1680 1540 1660 1540 {}
+C {lab_pin.sym} 1660 1540 0 0 {name=l199 lab=driveb}
+N 1720 1570 1720 1550 {}
+C {lab_pin.sym} 1720 1550 0 1 {name=l200 lab=drive}
+N 1720 1540 1740 1540 {}
+C {lab_pin.sym} 1740 1540 0 1 {name=l201 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1800 0 0 {name=M45 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1720 1770 1720 1750 {}
+C {lab_pin.sym} 1720 1750 0 1 {name=l202 lab=drive}
+N 1680 1800 1660 1800 {}
+C {lab_pin.sym} 1660 1800 0 0 {name=l203 lab=driveb}
+N 1720 1830 1720 1850 {}
+C {lab_pin.sym} 1720 1850 0 1 {name=l204 lab=vss}
+N 1720 1800 1740 1800 {}
+C {lab_pin.sym} 1740 1800 0 1 {name=l205 lab=vss}
+T {tap filters, shorted while the window is closed} 2360 -1020 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 2400 -400 0 0 {name=R21 W=0.35 L=1200 model=res_high_po spiceprefix=X}
+N 2400 -430 2400 -450 {}
+C {lab_pin.sym} 2400 -450 0 1 {name=l206 lab=vtref_tap}
+N 2400 -370 2400 -350 {}
+C {lab_pin.sym} 2400 -350 0 1 {name=l207 lab=vtref}
+N 2380 -400 2400 -400 {}
+C {lab_pin.sym} 2400 -400 0 0 {name=l208 lab=vss}
+T {1.2 Mohm} 2460 -390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -150 0 0 {name=C4 W=50 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+N 2400 -180 2400 -200 {}
+C {lab_pin.sym} 2400 -200 0 1 {name=l209 lab=vtref}
+N 2400 -120 2400 -100 {}
+C {lab_pin.sym} 2400 -100 0 1 {name=l210 lab=vss}
+T {5 pf, 26 khz with the string} 2460 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -400 0 0 {name=M39 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 2820 -430 2820 -450 {}
+C {lab_pin.sym} 2820 -450 0 1 {name=l211 lab=vtref_tap}
+N 2780 -400 2760 -400 {}
+C {lab_pin.sym} 2760 -400 0 0 {name=l212 lab=win}
+N 2820 -370 2820 -350 {}
+C {lab_pin.sym} 2820 -350 0 1 {name=l213 lab=vtref}
+N 2820 -400 2840 -400 {}
+C {lab_pin.sym} 2840 -400 0 1 {name=l214 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2400 -900 0 0 {name=R22 W=0.35 L=1200 model=res_high_po spiceprefix=X}
+N 2400 -930 2400 -950 {}
+C {lab_pin.sym} 2400 -950 0 1 {name=l215 lab=vctref_tap}
+N 2400 -870 2400 -850 {}
+C {lab_pin.sym} 2400 -850 0 1 {name=l216 lab=vctref}
+N 2380 -900 2400 -900 {}
+C {lab_pin.sym} 2400 -900 0 0 {name=l217 lab=vss}
+T {1.2 Mohm} 2460 -890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -650 0 0 {name=C5 W=50 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+N 2400 -680 2400 -700 {}
+C {lab_pin.sym} 2400 -700 0 1 {name=l218 lab=vctref}
+N 2400 -620 2400 -600 {}
+C {lab_pin.sym} 2400 -600 0 1 {name=l219 lab=vss}
+T {5 pf, 25 khz with the string} 2460 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -900 0 0 {name=M40 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 2820 -930 2820 -950 {}
+C {lab_pin.sym} 2820 -950 0 1 {name=l220 lab=vctref_tap}
+N 2780 -900 2760 -900 {}
+C {lab_pin.sym} 2760 -900 0 0 {name=l221 lab=win}
+N 2820 -870 2820 -850 {}
+C {lab_pin.sym} 2820 -850 0 1 {name=l222 lab=vctref}
+N 2820 -900 2840 -900 {}
+C {lab_pin.sym} 2840 -900 0 1 {name=l223 lab=vss}
