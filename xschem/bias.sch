@@ -380,13 +380,13 @@ C {lab_pin.sym} 1300 850 0 1 {name=l144 lab=nf}
 N 1280 800 1300 800 {}
 C {lab_pin.sym} 1300 800 0 0 {name=l145 lab=vss}
 T {600 kohm, its noise at 2.5 mhz 40 db under the diode's} 1360 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1050 0 0 {name=C1 W=30 L=30 MF=20 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1050 0 0 {name=C1 W=30 L=30 MF=24 model=cap_mim_m3_1 spiceprefix=X}
 N 1300 1020 1300 1000 {}
 C {lab_pin.sym} 1300 1000 0 1 {name=l146 lab=nf}
 N 1300 1080 1300 1100 {}
 C {lab_pin.sym} 1300 1100 0 1 {name=l147 lab=vss}
-T {36 pf, so the tail's swing through the mirror's cgd moves nf 1 %} 1360 1060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 800 0 0 {name=M30 L=0.15 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {43 pf, so the mirror's gate charge as the tank settles moves nf little} 1360 1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 800 0 0 {name=M30 L=0.15 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 1820 770 1820 750 {}
 C {lab_pin.sym} 1820 750 0 1 {name=l148 lab=nb}
 N 1780 800 1760 800 {}
@@ -395,8 +395,8 @@ N 1820 830 1820 850 {}
 C {lab_pin.sym} 1820 850 0 1 {name=l150 lab=nf}
 N 1820 800 1840 800 {}
 C {lab_pin.sym} 1840 800 0 1 {name=l151 lab=vss}
-T {lvt, on at slow_cold} 1860 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1050 0 0 {name=M31 L=0.15 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {lvt, 50 ohm, so the mirror's gate current during the start leaves nf within 0.3 mv of nb} 1860 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1050 0 0 {name=M31 L=0.15 W=32 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 1820 1020 1820 1040 {}
 C {lab_pin.sym} 1820 1040 0 1 {name=l152 lab=nb}
 N 1780 1050 1760 1050 {}
@@ -417,14 +417,14 @@ C {lab_pin.sym} -380 1360 0 1 {name=l158 lab=charge}
 N -380 1350 -360 1350 {}
 C {lab_pin.sym} -360 1350 0 1 {name=l159 lab=vdd}
 T {no current while disabled} -340 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -400 1540 0 0 {name=R24 W=0.35 L=265 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} -400 1540 0 0 {name=R24 W=0.35 L=285 model=res_high_po spiceprefix=X}
 N -400 1510 -400 1490 {}
 C {lab_pin.sym} -400 1490 0 1 {name=l160 lab=charge}
 N -400 1570 -400 1590 {}
 C {lab_pin.sym} -400 1590 0 1 {name=l161 lab=timer}
 N -420 1540 -400 1540 {}
 C {lab_pin.sym} -400 1540 0 0 {name=l162 lab=vss}
-T {265 kohm} -340 1550 0 0 0.2 0.2 {}
+T {285 kohm} -340 1550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 1800 0 0 {name=M32 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N -380 1770 -380 1750 {}
 C {lab_pin.sym} -380 1750 0 1 {name=l163 lab=timer}
@@ -440,7 +440,7 @@ N -100 1670 -100 1650 {}
 C {lab_pin.sym} -100 1650 0 1 {name=l167 lab=timer}
 N -100 1730 -100 1750 {}
 C {lab_pin.sym} -100 1750 0 1 {name=l168 lab=vss}
-T {1.8 pf, opens 280 to 420 ns after enable, once the tail has settled} -40 1710 0 0 0.2 0.2 {}
+T {1.8 pf, opens 300 to 450 ns after enable, once the tank has settled} -40 1710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1540 0 0 {name=M34 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 320 1510 320 1530 {}
 C {lab_pin.sym} 320 1530 0 1 {name=l169 lab=vdd}
