@@ -88,7 +88,7 @@ C {sky130_fd_pr/res_high_po.sym} 1340 -770 0 0 {name=R17 W=1 L=56 model=res_high
 T {20 kohm unit, equal units for the ratio} 1440 -776 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1340 -830 0 0 {name=R18 W=1 L=56 model=res_high_po spiceprefix=X}
 T {20 kohm unit, equal units for the ratio} 1440 -836 0 0 0.2 0.2 {}
-T {the boost runs from enable until nb is about 90 mv short of its final value, and then leaves nb to iref} -340 -200 0 0 0.3 0.3 {}
+T {the boost runs from enable until nb is about 90 mv short of its final value, and the window's follower settles the rest} -340 -200 0 0 0.3 0.3 {}
 T {vtref = vdd/9 and vctref = 7/18 vdd, and the string stays on when en is low} 1300 -950 0 0 0.3 0.3 {}
 C {iopin.sym} -340 -760 0 1 {name=p1 lab=iref}
 C {ipin.sym} -340 170 0 0 {name=p2 lab=en}
@@ -336,7 +336,7 @@ N -1280 580 -1280 560 {}
 C {lab_pin.sym} -1280 560 0 1 {name=l128 lab=follow}
 N -1280 550 -1260 550 {}
 C {lab_pin.sym} -1260 550 0 1 {name=l129 lab=vdd}
-T {follower supply, 1 ma at start} -1240 560 0 0 0.2 0.2 {}
+T {follower supply} -1240 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1300 350 0 0 {name=M46 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N -1280 320 -1280 340 {}
 C {lab_pin.sym} -1280 340 0 1 {name=l130 lab=vdd}
@@ -371,7 +371,7 @@ C {lab_pin.sym} -500 750 0 1 {name=l141 lab=comp}
 N -500 830 -500 850 {}
 C {lab_pin.sym} -500 850 0 1 {name=l142 lab=vss}
 T {0.8 pf, 60 deg or more with 43 pf and 4 x the mirror's gates} -440 810 0 0 0.2 0.2 {}
-T {nf follows nb through the switches until the window opens, and then through a 6.5 khz pole} 1260 680 0 0 0.3 0.3 {}
+T {nf follows nb through the switches until the window opens, and then through a 5.5 khz pole} 1260 680 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 1300 800 0 0 {name=R19 W=0.35 L=600 model=res_high_po spiceprefix=X}
 N 1300 770 1300 750 {}
 C {lab_pin.sym} 1300 750 0 1 {name=l143 lab=nb}
@@ -379,7 +379,7 @@ N 1300 830 1300 850 {}
 C {lab_pin.sym} 1300 850 0 1 {name=l144 lab=nf}
 N 1280 800 1300 800 {}
 C {lab_pin.sym} 1300 800 0 0 {name=l145 lab=vss}
-T {600 kohm, its noise at 2.5 mhz 40 db under the diode's} 1360 810 0 0 0.2 0.2 {}
+T {600 kohm, at 2.5 mhz its noise on nf is 40 db under the diode's on nb} 1360 810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1050 0 0 {name=C1 W=30 L=30 MF=24 model=cap_mim_m3_1 spiceprefix=X}
 N 1300 1020 1300 1000 {}
 C {lab_pin.sym} 1300 1000 0 1 {name=l146 lab=nf}
@@ -440,7 +440,7 @@ N -100 1670 -100 1650 {}
 C {lab_pin.sym} -100 1650 0 1 {name=l167 lab=timer}
 N -100 1730 -100 1750 {}
 C {lab_pin.sym} -100 1750 0 1 {name=l168 lab=vss}
-T {1.8 pf, opens 300 to 450 ns after enable, once the tank has settled} -40 1710 0 0 0.2 0.2 {}
+T {1.8 pf, opens 300 to 460 ns after enable, once the tank has settled} -40 1710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1540 0 0 {name=M34 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 320 1510 320 1530 {}
 C {lab_pin.sym} 320 1530 0 1 {name=l169 lab=vdd}
