@@ -70,12 +70,17 @@ destroy all
 
 save l.xcell.xc.xltank.l1#branch l.xcell.xc.xltank.l2#branch
 save v(rfout) v(xcell.xc.tp) v(xcell.xc.tn) v(xcell.xc.tail) v(xcell.xc.ct)
+save v(xcell.xc.nf) v(xcell.xc.nb) v(xcell.xc.win) v(vdd)
 tran 25p 3050n 0 25p
 let rfout = v(rfout)
 let tank = v(xcell.xc.tp) - v(xcell.xc.tn)
 let tail = v(xcell.xc.tail)
 let ct = v(xcell.xc.ct)
 let ipa = i(l.xcell.xc.xltank.l2) - i(l.xcell.xc.xltank.l1)
-wrdata settle.txt rfout tank tail ct ipa
+let nf = v(xcell.xc.nf)
+let nb = v(xcell.xc.nb)
+let win = v(xcell.xc.win)
+let vsup = v(vdd)
+wrdata settle.txt rfout tank tail ct ipa nf nb win vsup
 .endc
 .end
