@@ -33,18 +33,18 @@ wave = read_table(os.path.join(run, "settle.txt"), ["rfout", "tank", "tail", "ct
 c_tail = read_point(os.path.join(run, "tail_ac.txt"), "ctail")
 t, rfout = wave["time"], wave["rfout"]
 
-# settling: frequency from the last 200 ns, final amplitude from the last whole window
-f_out = carrier_frequency(t, rfout, END - 200e-9, END)
-a_final = amplitude_at(t, rfout, f_out, END - PERIODS / (2 * f_out), PERIODS)
-a_early = amplitude_at(t, rfout, f_out, EARLY, PERIODS)
-print(f"err_pct = {settling_error_pct(a_early, a_final):.3f}")
-
 # filtered reference: its node at the settling point against nb's final value, and the
 # moment the start-up window's switch (nmos gate on win) lets go; a window still closed at
 # the end of the run reads as the whole run
 print(f"filter_error_mv = {filter_error_v(t, wave['nf'], wave['nb'], EARLY) * 1e3:.4f}")
 opened = opening_time(t, wave["win"], wave["vsup"][-1] / 2, ENABLE)
 print(f"window_open_ns = {((t[-1] if opened is None else opened) - ENABLE) * 1e9:.1f}")
+
+# settling: frequency from the last 200 ns, final amplitude from the last whole window
+f_out = carrier_frequency(t, rfout, END - 200e-9, END)
+a_final = amplitude_at(t, rfout, f_out, END - PERIODS / (2 * f_out), PERIODS)
+a_early = amplitude_at(t, rfout, f_out, EARLY, PERIODS)
+print(f"err_pct = {settling_error_pct(a_early, a_final):.3f}")
 
 # settled oscillator before the steps
 settled = (END - 200e-9, END)
