@@ -288,7 +288,7 @@ C {lab_pin.sym} -1680 850 0 1 {name=l108 lab=diode}
 N -1680 800 -1660 800 {}
 C {lab_pin.sym} -1660 800 0 1 {name=l109 lab=vss}
 T {level shift, 10 ua} -1640 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -1300 800 0 0 {name=M26 L=0.5 W=10.5 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1300 800 0 0 {name=M26 L=0.5 W=35 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N -1280 770 -1280 750 {}
 C {lab_pin.sym} -1280 750 0 1 {name=l110 lab=follow}
 N -1320 800 -1340 800 {}
@@ -297,8 +297,8 @@ N -1280 830 -1280 850 {}
 C {lab_pin.sym} -1280 850 0 1 {name=l112 lab=nb}
 N -1280 800 -1260 800 {}
 C {lab_pin.sym} -1260 800 0 1 {name=l113 lab=vss}
-T {follower, three shift units at 30 ua, so diode sits at nb} -1240 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -900 1000 0 0 {name=M27 L=1.5 W=10.5 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+T {follower, ten shift units at 100 ua, so diode sits at nb} -1240 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -900 1000 0 0 {name=M27 L=1.5 W=35 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 N -880 970 -880 950 {}
 C {lab_pin.sym} -880 950 0 1 {name=l114 lab=sink}
 N -920 1000 -940 1000 {}
@@ -307,7 +307,7 @@ N -880 1030 -880 1050 {}
 C {lab_pin.sym} -880 1050 0 1 {name=l116 lab=vss}
 N -880 1000 -860 1000 {}
 C {lab_pin.sym} -860 1000 0 1 {name=l117 lab=vss}
-T {three tail units, 30 ua} -840 1010 0 0 0.2 0.2 {}
+T {ten tail units, 100 ua, to slew the 56 pf on nb down at 1.8 v/us} -840 1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -900 800 0 0 {name=M28 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N -880 770 -880 750 {}
 C {lab_pin.sym} -880 750 0 1 {name=l118 lab=nb}
@@ -328,6 +328,16 @@ C {lab_pin.sym} -1680 1050 0 1 {name=l124 lab=nb}
 N -1680 1000 -1660 1000 {}
 C {lab_pin.sym} -1660 1000 0 1 {name=l125 lab=vss}
 T {diode connection once the follower is off} -1640 1010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1700 1200 0 0 {name=M47 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N -1680 1170 -1680 1150 {}
+C {lab_pin.sym} -1680 1150 0 1 {name=l224 lab=diode}
+N -1720 1200 -1740 1200 {}
+C {lab_pin.sym} -1740 1200 0 0 {name=l225 lab=kc}
+N -1680 1230 -1680 1250 {}
+C {lab_pin.sym} -1680 1250 0 1 {name=l226 lab=nb}
+N -1680 1200 -1660 1200 {}
+C {lab_pin.sym} -1660 1200 0 1 {name=l227 lab=vss}
+T {diode connection during the kick, so shift cannot wind up toward vdd while nb is low} -1640 1210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1300 550 0 0 {name=M41 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N -1280 520 -1280 540 {}
 C {lab_pin.sym} -1280 540 0 1 {name=l126 lab=feed}
