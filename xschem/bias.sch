@@ -375,13 +375,13 @@ N -500 630 -500 650 {}
 C {lab_pin.sym} -500 650 0 1 {name=l139 lab=comp}
 N -520 600 -500 600 {}
 C {lab_pin.sym} -500 600 0 0 {name=l140 lab=vss}
-T {30 kohm, zero near the follower pole} -440 610 0 0 0.2 0.2 {}
+T {30 kohm, the zero that damps the loop} -440 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -500 800 0 0 {name=C2 W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N -500 770 -500 750 {}
 C {lab_pin.sym} -500 750 0 1 {name=l141 lab=comp}
 N -500 830 -500 850 {}
 C {lab_pin.sym} -500 850 0 1 {name=l142 lab=vss}
-T {0.8 pf, 60 deg or more with 43 pf and 4 x the mirror's gates} -440 810 0 0 0.2 0.2 {}
+T {0.8 pf, with ten follower units nb comes in from the kick without overshoot on 56 pf} -440 810 0 0 0.2 0.2 {}
 T {nf follows nb through the switches until the window opens, and then through a 5.5 khz pole} 1260 680 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 1300 800 0 0 {name=R19 W=0.35 L=600 model=res_high_po spiceprefix=X}
 N 1300 770 1300 750 {}
