@@ -29,9 +29,9 @@ array set size {
     R1 {14}
     R2 {14}
     dummy {nfet_01v8_lvt 5 0.15 2 1}
-    M0t {nfet_01v8 3.5 1.5 231 1}
-    M1t {nfet_01v8 3.5 1.5 55 1}
-    M2t {nfet_01v8 3.5 1.5 110 1}
+    M0t {nfet_01v8 3.5 0.5 231 1}
+    M1t {nfet_01v8 3.5 0.5 55 1}
+    M2t {nfet_01v8 3.5 0.5 110 1}
     S0 {nfet_01v8 5 0.15 20 1}
     S1 {nfet_01v8 5 0.15 5 1}
     S2 {nfet_01v8 5 0.15 10 1}
@@ -156,13 +156,13 @@ set sections {
     }
     tail {
         {mos L S0 {tail en d0 vss}}
-        {array L M0t {d0 nb vss vss} 11 4}
+        {array L M0t {d0 nb vss vss} 11 6}
         {mim L C0t {tail vss}}
     } {
         {mos R S1 {tail pwr0 d1 vss}}
         {mos R S2 {tail pwr1 d2 vss}}
-        {array R M1t {d1 nb vss vss} 11 4}
-        {array R M2t {d2 nb vss vss} 11 4}
+        {array R M1t {d1 nb vss vss} 11 6}
+        {array R M2t {d2 nb vss vss} 11 6}
         {mos R T1 {n1 pwr0 vss vss}}
         {mos R T2 {n2 pwr1 vss vss}}
         {mim R C1t {tail n1}}

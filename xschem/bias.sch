@@ -6,9 +6,9 @@ S {}
 E {}
 C {sky130_fd_pr/pfet_01v8.sym} -40 -650 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {iref switch, pmos as shift sits near 1.4 v} -10 -735 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 180 -380 0 1 {name=M2 L=1.5 W=3.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 180 -380 0 1 {name=M2 L=0.5 W=3.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {tail mirror unit, carries iref} 180 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 -380 0 0 {name=M3 L=1.5 W=3.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 -380 0 0 {name=M3 L=0.5 W=3.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {1:1 copy into the pmos bias, from nf to keep the diode out of the otas} 390 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 -680 0 1 {name=M4 L=0.35 W=7 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {pmos unit, 10 ua, small gate for a fast start} 650 -600 0 0 0.2 0.2 {}
@@ -16,10 +16,10 @@ C {sky130_fd_pr/pfet_01v8.sym} 900 -680 0 0 {name=M5 L=0.35 W=3.5 nf=1 mult=1 mo
 T {half unit, 6 ua} 930 -770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -380 0 0 {name=M6 L=0.5 W=14 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 T {nmos unit, vdsat 0.06 v} 930 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 340 0 0 {name=M7 L=1.5 W=3.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 340 0 0 {name=M7 L=0.5 W=3.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {detector, same as the tail unit} 230 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M8 L=6 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {1.4 to 2.5 ua, trips 115 mv below the final nb} 30 -70 0 0 0.2 0.2 {}
+T {1.4 to 2.5 ua, trips 90 mv below the final nb} 30 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 460 0 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {detector inverter} 490 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 340 0 0 {name=M10 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -88,7 +88,7 @@ C {sky130_fd_pr/res_high_po.sym} 1340 -770 0 0 {name=R17 W=1 L=56 model=res_high
 T {20 kohm unit, equal units for the ratio} 1440 -776 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1340 -830 0 0 {name=R18 W=1 L=56 model=res_high_po spiceprefix=X}
 T {20 kohm unit, equal units for the ratio} 1440 -836 0 0 0.2 0.2 {}
-T {the boost runs from enable until nb is about 115 mv short of its final value, and the window's follower settles the rest} -340 -200 0 0 0.3 0.3 {}
+T {the boost runs from enable until nb is about 90 mv short of its final value, and the window's follower settles the rest} -340 -200 0 0 0.3 0.3 {}
 T {vtref = vdd/9 and vctref = 7/18 vdd, and the string stays on when en is low} 1300 -950 0 0 0.3 0.3 {}
 C {iopin.sym} -340 -760 0 1 {name=p1 lab=iref}
 C {ipin.sym} -340 170 0 0 {name=p2 lab=en}
@@ -288,7 +288,7 @@ C {lab_pin.sym} -1680 850 0 1 {name=l108 lab=diode}
 N -1680 800 -1660 800 {}
 C {lab_pin.sym} -1660 800 0 1 {name=l109 lab=vss}
 T {level shift, 10 ua} -1640 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -1300 800 0 0 {name=M26 L=0.5 W=35 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1300 800 0 0 {name=M26 L=0.5 W=10.5 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N -1280 770 -1280 750 {}
 C {lab_pin.sym} -1280 750 0 1 {name=l110 lab=follow}
 N -1320 800 -1340 800 {}
@@ -297,8 +297,8 @@ N -1280 830 -1280 850 {}
 C {lab_pin.sym} -1280 850 0 1 {name=l112 lab=nb}
 N -1280 800 -1260 800 {}
 C {lab_pin.sym} -1260 800 0 1 {name=l113 lab=vss}
-T {follower, ten shift units at 100 ua, so diode sits at nb} -1240 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -900 1000 0 0 {name=M27 L=1.5 W=35 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+T {follower, three shift units at 30 ua, so diode sits at nb} -1240 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -900 1000 0 0 {name=M27 L=0.5 W=10.5 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 N -880 970 -880 950 {}
 C {lab_pin.sym} -880 950 0 1 {name=l114 lab=sink}
 N -920 1000 -940 1000 {}
@@ -307,7 +307,7 @@ N -880 1030 -880 1050 {}
 C {lab_pin.sym} -880 1050 0 1 {name=l116 lab=vss}
 N -880 1000 -860 1000 {}
 C {lab_pin.sym} -860 1000 0 1 {name=l117 lab=vss}
-T {ten tail units, 100 ua, to slew the 56 pf on nb down at 1.8 v/us} -840 1010 0 0 0.2 0.2 {}
+T {three tail units, 30 ua} -840 1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -900 800 0 0 {name=M28 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N -880 770 -880 750 {}
 C {lab_pin.sym} -880 750 0 1 {name=l118 lab=nb}
@@ -328,17 +328,7 @@ C {lab_pin.sym} -1680 1050 0 1 {name=l124 lab=nb}
 N -1680 1000 -1660 1000 {}
 C {lab_pin.sym} -1660 1000 0 1 {name=l125 lab=vss}
 T {diode connection once the follower is off} -1640 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -1700 1200 0 0 {name=M47 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-N -1680 1170 -1680 1150 {}
-C {lab_pin.sym} -1680 1150 0 1 {name=l224 lab=diode}
-N -1720 1200 -1740 1200 {}
-C {lab_pin.sym} -1740 1200 0 0 {name=l225 lab=kc}
-N -1680 1230 -1680 1250 {}
-C {lab_pin.sym} -1680 1250 0 1 {name=l226 lab=nb}
-N -1680 1200 -1660 1200 {}
-C {lab_pin.sym} -1660 1200 0 1 {name=l227 lab=vss}
-T {diode connection during the kick, so shift cannot wind up toward vdd while nb is low} -1640 1210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -1300 550 0 0 {name=M41 L=1 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -1300 550 0 0 {name=M41 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N -1280 520 -1280 540 {}
 C {lab_pin.sym} -1280 540 0 1 {name=l126 lab=feed}
 N -1320 550 -1340 550 {}
@@ -347,7 +337,7 @@ N -1280 580 -1280 560 {}
 C {lab_pin.sym} -1280 560 0 1 {name=l128 lab=follow}
 N -1280 550 -1260 550 {}
 C {lab_pin.sym} -1260 550 0 1 {name=l129 lab=vdd}
-T {follower supply, long so that its 50 na of leakage at fast_hot stays out of the diode once the window has opened} -1240 560 0 0 0.2 0.2 {}
+T {follower supply} -1240 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1300 350 0 0 {name=M46 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N -1280 320 -1280 340 {}
 C {lab_pin.sym} -1280 340 0 1 {name=l130 lab=vdd}
@@ -375,13 +365,13 @@ N -500 630 -500 650 {}
 C {lab_pin.sym} -500 650 0 1 {name=l139 lab=comp}
 N -520 600 -500 600 {}
 C {lab_pin.sym} -500 600 0 0 {name=l140 lab=vss}
-T {30 kohm, the zero that damps the loop} -440 610 0 0 0.2 0.2 {}
+T {30 kohm, zero near the follower pole} -440 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -500 800 0 0 {name=C2 W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N -500 770 -500 750 {}
 C {lab_pin.sym} -500 750 0 1 {name=l141 lab=comp}
 N -500 830 -500 850 {}
 C {lab_pin.sym} -500 850 0 1 {name=l142 lab=vss}
-T {0.8 pf, with ten follower units nb comes in from the kick without overshoot on 56 pf} -440 810 0 0 0.2 0.2 {}
+T {0.8 pf, 60 deg or more with 43 pf and 4 x the mirror's gates} -440 810 0 0 0.2 0.2 {}
 T {nf follows nb through the switches until the window opens, and then through a 5.5 khz pole} 1260 680 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 1300 800 0 0 {name=R19 W=0.35 L=600 model=res_high_po spiceprefix=X}
 N 1300 770 1300 750 {}
@@ -397,7 +387,7 @@ C {lab_pin.sym} 1300 1000 0 1 {name=l146 lab=nf}
 N 1300 1080 1300 1100 {}
 C {lab_pin.sym} 1300 1100 0 1 {name=l147 lab=vss}
 T {43 pf, so the mirror's gate charge as the tank settles moves nf little} 1360 1060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 800 0 0 {name=M30 L=0.15 W=32 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 800 0 0 {name=M30 L=0.15 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 1820 770 1820 750 {}
 C {lab_pin.sym} 1820 750 0 1 {name=l148 lab=nb}
 N 1780 800 1760 800 {}
@@ -406,8 +396,8 @@ N 1820 830 1820 850 {}
 C {lab_pin.sym} 1820 850 0 1 {name=l150 lab=nf}
 N 1820 800 1840 800 {}
 C {lab_pin.sym} 1840 800 0 1 {name=l151 lab=vss}
-T {lvt, 25 ohm, because the mirror's gate draws some 10 ua while the tail settles and the drop stays on nf when the window opens} 1860 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1050 0 0 {name=M31 L=0.15 W=96 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {lvt, 50 ohm, so the mirror's gate current during the start leaves nf within 0.3 mv of nb} 1860 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1050 0 0 {name=M31 L=0.15 W=32 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 1820 1020 1820 1040 {}
 C {lab_pin.sym} 1820 1040 0 1 {name=l152 lab=nb}
 N 1780 1050 1760 1050 {}
@@ -416,8 +406,8 @@ N 1820 1080 1820 1060 {}
 C {lab_pin.sym} 1820 1060 0 1 {name=l154 lab=nf}
 N 1820 1050 1840 1050 {}
 C {lab_pin.sym} 1840 1050 0 1 {name=l155 lab=vdd}
-T {three times the nmos, cancels most of its charge on nf} 1860 1060 0 0 0.2 0.2 {}
-T {from enable a resistor charges the timer, and the window opens when the first of three inverters trips; the follower hands over some 20 ns later} -440 1450 0 0 0.3 0.3 {}
+T {wide, cancels the nmos charge} 1860 1060 0 0 0.2 0.2 {}
+T {from enable a resistor charges the timer, and the window opens when the first inverter trips; the follower hands over some 20 ns later} -440 1450 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 1350 0 0 {name=M33 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N -380 1320 -380 1340 {}
 C {lab_pin.sym} -380 1340 0 1 {name=l156 lab=vdd}
@@ -446,17 +436,17 @@ C {lab_pin.sym} -380 1850 0 1 {name=l165 lab=vss}
 N -380 1800 -360 1800 {}
 C {lab_pin.sym} -360 1800 0 1 {name=l166 lab=vss}
 T {empties the timer while disabled} -340 1810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -100 1700 0 0 {name=C3 W=31.5 L=31.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 1700 0 0 {name=C3 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N -100 1670 -100 1650 {}
 C {lab_pin.sym} -100 1650 0 1 {name=l167 lab=timer}
 N -100 1730 -100 1750 {}
 C {lab_pin.sym} -100 1750 0 1 {name=l168 lab=vss}
-T {2 pf, opens 330 to 465 ns after enable, once the tank and the tail have settled} -40 1710 0 0 0.2 0.2 {}
+T {1.8 pf, opens 300 to 460 ns after enable, once the tank has settled} -40 1710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1540 0 0 {name=M34 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 320 1510 320 1530 {}
 C {lab_pin.sym} 320 1530 0 1 {name=l169 lab=vdd}
 N 280 1540 260 1540 {}
-C {lab_pin.sym} 260 1540 0 0 {name=l170 lab=timed}
+C {lab_pin.sym} 260 1540 0 0 {name=l170 lab=timer}
 N 320 1570 320 1550 {}
 C {lab_pin.sym} 320 1550 0 1 {name=l171 lab=win}
 N 320 1540 340 1540 {}
@@ -465,7 +455,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 300 1800 0 0 {name=M35 L=0.15 W=0.5 nf=1 mult=1 m
 N 320 1770 320 1750 {}
 C {lab_pin.sym} 320 1750 0 1 {name=l173 lab=win}
 N 280 1800 260 1800 {}
-C {lab_pin.sym} 260 1800 0 0 {name=l174 lab=timed}
+C {lab_pin.sym} 260 1800 0 0 {name=l174 lab=timer}
 N 320 1830 320 1850 {}
 C {lab_pin.sym} 320 1850 0 1 {name=l175 lab=vss}
 N 320 1800 340 1800 {}
@@ -585,40 +575,3 @@ N 2820 -870 2820 -850 {}
 C {lab_pin.sym} 2820 -850 0 1 {name=l222 lab=vctref}
 N 2820 -900 2840 -900 {}
 C {lab_pin.sym} 2840 -900 0 1 {name=l223 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1540 0 0 {name=M48 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-N 2120 1510 2120 1530 {}
-C {lab_pin.sym} 2120 1530 0 1 {name=l228 lab=vdd}
-N 2080 1540 2060 1540 {}
-C {lab_pin.sym} 2060 1540 0 0 {name=l229 lab=timer}
-N 2120 1570 2120 1550 {}
-C {lab_pin.sym} 2120 1550 0 1 {name=l230 lab=timerb}
-N 2120 1540 2140 1540 {}
-C {lab_pin.sym} 2140 1540 0 1 {name=l231 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1800 0 0 {name=M49 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-N 2120 1770 2120 1750 {}
-C {lab_pin.sym} 2120 1750 0 1 {name=l232 lab=timerb}
-N 2080 1800 2060 1800 {}
-C {lab_pin.sym} 2060 1800 0 0 {name=l233 lab=timer}
-N 2120 1830 2120 1850 {}
-C {lab_pin.sym} 2120 1850 0 1 {name=l234 lab=vss}
-N 2120 1800 2140 1800 {}
-C {lab_pin.sym} 2140 1800 0 1 {name=l235 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 1540 0 0 {name=M50 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-N 2420 1510 2420 1530 {}
-C {lab_pin.sym} 2420 1530 0 1 {name=l236 lab=vdd}
-N 2380 1540 2360 1540 {}
-C {lab_pin.sym} 2360 1540 0 0 {name=l237 lab=timerb}
-N 2420 1570 2420 1550 {}
-C {lab_pin.sym} 2420 1550 0 1 {name=l238 lab=timed}
-N 2420 1540 2440 1540 {}
-C {lab_pin.sym} 2440 1540 0 1 {name=l239 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1800 0 0 {name=M51 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-N 2420 1770 2420 1750 {}
-C {lab_pin.sym} 2420 1750 0 1 {name=l240 lab=timed}
-N 2380 1800 2360 1800 {}
-C {lab_pin.sym} 2360 1800 0 0 {name=l241 lab=timerb}
-N 2420 1830 2420 1850 {}
-C {lab_pin.sym} 2420 1850 0 1 {name=l242 lab=vss}
-N 2420 1800 2440 1800 {}
-C {lab_pin.sym} 2440 1800 0 1 {name=l243 lab=vss}
-T {two more inverters sharpen the edge on win, so nf is let go at one instant and not over 150 ns of a slow ramp} 2060 1450 0 0 0.3 0.3 {}

@@ -11,7 +11,7 @@ C {ipin.sym} -200 -60 0 0 {name=p4 lab=pwr0}
 C {ipin.sym} -200 -20 0 0 {name=p5 lab=pwr1}
 C {iopin.sym} -200 200 0 1 {name=p6 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=S0 L=0.15 W=100 nf=20 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M0 L=1.5 W=808.5 nf=231 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M0 L=0.5 W=808.5 nf=231 mult=1 model=nfet_01v8 spiceprefix=X}
 N 20 -230 20 -300 {}
 N 20 -170 20 -30 {}
 C {lab_wire.sym} 20 -100 0 0 {name=l1 lab=d0}
@@ -23,7 +23,7 @@ N 20 30 20 60 {}
 C {gnd.sym} 20 60 0 0 {name=l4 lab=vss global=false}
 N -20 0 -20 100 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -200 0 0 {name=S1 L=0.15 W=25 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M1 L=1.5 W=192.5 nf=55 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M1 L=0.5 W=192.5 nf=55 mult=1 model=nfet_01v8 spiceprefix=X}
 N 320 -230 320 -300 {}
 N 320 -170 320 -30 {}
 C {lab_wire.sym} 320 -100 0 0 {name=l5 lab=d1}
@@ -36,7 +36,7 @@ C {gnd.sym} 320 60 0 0 {name=l8 lab=vss global=false}
 N 280 0 280 100 {}
 C {lab_pin.sym} 280 -200 0 0 {name=l9 lab=pwr0}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=S2 L=0.15 W=50 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M2 L=1.5 W=385 nf=110 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M2 L=0.5 W=385 nf=110 mult=1 model=nfet_01v8 spiceprefix=X}
 N 620 -230 620 -300 {}
 N 620 -170 620 -30 {}
 C {lab_wire.sym} 620 -100 0 0 {name=l10 lab=d2}
@@ -88,8 +88,7 @@ N -200 -20 -140 -20 {}
 C {lab_pin.sym} -140 -20 0 1 {name=l25 lab=pwr1}
 N -200 200 -140 200 {}
 C {gnd.sym} -140 200 0 0 {name=l26 lab=vss global=false}
-T {231 x the 3.5/1.5 reference, 2.1 mA at vds 0.2 v; 3.55 mA at the top code keeps supply power under 7.5 mw over mismatch} -20 125 0 0 0.2 0.2 {}
-T {l 1.5 lowers gm/id and triples the gate area, 4.5 db less unit noise than l 0.5 at the same drain width; vdsat 0.19 v at fast_hot} -20 150 0 0 0.2 0.2 {}
+T {231 x the 3.5/0.5 reference, 2.1 mA at vds 0.2 v; 3.55 mA at the top code keeps supply power under 7.5 mw over mismatch} -20 125 0 0 0.2 0.2 {}
 T {55 x, 0.5 mA} 340 35 0 0 0.2 0.2 {}
 T {110 x, 1.0 mA} 640 35 0 0 0.2 0.2 {}
 T {3 ohm, 7 mV off the mirror vds} 40 -160 0 0 0.2 0.2 {}
