@@ -117,12 +117,16 @@ Start-up
 2. Set the power code, the divider code of that power code (table below) and
    the bank code.
 3. Raise en. A detector in the bias cell speeds nb up until it is within
-   about 90 mV of its final value; the two loops then bring the tail node and
-   the centre tap to their references. The oscillator starts from its own
-   noise; the benches give it only a 1 fC kick into one tank node.
+   about 115 mV of its final value, and a start-up window, timed by an RC in
+   the bias cell, shorts the reference filter and drives nb through a
+   follower at 100 uA until it opens 329 to 479 ns after enable. The
+   mirror's filtered gate nf is then within 1 mV of its final value. The two
+   loops bring the tail node and the centre tap to their references. The
+   oscillator starts from its own noise; the benches give it only a 1 fC
+   kick into one tank node.
 4. The output amplitude is within 10 % of its final value 500 ns after
-   enable at both end power codes and every corner (worst 2.2 % at
-   slow_cold, top code, run S3).
+   enable at both end power codes and every corner (worst 1.7 % at
+   slow_cold, lowest power code, run F1).
 5. The PLL's coarse tuning then chooses the bank code. A step of the bank
    code disturbs the tank for some tens of nanoseconds (see Limitations).
 

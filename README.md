@@ -27,7 +27,7 @@ estimate) from simulations of the cell. The integrator's reference is
       │                                              pair (M1, M2, Cc, Rb)
       │       ota_bias ── vg ─────────────────────────────┘     │ tail, 0.2 V
       │       − tail  + vtref                            tail mirror, Ctail (pwr[1:0], en)
-      └── bias (iref 10 uA, en) ── nb, vtref, vctref, OTA currents
+      └── bias (iref 10 uA, en) ── nf (nb filtered), vtref, vctref, OTA currents
 ```
 
 Both loops drive source followers (tail follows vg, ct follows vgpa), so each
@@ -35,7 +35,7 @@ OTA senses its node on the inverting input.
 
 ![The drawn core](doc/plots/core_layout.png)
 
-The drawn core is 370.1 um × 653.8 um (`make plot` renders it with
+The drawn core is 370.1 um × 670.0 um (`make plot` renders it with
 `layout/plot.py`). The tank nets tp and tn, the centre tap ct and the PA drain
 pa_d leave on met5 at the top edge, toward the coils; every other port leaves
 on met3 at the bottom edge. The pair is a cross-quad with dummies, and the PA
@@ -130,8 +130,19 @@ segment, 55 for pwr0 and 110 for pwr1, so the four codes carry (model, run M1) a
 code of every power code in the table `spice/codes.spice`, which every bench
 reads. The cell has no logic. Local inverters bias the bank switches and drive
 the enable pull-downs, and a detector in the bias cell speeds nb up at enable
-until it is within about 90 mV of its final value. vtref and vctref come from
-an 18-unit resistor string as vdd/9 and 7/18 vdd.
+until it is within about 115 mV of its final value.
+
+The tail mirror's gates take nf, the reference nb filtered by 600 kohm of
+res_high_po and 43 pF of MIM (a pole near 5 kHz with the mirror's gates), so
+that the diode's noise stays out of the stack current. A start-up window
+opens 329 to 479 ns after enable, timed by an RC in the bias cell. While it
+is closed a switch of about 25 ohm shorts the filter resistor, and a
+follower at 100 uA drives nb through a loop around the diode, so that nf
+is exact when the window opens. A matched level shift keeps the diode's
+drain at nb in both modes, and the follower is switched off with the
+window. vtref and vctref come from an 18-unit resistor string as vdd/9 and
+7/18 vdd, each through an RC of 1.2 Mohm and 5 pF that the window also
+shorts. The OTAs' bias copy ib1 is taken from nf.
 
 ## Tools
 
@@ -151,7 +162,7 @@ last line of SIGNOFF PASS from `signoff run` means signed off.
 | `make layout`, `make extract` | draws the core into `build/layout/` with `layout/core.tcl`, and extracts it (capacitance only, fingers merged) into `build/extracted/` |
 | `make plot` | renders the drawn core into `doc/plots/core_layout.png` |
 | `make signoff` | `signoff run` on every configuration in `signoff/`: `core.toml` (DRC, LVS and the core's own row) and `stiltstack.toml` (every row on the extracted core) |
-| `make settle`, `make tune`, `make loops`, `make model` | one bench at tt, as `make tx` |
+| `make settle`, `make tune`, `make loops`, `make model`, `make class_c` | one bench at tt, as `make tx` |
 | `make sweep-power`, `make sweep-supply`, `make sweep-temperature`, `make sweep-divider`, `make mismatch` | the longer records of the datasheet, outside CI |
 | `make plots RUN=... MODEL=...` | the datasheet's plots from the folders of a whole `signoff run` and of the model bench |
 | `make plots-model MODEL=...` | the ISF and the phase noise against offset from the folder of a run that holds the model bench |
@@ -172,10 +183,11 @@ read the waveforms that a deck writes and use the measurement scripts in
 | bench | run | figures |
 |---|---|---|
 | tx | Enable at 10 ns, then every bank code in turn at mid vtune, 100 ns each, and the code whose carrier is nearest 2.44 GHz is kept; a code whose tank shows no oscillation in its hold is skipped and counted. A second transient in the same ngspice run starts from enable again at that code and lasts 1 us. Power, frequency, efficiency and feedthrough come from 600 ns to 1 us. | pout_dbm, fout_ghz, eff_pct, pdc_mw, ft_dbc, and bank_code, search_skipped, tank_amp_v, pair_vds_min_v, ct_v, pa_vds_max_v, tail_min_v, i2f_ratio |
-| settle | An AC run of the tail node with the cell disabled gives Ctail for the power code. Then enable at 10 ns with a 1 fC kick into tp and no initial condition, at bank code 8 and power code `{pcode}`; a 3 uA step into vg at 2050 ns and a 1 uA step into vgpa at 2550 ns; 3.05 us in all. `iref_scale` scales the bench's reference. | err_pct, fout_ghz, tank_amp_v, ctail_pf, class_c_ratio, tail_step_mv, vg_overshoot_pct, vg_ring_pct, ct_step_mv, vgpa_overshoot_pct, vgpa_ring_pct, ripple_pct |
+| settle | An AC run of the tail node with the cell disabled gives Ctail for the power code. Then enable at 10 ns with a 1 fC kick into tp and no initial condition, at bank code 8 and power code `{pcode}`; a 3 uA step into vg at 2050 ns and a 1 uA step into vgpa at 2550 ns; 3.05 us in all. `iref_scale` scales the bench's reference. | filter_error_mv, window_open_ns, err_pct, fout_ghz, tank_amp_v, ctail_pf, class_c_ratio, tail_step_mv, vg_overshoot_pct, vg_ring_pct, ct_step_mv, vgpa_overshoot_pct, vgpa_ring_pct, ripple_pct |
 | tune | One start-up, then all 16 bank codes at both vtune ends, 160 ns each, at power code `{pcode}`. | fmin_ghz, fmax_ghz, overlap_mhz |
 | gfsk (outside CI, as no row uses it) | Enable at 10 ns at bank code 9 and mid vtune; after 1.2 us vmod steps from 1.05 V to 1.25 V, 0.85 V and back, 300 ns each, and the frequency is read over the last 150 ns of each hold. | fout_ghz, drift_khz, dev_up_khz, dev_down_khz, kmod_mhz_per_v |
-| model | The Python model as a command bench at tt (see below). | pn_dbc, pout_error_db, class_c_min and the model's terms |
+| model | The Python model as a command bench at tt (see below). | pn_dbc, pout_error_db and the model's terms |
+| class_c | The model's class-C runs alone, a command bench at tt (see below). | class_c_min, and each power code's g2, Ctail and ratio |
 | loops | AC loop gain of each loop at the DC operating point (the oscillator is not running there), broken at the OTA output by a probe with voltage and current injection. | pm_bias_deg, pm_headroom_deg |
 | tank (core.toml) | AC run of the extracted core alone, with the tail off, for the tank's differential capacitance at every bank code and both vtune ends. | overlap_ff |
 
@@ -198,7 +210,12 @@ node's capacitance. The loop-step figures are the overshoot of V(tail) after
 the vg step and of V(ct) after the vgpa step, and the largest later excursion,
 both against the step's settled shift; a two-pole loop with 45° of margin
 overshoots 23 % and rings on at 5 %. The ripple is the peak-to-peak carrier
-envelope over the last 100 ns before each step ends, against its mean.
+envelope over the last 100 ns before each step ends, against its mean. The
+filter error is |V(nf, 500 ns after enable) − V(nb, end of the run)|, so
+that a slow nb and an error left when the window opens both show. The
+window's opening is the last fall of its switch's nmos gate (win) through
+half the supply after enable, and a window still closed at the end reads as
+the whole run.
 
 ## Mismatch
 
@@ -211,11 +228,13 @@ specification sets for the nominal cell. The datasheet gives the whole table.
 
 ## Model
 
-The model in `model/` is the command bench `model` (`model/bench.py`), run at
-tt. It simulates the cell through signoff's header and netlist in its own run
-folder and takes nothing from other benches: a 1 us transient at each power
-code with its divider code (the centre-tap current's Fourier terms, the PA's
-g2 and, from an AC run with the cell disabled, Ctail), an AC run of the match
+The model in `model/` is two command benches, run at tt. Each simulates the
+cell through signoff's header and netlist in its own run folder and takes
+nothing from other benches. `class_c` (`model/class_c.py`) runs a 1 us
+transient at each power code with its divider code (the centre-tap current's
+Fourier terms, the PA's g2 and, from an AC run with the cell disabled,
+Ctail), so that the Ctail fault reruns only these. `model` (`model/bench.py`)
+runs the same transient at the top code, an AC run of the match
 at 2f with the PA off (its drain resistance and the network efficiency), and
 the phase-noise estimate (`model/phase_noise.py`). The estimate runs in
 stages. One transient settles the tank and then drives a small current at
