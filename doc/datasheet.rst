@@ -62,7 +62,7 @@ code nearest 2.44 GHz (code 9), mid vtune, run S3:
    * - amplitude error 500 ns after enable
      - 0.31 %
    * - phase noise at 2.5 MHz
-     - −100.9 dBc/Hz, a model estimate (run M2), against −120 (not met)
+     - −112.0 dBc/Hz, a model estimate (run M3), against −120 (not met)
 
 Pins
 ----
@@ -469,24 +469,24 @@ extracted core unless it says model.
    * - phase noise at 2.5 MHz, model estimate
      - ≤ −120 dBc/Hz
      - —
-     - −100.9
-     - −100.9 dBc/Hz, not met
+     - −112.0
+     - −112.0 dBc/Hz, not met
      - tt
-     - M2
+     - M3
    * - phase noise, stretch, model estimate
      - ≤ −126 dBc/Hz
      - —
-     - −100.9
-     - −100.9 dBc/Hz, not met
+     - −112.0
+     - −112.0 dBc/Hz, not met
      - tt
-     - M2
+     - M3
    * - model output power against the transistors
      - ≤ 1 dB
      - —
      - 0.27
      - 0.27 dB
      - tt
-     - M2
+     - M3
 
 For the rows over mismatch samples the typical figure is the median of the
 samples. The phase margins are taken at the DC operating point, where the
@@ -536,11 +536,11 @@ causes. White noise near the carrier enters through the ISF, low-frequency
 noise through the measured modulation. The PA doubles the tank's phase at the
 same offset, so the output's density is the tank's plus 6.02 dB.
 
-In run M2 the estimate is −100.9 dBc/Hz at 2.5 MHz from the 2.44 GHz
+In run M3 the estimate is −112.0 dBc/Hz at 2.5 MHz from the 2.44 GHz
 carrier at tt, against the specification's −120 dBc/Hz, so the row is not
-met. The ISF's rms value is 0.76 and its mean 0.002, and the tank's charge
+met. The ISF's rms value is 0.76 and its mean 0.014, and the tank's charge
 swing qmax is 3.2 pC; halving the injected charge halved the phase shift
-(ratio 0.51). Each share is referred to the 2.44 GHz output:
+(ratio 0.49). Each share is referred to the 2.44 GHz output:
 
 .. list-table::
    :header-rows: 1
@@ -549,70 +549,72 @@ swing qmax is 3.2 pC; halving the injected charge halved the phase shift
      - how it reaches the tank
      - largest source, its density and transfer at 2.5 MHz
      - share at 2.5 MHz (estimate)
-   * - nb reference
-     - tail current, 11.5 MHz/mA at 2.5 MHz
-     - the nb diode, 1.7·10⁻¹⁸ A²/Hz at the tail
-     - −101.5 dBc/Hz
-   * - headroom loop (ota_headroom, the ib2 copy, the string)
-     - vctref, 6.5 MHz/uA
-     - ota_headroom's input pair, 5.0·10⁻²⁶ A²/Hz each at vctref
-     - −112.7 dBc/Hz
-   * - bias loop (the vtref string, ota_bias, the ib1 copy)
-     - vtref, 4.0 MHz/uA
-     - the two string resistors under vtref, 2.2·10⁻²⁵ A²/Hz each
-     - −114.2 dBc/Hz
-   * - tail node near 2f (every device but the pair and the coil)
-     - the pair's switching, effective ISF 0.35
-     - the tail mirror, 8.8·10⁻²² A²/Hz at the tail
-     - −126.5 dBc/Hz
+   * - headroom loop (ota_headroom, the ib2 copy, the vctref tap)
+     - vctref, 1.27 MHz/uA
+     - ota_headroom's input pair, 2.0·10⁻²⁴ A²/Hz each at vctref
+     - −114.1 dBc/Hz
+   * - bias loop (ota_bias, the ib1 copy, the vtref tap)
+     - vtref, 1.79 MHz/uA
+     - ota_bias's nmos loads, 7.6·10⁻²⁵ A²/Hz each at vtref
+     - −117.3 dBc/Hz
    * - tail mirror units and their switches
-     - tail current, 11.5 MHz/mA
+     - tail current, 11.7 MHz/mA
      - the base segment, 2.9·10⁻²¹ A²/Hz
-     - −126.7 dBc/Hz
+     - −126.6 dBc/Hz
+   * - tail node near 2f (every device but the pair and the coil)
+     - the pair's switching, effective ISF 0.34
+     - the tail mirror, 9.3·10⁻²² A²/Hz at the tail
+     - −126.6 dBc/Hz
    * - cross-coupled pair and its gate resistors
      - the ISF, weighted by conduction
      - each device, 2.0·10⁻²² A²/Hz across the tank
-     - −128.9 dBc/Hz
+     - −128.8 dBc/Hz
    * - varactor gate bias resistors
      - the tune varactor's gate, 0.20 MHz/uA
      - each tune gate's resistor, 1.8·10⁻²⁴ A²/Hz
-     - −133.0 dBc/Hz
+     - −133.1 dBc/Hz
    * - vtune and vmod pins
-     - vtune, 0.064 MHz/uA
+     - vtune, 0.063 MHz/uA
      - the 1 kohm source on vtune, 1.7·10⁻²³ A²/Hz
-     - −136.6 dBc/Hz
+     - −136.8 dBc/Hz
    * - tank coil loss
      - the ISF
      - each half, 2.3·10⁻²³ A²/Hz across the tank
-     - −136.8 dBc/Hz
+     - −136.9 dBc/Hz
+   * - nb reference, filtered
+     - tail current, 11.7 MHz/mA
+     - the filter resistor, 1.5·10⁻²² A²/Hz at the tail
+     - −141.5 dBc/Hz
    * - every other device
      - the ISF
-     - a bank switch, 1.5·10⁻²⁴ A²/Hz
-     - −148.3 dBc/Hz
+     - a pair switch, 1.5·10⁻²⁴ A²/Hz
+     - −148.4 dBc/Hz
 
-Inside the two loops the shares split as follows (run M2, from the bench's
-``pn_terms.txt``): the string gives −115.5 dBc/Hz through vtref and −115.4
-through vctref, ota_bias −120.1 and ota_headroom −116.1, the ib1 copy −142.1
-and the ib2 copy −133.3. The transfers are those of the tank (the output
-moves twice as far). The
-stack current's transfer at 2.5 MHz lags the static one by 21.7°, and it is
-smaller: a 50 uA step taken once the cell has settled moves the tank by
-−14.4 MHz/mA. The string's resistors count in both loops, and the correlation
-of their two paths is left out. Devices that reach the tank through more than
-one port count at each.
+Inside the two loops the shares split as follows (run M3, from the bench's
+``pn_terms.txt``): ota_headroom −114.2 and ota_bias −117.4 dBc/Hz, the ib2
+copy −131.8 and the ib1 copy −135.7, the tap filters' resistors −138.7
+(vtref) and −142.0 (vctref), and the string itself −152.8 and −153.9. The
+transfers are those of the tank (the output moves twice as far). ota_bias's
+share comes mostly from its nmos loads and ota_headroom's from all four of
+its devices alike. The stack current's transfer at 2.5
+MHz lags the static one by 18.8°, and it is smaller: a 50 uA step taken once
+the cell has settled moves the tank by −14.6 MHz/mA. Devices that reach the
+tank through more than one port count at each.
 
-Run M1 gave −90.3 dBc/Hz for the same circuit. It evaluated the tank at
-1.25 MHz, half the output's offset, and took the pushing from a static step
-1 us after enable, so its nb share (−90.3) was about 11 dB pessimistic, and
-it folded the headroom loop into the bias loop through V(tail), where its
-noise barely shows. The design notes record the error ("Phase-noise estimate
-at half the offset") and what causes the pushing ("Pushing by the stack
-current").
+The filter takes the nb diode from −101.5 dBc/Hz (run M2, unfiltered) to
+−153.2, and the filter resistor's own noise, −141.8, is now the reference's
+share. The vtref and vctref taps, filtered at about 25 kHz, took the string
+from −115.5 and −115.4 to under −150, so the loops' own OTAs remain. The
+design notes record the attempts to quiet them ("Slowed headroom OTA",
+"Bias OTA variants") and the longer mirror units ("Longer mirror units and
+the window's loop"). Run M1 gave −90.3 dBc/Hz for the first circuit and
+evaluated the tank at half the output's offset ("Phase-noise estimate at
+half the offset").
 
 .. figure:: plots/phase_noise.png
 
    Phase noise of the 2.44 GHz output at tt, top power code, against offset,
-   with each share (model estimate, run M2). The dashed line is the
+   with each share (model estimate, run M3). The dashed line is the
    specification's −120 dBc/Hz, the dotted one the 2.5 MHz offset. Between
    zero and 2.5 MHz the tail's and vtref's transfers follow one pole through
    their static and measured values, and every other transfer is held at its
@@ -621,12 +623,14 @@ current").
 The model
 ---------
 
-The Python model in ``model/`` runs as the command bench ``model`` at tt. It
+The Python model in ``model/`` runs as two command benches at tt. ``class_c``
 takes the centre-tap current of a short transient of the cell at each power
-code, computes its Fourier terms, the PA's g2 and the class-C ratio, the
-network's resistance and efficiency from an AC run, the stack efficiency
-ηPA·(1 − V(ct)/VDD), and the output power that these predict. Runs M1 and
-M2 give the same figures here:
+code and computes its Fourier terms, the PA's g2 and the class-C ratio.
+``model`` runs the same transient at the top code, takes the network's
+resistance and efficiency from an AC run, the stack efficiency
+ηPA·(1 − V(ct)/VDD), the output power that these predict, and the phase-noise
+estimate. Runs M3 (``model``) and F1 (``class_c``) give these figures on the
+design with the filtered reference:
 
 
 .. list-table::
@@ -639,7 +643,7 @@ M2 give the same figures here:
    * - centre-tap current at 2f, and its share of the DC
      - 3.19 mA, 0.89
    * - V(ct)
-     - 0.697 V
+     - 0.699 V
    * - drain resistance RNW and network efficiency ηNW, at 2f
      - 230 ohm, 0.67 (Rp 703 ohm)
    * - PA efficiency ηPA and stack efficiency ηPA·(1 − V(ct)/VDD)
@@ -647,15 +651,15 @@ M2 give the same figures here:
    * - efficiency predicted, all DC power
      - 11.8 %
    * - output power, model and transistors
-     - −1.04 and −0.77 dBm (0.27 dB apart; the specification allows 1 dB)
+     - −1.03 and −0.76 dBm (0.27 dB apart; the specification allows 1 dB)
    * - least g2 / (2 ωLO Ctail) over the power codes
-     - 1.05 (power code 1)
-   * - CPU time of the bench
-     - 786 s on one core in run M2 (430 s in M1, before the modulation
-       runs), against the plan's 15 min
+     - 1.03 (power code 1; 1.30, 1.09 and 1.80 at the others)
+   * - CPU time of the benches
+     - ``model`` 833 s and ``class_c`` about 300 s on one core, on a
+       machine shared with other runs, against the plan's 15 min
 
-The class-C row of the model (``model_class_c``, at least 1) is the one that
-the planted fault ``ctail_segments_swapped`` must fail: it swaps the sizes of
+The class-C row of the model (``model_class_c``, at least 1, from the
+``class_c`` bench) is the one that the planted fault ``ctail_segments_swapped`` must fail: it swaps the sizes of
 the two switched Ctail segments in the schematic and the drawing alike.
 
 Plots
@@ -689,7 +693,7 @@ the GDS that ``make layout`` builds.
 .. figure:: plots/isf.png
 
    Impulse sensitivity function of the tank at tt, top power code, from
-   charge injection (model, run M2). The phase-noise figure made from it is
+   charge injection (model, run M3). The phase-noise figure made from it is
    an estimate.
 
 .. figure:: plots/core_layout.png
@@ -836,11 +840,16 @@ Limitations
   fast_cold transmits at bank code 5 (+0.42 dBm, 16.2 %), and tune at the
   lowest power code covers 2.104 to 2.747 GHz there. A PLL's coarse tuning
   should allow at least 100 ns after a bank step before it counts cycles.
-- The model estimates the phase noise at −100.9 dBc/Hz at 2.5 MHz (run M2),
-  against the specification's −120 dBc/Hz (see Phase noise estimate).
+- The model estimates the phase noise at −112.0 dBc/Hz at 2.5 MHz (run M3),
+  against the specification's −120 dBc/Hz (see Phase noise estimate). The
+  two OTAs' own noise sets it.
 - The two loops' unity-gain frequencies with the oscillator running stand
   1.1 to 1.9 apart, not the 3 that the plan asks for. Both loops damp a step
-  with at most 9.7 % overshoot and 2.9 % ringing at every corner.
+  at every corner.
+- The start-up window is not run with the reference 20 % low or high on
+  this design; an earlier cut of it left nf 1.35 mV off at slow_cold.
+- The OTAs and the bias cell draw about 0.13 mA, over the 0.10 mA that the
+  phase-noise budget allows them.
 - The stack current is flat over temperature, so the tank grows when cold
   and the pair enters triode at its peak (least VDS −15 mV at slow_cold).
 - With the reference current 20 % low at fast_cold the tank at the top
@@ -872,6 +881,13 @@ Runs
        design, with the phase-noise estimate at half the offset
    * - M2
      - the same command on the same design with the corrected estimate
+   * - M3
+     - ``signoff sim signoff/stiltstack.toml model --corner tt`` on the
+       design with the filtered reference and its start-up window
+   * - F1
+     - ``signoff sim signoff/stiltstack.toml BENCH --corner C --samples 0``
+       on the same design: settle, tx and loops at the four corners, tune
+       and class_c at tt
    * - G1
      - ``signoff sim signoff/stiltstack.toml gfsk`` at the four corners on
        the same design

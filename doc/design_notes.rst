@@ -687,3 +687,103 @@ marks its net global, and the netlist gained a ``.GLOBAL vss`` line that the
 device comparison did not show. Each such symbol now has ``global=false``, or
 the supplies are wired rails, and every redrawn netlist matches the previous
 one line for line apart from its comment.
+
+Filtered reference: start-up window
+-----------------------------------
+
+The filtered reference needs nf exact when the start-up window opens, and
+its first cuts missed that in several ways, each found with settle at tt or
+at a corner (schematic bias cell on the extracted core).
+
+- An nmos reference switch passed only 2 uA once ``shift`` sat near 1.4 V.
+  The reference now enters through a pmos gated by enb.
+- A cascode gated by nb held the diode at 83 mV of drain voltage and raised
+  the stack current by 40 %. The diode's drain is now lifted by a matched
+  level shift, one lvt unit at iref against a follower of three units at
+  three times the current, so it sits at nb in both modes.
+- In operation the follower still fed about 30 uA into the diode. Its
+  supply is now switched off with the window.
+- The follower lost its supply before the filter switch opened, which
+  pulled nf down by 1 mV. The drain switch and the follower now let go
+  about 20 ns after the filter switch, through an RC and two inverters.
+- The tail node swings to 0.6 V at about 250 ns, and through the mirror's
+  gate charge that left nf 1 mV off at tt, code 3. The window now opens at
+  302 to 455 ns, the filter capacitor is 43 pF and the bypass about 50 ohm.
+- A timer run from a tail unit's current spread from 180 to 515 ns over the
+  corners and the reference. The timer is now an RC charged from vdd.
+- With the wider bypass the window's loop rang with 38° of margin. 30 kohm
+  with 0.8 pF at ``shift`` brings it to 64° or more.
+
+Filtered reference: the OTA bias copy
+-------------------------------------
+
+With the filter in place the model still gave the reference −121.4 dBc/Hz,
+set by the diode's own term. The copy that feeds the OTAs' bias (M3, ib1)
+took its gate from nb, so the diode's noise reached vg through ota_bias
+without the filter. M3 now takes its gate from nf, and the reference share
+fell to −141.5 dBc/Hz (run M3).
+
+Longer mirror units and the window's loop
+-----------------------------------------
+
+The mirror's own share is 69 % flicker and 31 % thermal at 2.5 MHz, so a
+unit of W 3.5 um and L 1.5 um, which lowers gm per current and triples the
+gate area, does more than four times the area at the same W/L (a scratch
+study of one unit gave 4.6 against 2.35 dB). With the filter merged, the
+window's loop, which had been set for about 3.6 pF of mirror gates, met
+about 12.4 pF and no longer settled: at enable the diode was off, iref drove
+``shift`` toward vdd, the follower took nb to 0.80 V, and the 30 uA sink
+brought it back at 0.5 V/us, ringing with a period near 400 ns. nf was left
+3 to 33 mV off when the window opened (settle at the four corners, run L1),
+and at fast_hot the stack current fell so far that tx gave 5.3 %. The
+diode is now tied to nb while the kick runs, so that ``shift`` cannot wind
+up, and the follower and its sink run ten units at 100 uA. Two more faults
+of the loop were found the same way: a slow window edge let nf part from nb
+over 150 ns at slow_cold while the tail still moved (two more inverters, a
+2 pF timer and switches twice as wide), and the follower's supply switch
+leaked 50 nA at fast_hot into the diode once the window had opened, which
+moved nb's final value by 0.64 mV (the switch is now 1 um long). With
+those changes settle met both new rows at the four corners (nf within
+0.79 mV, the window open by 479 ns) and tx kept 12.57 % at tt and 8.60 % at
+fast_hot, but the model's ISF stopped on a tank whose phase drifted 1.56
+rad across the injections (run L2), so neither phase noise nor the model's
+agreement could be read. The cause was not found in the time given to it;
+the mirror is kept at L 0.5 um with the first window, whose model runs
+complete, and the longer units stay listed.
+
+Slowed headroom OTA
+-------------------
+
+ota_headroom was slowed to about 0.5 MHz in operation (5 uA tail, 10 pF at
+its output) with a separate 80 uA pair switched in while the window is
+closed. Settle and the loops met their rows at every corner, but after each
+bank step ct recovered with a time constant of 300 to 400 ns, so tx's search,
+which reads each code about 70 ns after the step, chose code 7 in place of
+8 at tt and efficiency fell to 11.93 %; the model's ISF failed because the
+tank's frequency still drifted after 1 us. The design was not kept. The
+first version of it, with the boost tail on the small loads, slewed vgpa at
+2.5 V/us because the loads fell into triode, and the tank started at 480 ns.
+A second attempt kept ota_headroom's gm and put 10 pF at its output, near
+1 MHz in operation with no boost (run H1). The centre tap then lagged the
+start so far that settle read 48 % at the lowest and 81 % at the top power
+code at slow_cold, and tx's search skipped a code at tt and gave 9.3 %. It
+was not kept.
+
+Bias OTA variants
+-----------------
+
+A W 200 um, L 0.5 um input pair with W 10 um, L 4 um loads rang at 25 MHz
+at fast_cold, code 0 (36 % after the vg step), and a W 320 um, L 1 um pair
+took the loop's margin down to 39°. Loads of W 3 um, L 2 um with 1 pF at
+the output and a 60 uA tail met the loop rows and took the bias loop's
+share from −117.3 to −119.6 dBc/Hz (run M4, −112.3 in all), but tx at tt
+gave 12.47 %, under the 12.5 % that the efficiency margin needs, so
+ota_bias is unchanged.
+
+Settle: a window past the record
+--------------------------------
+
+At slow_cold, code 3, with a carrier of 2.32132 GHz the last smoothing
+window of the ct step ended one rounding step past the record's last point,
+and the post script stopped. A window may now overrun the record by a
+billionth of its width.

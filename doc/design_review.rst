@@ -410,3 +410,218 @@ that follows and are not yet built.
        1.3 dB above its budget of −128 dBc/Hz, which longer mirror units
        must meet; the present mirror is unchanged.
      - the model's ``pn_mirror_dbc`` (run M2).
+
+Review of the filtered reference with its start-up window
+---------------------------------------------------------
+
+The change that filters the tail reference was described in the plan's terms
+(a res_high_po and MIM filter with its pole at 30 kHz or lower between nb
+and the mirror's gates, a timed start-up window that shorts the filter
+resistor and drives nb through a follower while it is closed, an RC on each
+string tap, ota_headroom slowed in operation and sped up while the window is
+closed, longer ota_bias loads, mirror units of four times the area, and 0.10
+mA for OTAs and bias in operation) and read by one reviewer who had only the
+specification and that description. The reviewer's figures are hand
+estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - blocker
+     - While the window is closed the nb loop has two poles, the diode's
+       drain node and nb with about 50 pF, and with little capacitance on
+       the drain node its margin is 8 to 22°; a follower at 40 uA settles
+       nb to 1 mV in 440 to 730 ns, past the window.
+     - The loop is compensated at ``shift`` (30 kohm with 0.8 pF), which
+       gave 64° or more at every corner in a scratch AC run with the window
+       held closed, and the filter capacitor is 43 pF. The follower and its
+       sink run three units at 30 uA, only while the window is closed. With
+       mirror units of three times the gate area the loop overshot and rang
+       until it was given ten units and a clamp against wind-up (design
+       notes); those units are not kept.
+     - the row ``filter_settled`` at both end codes and every corner (run
+       F1: at most 0.63 mV).
+   * - W2
+     - blocker
+     - ota_headroom's noise is thermal, so slowing it by cutting its gm
+       lowers its share by at most 3.4 dB; only a larger output capacitor
+       at the same gm cuts it by about 12 dB, and the window must then slew
+       that capacitor.
+     - Tried with 10 pF and a 5 uA tail plus an 80 uA boost pair while the
+       window is closed. The slow loop left ct moving after each bank step,
+       so tx's search chose the wrong code and efficiency fell to 11.93 %
+       at tt, and the model's ISF failed on the drifting tank. Not kept;
+       ota_headroom is unchanged (design notes, "Slowed headroom OTA").
+     - ``phase_noise`` stays listed with its shares (run M3).
+   * - W3
+     - major
+     - ota_bias is not budgeted, and at 2 MHz or more its thermal part
+       cannot fall.
+     - Its shares are printed by device; a variant with longer loads is
+       recorded in the design notes. The row stays listed.
+     - the model's ``pn_bias_loop_dbc`` (run M3).
+   * - W4
+     - major
+     - A stacked device with the same gate as the diode is a long composite
+       device: its lower device sits at 45 to 140 mV and the copy ratio moves
+       by up to 95 %.
+     - Not built that way. A cascode gated by nb was tried and raised the
+       stack current by 40 %. The diode's drain is instead lifted by a
+       matched level shift (M25, one unit, against the follower M26, three
+       units at three times the current), so its drain sits at nb in both
+       modes, and in operation M29 makes it a plain diode again. The stack
+       current stays 3.57 mA at tt.
+     - ``filter_settled`` and ``pdc_typical`` (run F1).
+   * - W5
+     - major
+     - If the diode's drain is closed to nb while the filter switch still
+       conducts, its charge lands on nf and is held by the filter.
+     - The drain switch and the follower are driven from win through an RC
+       and two inverters, so they let go about 20 ns after the filter
+       switch.
+     - ``filter_settled`` (run F1).
+   * - W6
+     - major
+     - With the follower an ordinary nfet, the diode's drain may leave too
+       little headroom at slow_cold with 8 uA.
+     - The level shift and the follower are lvt devices, and the reference
+       enters through a pmos switch, because an nmos switch could not pass
+       iref with shift near 1.4 V.
+     - ``filter_settled`` at slow_cold (run F1); the reference 20 % low is
+       listed in ``signoff/pending`` (1.35 mV at slow_cold, code 3, in a
+       run of an earlier cut of the window).
+   * - W7
+     - major
+     - A charge-and-trip timer spreads over corners and the reference, so
+       the opening cannot be held to 300 to 350 ns.
+     - The timer is an RC (285 kohm, 1.8 pF) charged from vdd and does not
+       follow iref; it opens 302 to 455 ns after enable over the corners.
+       A timer run from a tail unit's current spread from 180 to 515 ns and
+       was not kept.
+     - the row ``window_open`` (at most 490 ns) at both end codes and
+       every corner (run F1).
+   * - W8
+     - minor
+     - A timer capacitor ten times too large still passes a row read at the
+       end of a 3 us run, and a bypassed filter resistor passes both rows.
+     - ``window_open`` reads the opening time against 490 ns, so a late
+       window fails it. A bypassed filter resistor shows only in the
+       model's reference share, which is printed; no row was added for it.
+     - the faults ``window_stays_closed`` (caught by ``window_open``) and
+       ``window_opens_at_enable`` (caught by ``filter_settled``).
+   * - W9
+     - minor
+     - With reltol 1e-3 a node near 0.7 V is converged to about 0.7 mV,
+       close to the 1 mV row.
+     - Not rerun at a tighter reltol. The worst figure is 0.63 mV at
+       slow_cold, code 3, and nf also carries about 1 to 2 mV peak to peak
+       of carrier ripple through the mirror's gate-drain capacitance, so
+       the margin is thin and is written here.
+     - —
+   * - W10
+     - minor
+     - Power segments switched at their gates would dip nf when a code
+       changes.
+     - Not a case here: the segments are switched at their drains
+       (``tail.sch``), so the mirror's gates stay on nf at every code.
+     - —
+
+Found right by the reviewer: the filter resistor's own share (about
+−140 dBc/Hz) and the filter's attenuation of the diode (38 dB at a 30 kHz
+pole), the switch's charge injection (about 0.04 % of the stack current),
+the follower's leakage once it is off, the taps' filters outside both loops,
+and an overhead of 0.10 mA reachable only with ota_headroom at 10 uA or less.
+
+The findings of the plan's review that the filtered reference carries stand
+as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - R24
+     - major
+     - Efficiency stood about 0.5 points above both limits, so any loss
+       from the filter or the mirror would take a row away.
+     - Held: 12.54 % at tt and 8.55 % at fast_hot, 0.54 and 0.55 points
+       above the limits. The bias OTA's longer loads (12.47 % at tt) and
+       the slowed headroom OTA (11.93 %) were not kept for this reason.
+     - ``eff_typical`` and ``eff`` (run F1).
+   * - R30
+     - blocker
+     - A 30 kHz filter leaves any error at the window's opening in place
+       at 500 ns, which settle's amplitude cannot see.
+     - The window shorts the filter resistor from enable and drives nb
+       through a follower, and a row reads nf at 500 ns against nb at the
+       end of the run.
+     - ``filter_settled`` at both end codes and every corner (run F1).
+   * - R32
+     - major
+     - Cutting the bias loop's share by bandwidth alone breaks settle and
+       the bank-step recovery.
+     - The bias loop is unchanged. Its unity-gain frequency in operation
+       reads 2.5 to 6.6 MHz at every corner and code except slow_cold,
+       code 3, where it reads 1.96 MHz, just under the 2 MHz.
+     - ``ugf_bias_mhz`` printed by settle (run F1).
+   * - R35
+     - blocker
+     - The loops were budgeted as the bias loop alone, while the headroom
+       loop was the larger share.
+     - Both loops are printed by source. The string's taps are filtered
+       (−138 and −142 dBc/Hz from the tap resistors, −153 from the string,
+       in an earlier model run of the same taps),
+       so the OTAs' own devices now set both loops: −117.3 (bias) and
+       −114.1 dBc/Hz (headroom), together −112.6 against −128. Not met.
+     - the model's ``pn_bias_loop_dbc`` and ``pn_headroom_loop_dbc`` and
+       ``pn_terms.txt`` (run M3).
+   * - R36
+     - blocker
+     - With the window closed, the filter capacitor and the mirror's gates
+       hang on nb, which the diode alone leaves 7 to 20 mV low at 500 ns.
+     - The window drives nb through the follower, and the row compares nf
+       at 500 ns with nb's final value.
+     - ``filter_settled`` (run F1); the fault ``window_opens_at_enable``.
+   * - R37
+     - major
+     - ota_bias's input pair is thermal at 70 uA and cannot be bought down
+       by current under the 0.10 mA overhead.
+     - Its loads were lengthened in one variant, which lowered the bias
+       loop from −117.3 to −119.6 dBc/Hz and cost 0.07 points of
+       efficiency at tt, under the R24 margin, so it was not kept. The
+       overhead stays at about 0.13 mA, listed.
+     - the model's shares (runs M3 and M4); ``signoff/pending``.
+   * - R38
+     - blocker
+     - ota_headroom needs about 18 dB, and a unity-gain frequency near
+       0.6 MHz slows start-up past 500 ns.
+     - Tried twice: 5 uA with 10 pF and a boost pair on the window (bank
+       steps and tx's search failed), and 10 pF at the same gm (settle
+       48 to 81 % at slow_cold). Neither was kept; the row stays listed.
+     - design notes, "Slowed headroom OTA"; ``phase_noise`` in
+       ``signoff/pending``.
+   * - R39
+     - major
+     - The tail node near 2f cannot fall without spending margin.
+     - Held: −126.6 dBc/Hz (run M3) against −126.5 in M2.
+     - the model's ``pn_tail_2f_dbc`` (run M3).
+   * - R40
+     - major
+     - A window stuck closed leaves nf equal to nb and passes the 1 mV row.
+     - A second row reads the window's opening from the switch's gate.
+     - the faults ``window_stays_closed`` (caught by ``window_open``: 3040
+       ns, the whole run) and ``window_opens_at_enable`` (caught by
+       ``filter_settled``: the window opens 31 ns after enable, nf is 528 mV
+       short at 500 ns, the tank is dead and settle's post stops after
+       printing the figure), in run S6.
