@@ -44,7 +44,7 @@ Typical performance
 -------------------
 
 At tt (typical devices and passives, 1.8 V, 27 C), top power code, the bank
-code nearest 2.44 GHz (code 9), mid vtune, run S3:
+code nearest 2.44 GHz (code 8), mid vtune, run S6:
 
 .. list-table::
    :header-rows: 1
@@ -52,15 +52,15 @@ code nearest 2.44 GHz (code 9), mid vtune, run S3:
    * - figure
      - value
    * - output power into 50 ohm
-     - −0.77 dBm at 2.413 GHz
+     - −0.77 dBm at 2.444 GHz
    * - TX efficiency, all DC power
-     - 12.6 %
+     - 12.5 %
    * - supply power
      - 6.67 mW
    * - 1.22 GHz feedthrough at the antenna
-     - −55.9 dBc, worst of 10 mismatch samples
+     - −55.8 dBc, worst of 10 mismatch samples
    * - amplitude error 500 ns after enable
-     - 0.31 %
+     - 0.23 %
    * - phase noise at 2.5 MHz
      - −112.0 dBc/Hz, a model estimate (run M3), against −120 (not met)
 
@@ -186,8 +186,9 @@ Bank code
 Output frequency in GHz at each bank code, from vtune at vdd − 0.3 V to vtune
 at 0.3 V, top power code, from tune in run S3 (its ``tune_codes.txt`` at each
 corner). The frequency falls as vtune rises.
-At fast_cold the tune bench does not measure the top power code (see
-Limitations); at the lowest power code it covers 2.104 to 2.747 GHz there.
+In run S6, on the design with the filtered reference, the top power code
+covers 2.092 to 2.655 GHz at fast_cold with 44.8 MHz of least overlap, and
+the lowest power code 2.104 to 2.747 GHz there; the table below is of run S3.
 
 .. list-table::
    :header-rows: 1
@@ -367,105 +368,105 @@ extracted core unless it says model.
      - −0.77
      - −0.77 dBm
      - tt
-     - S3
+     - S6
    * - output frequency, tt alone
      - 2.40 to 2.4835 GHz
-     - 2.413
-     - 2.413
-     - 2.413 GHz
+     - 2.444
+     - 2.444
+     - 2.444 GHz
      - tt
-     - S3
+     - S6
    * - output power at 2.44 GHz
      - ≥ −4 dBm
-     - +0.42
+     - +0.46
      - −0.77
-     - −2.32 dBm
+     - −2.28 dBm
      - fast_hot
-     - S3
+     - S6
    * - TX efficiency at tt
      - ≥ 12 %
-     - 12.6
-     - 12.6
-     - 12.6 %
+     - 12.5
+     - 12.5
+     - 12.5 %
      - tt
-     - S3
+     - S6
    * - TX efficiency
      - ≥ 8 %
-     - 16.2
-     - 12.6
+     - 16.3
+     - 12.5
      - 8.5 %
      - fast_hot
-     - S3
+     - S6
    * - TX efficiency, stretch
      - ≥ 15 %
-     - 12.6
-     - 12.6
-     - 12.6 %, not met
+     - 12.5
+     - 12.5
+     - 12.5 %, not met
      - tt
-     - S3
+     - S6
    * - supply power at tt
      - ≤ 7.5 mW
      - 6.67
      - 6.67
      - 6.67 mW
      - tt
-     - S3
+     - S6
    * - supply power over 10 mismatch samples
      - ≤ 7.5 mW
-     - 6.23
-     - 6.51
-     - 7.16 mW
+     - 6.19
+     - —
+     - 7.17 mW
      - tt
-     - S3
+     - S6
    * - lowest tuned frequency
      - ≤ 2.39 GHz
-     - 2.086
+     - 2.085
      - 2.191
-     - 2.299 GHz; not measured at fast_cold
+     - 2.299 GHz
      - fast_hot
-     - S3
+     - S6
    * - highest tuned frequency
      - ≥ 2.50 GHz
      - 2.910
-     - 2.766
-     - 2.603 GHz; not measured at fast_cold
+     - 2.767
+     - 2.603 GHz
      - slow_cold
-     - S3
+     - S6
    * - least overlap of adjacent bank codes
      - ≥ 0 MHz
-     - 63.6
-     - 52.1
-     - 15.0 MHz; not measured at fast_cold
+     - 63.5
+     - 52.0
+     - 37.7 MHz
      - slow_cold
-     - S3
+     - S6
    * - amplitude error 500 ns after enable, codes 0 and 3
      - ≤ 10 %
-     - 0.04
-     - 0.31
-     - 2.2 %
-     - slow_cold, code 3
-     - S3
+     - 0.05
+     - 0.28
+     - 0.54 %
+     - slow_cold, code 0
+     - S6
    * - 1.22 GHz feedthrough, 10 mismatch samples
      - ≤ −30 dBc
-     - −72.1
-     - −63.2
-     - −55.9 dBc
+     - −71.6
+     - —
+     - −55.8 dBc
      - tt
-     - S3
+     - S6
    * - bias loop phase margin, silent point
      - ≥ 45°
-     - 72.8
-     - 72.5
-     - 71.3°
-     - fast_cold
-     - S3
+     - 87.5
+     - 87.2
+     - 87.0°
+     - slow_cold
+     - S6
    * - headroom loop phase margin, silent point
      - ≥ 45°
-     - 81.7
-     - 80.3
-     - 77.3°
+     - 87.3
+     - 86.1
+     - 83.9°
      - fast_cold
-     - S3
+     - S6
    * - phase noise at 2.5 MHz, model estimate
      - ≤ −120 dBc/Hz
      - —
@@ -488,10 +489,10 @@ extracted core unless it says model.
      - tt
      - M3
 
-For the rows over mismatch samples the typical figure is the median of the
-samples. The phase margins are taken at the DC operating point, where the
+For the rows over mismatch samples the table gives the best and the worst
+sample of run S6, and no typical figure. The phase margins are taken at the DC operating point, where the
 oscillator does not run; the loop-step rows of ``signoff/stiltstack.toml`` hold both loops with
-the oscillator running (at most 9.7 % overshoot and 2.9 % ringing, run S3).
+the oscillator running (at most 12.6 % overshoot and 0.94 % ringing, run S6).
 
 Coils and match
 ---------------
@@ -834,12 +835,11 @@ The make target exited 0.
 Limitations
 -----------
 
-- At fast_cold and the top power code the tank's envelope has not settled
-  160 ns after the largest bank-code steps, and a 40 ns limit cycle remains
-  at the top bank codes, so the tuning range is not measured there. tx at
-  fast_cold transmits at bank code 5 (+0.42 dBm, 16.2 %), and tune at the
-  lowest power code covers 2.104 to 2.747 GHz there. A PLL's coarse tuning
-  should allow at least 100 ns after a bank step before it counts cycles.
+- A step of the bank code disturbs the tank for some tens of nanoseconds;
+  the recovery has no row yet. Earlier designs could not measure the top
+  power code's tuning at fast_cold for that reason, and run S6 measures
+  and meets it. A PLL's coarse tuning should allow at least 100 ns after a
+  bank step before it counts cycles.
 - The model estimates the phase noise at −112.0 dBc/Hz at 2.5 MHz (run M3),
   against the specification's −120 dBc/Hz (see Phase noise estimate). The
   two OTAs' own noise sets it.
@@ -881,6 +881,10 @@ Runs
        design, with the phase-noise estimate at half the offset
    * - M2
      - the same command on the same design with the corrected estimate
+   * - S6
+     - ``.ci/run`` on a clean clone at the design with the filtered
+       reference and its start-up window: every row at the four corners and
+       ten mismatch samples of tx at tt, extracted core
    * - M3
      - ``signoff sim signoff/stiltstack.toml model --corner tt`` on the
        design with the filtered reference and its start-up window

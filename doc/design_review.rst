@@ -621,7 +621,9 @@ as follows.
      - A window stuck closed leaves nf equal to nb and passes the 1 mV row.
      - A second row reads the window's opening from the switch's gate.
      - the faults ``window_stays_closed`` (caught by ``window_open``: 3040
-       ns, the whole run) and ``window_opens_at_enable`` (caught by
-       ``filter_settled``: the window opens 31 ns after enable, nf is 528 mV
-       short at 500 ns, the tank is dead and settle's post stops after
-       printing the figure), in run S6.
+       ns, the whole run, in run S6) and ``window_opens_at_enable``, the
+       timer resistor ten times too short (caught by ``filter_settled``: the
+       window opens 55 ns after enable and nf is 17 to 19 mV off nb at tt).
+       A first version of that fault, a hundred times too short, killed the
+       tank, so settle's post gave no figures and run S6 counted the row as
+       not measured, not failed.

@@ -35,7 +35,7 @@ OTA senses its node on the inverting input.
 
 ![The drawn core](doc/plots/core_layout.png)
 
-The drawn core is 370.1 um × 670.0 um (`make plot` renders it with
+The drawn core is 370.1 um × 653.8 um (`make plot` renders it with
 `layout/plot.py`). The tank nets tp and tn, the centre tap ct and the PA drain
 pa_d leave on met5 at the top edge, toward the coils; every other port leaves
 on met3 at the bottom edge. The pair is a cross-quad with dummies, and the PA
@@ -43,72 +43,82 @@ halves and the divider are mirrored about the tank axis.
 
 ## Results
 
-Run S3 is `.ci/run` on a clean clone with an empty HOME and `PDK` unset on
-2026-12-22, at the design described here: `signoff run` on `signoff/core.toml` and on
+Run S6 is `.ci/run` on a clean clone with an empty HOME and `PDK` unset on
+2026-12-23, at the design described here, with the filtered reference and
+its start-up window: `signoff run` on `signoff/core.toml` and on
 `signoff/stiltstack.toml`, the four corners, ten fixed-seed mismatch samples
 at tt, and power codes 0 and 3 where a row asks. Every figure of the cell
 comes from the extracted core with the OTAs and the bias cell as schematics
 (source "extracted" below). The core alone passes DRC in Magic and KLayout,
 LVS and its own row, and its planted layout fault is caught (SIGNOFF PASS).
 The cell's verdict is SIGNOFF OPEN: everything that fails is in
-`signoff/pending`, which CI prints. Run S4 is the same `.ci/run` at the
-commit that adds the model, the gfsk bench and the datasheet, with the
-circuit unchanged (the leaf schematics were redrawn with identical netlists):
-it gave every figure of run S3 again to the digit, ran the model bench with
-the figures of run M1, and caught both planted circuit faults, the model's
-(`ctail_segments_swapped`, least class-C ratio 0.91) among them.
+`signoff/pending`, which CI prints. Run F1 is `signoff sim
+signoff/stiltstack.toml BENCH --corner C --samples 0` on the same design,
+for settle, tx and loops at the four corners and tune and class_c at tt,
+and gave the same figures as S6 where both ran. Runs S3 and S4 are the same
+`.ci/run` on the design before the filter (S4 added the model, the gfsk
+bench and the datasheet with the circuit of S3); the figures of the longer
+records below still come from that design where they say so.
 
 | row | limit | worst figure | where | source | run |
 |---|---|---|---|---|---|
-| function_pout_tt | ≥ −4 dBm | −0.77 dBm | tt | extracted | S3 |
-| function_fout_tt | 2.40 to 2.4835 GHz | 2.413 GHz | tt | extracted | S3 |
-| pout | ≥ −4 dBm | −2.32 dBm | fast_hot (−0.77 tt, −0.33 slow_cold, +0.42 fast_cold) | extracted | S3 |
-| eff_typical | ≥ 12 % | 12.6 % | tt | extracted | S3 |
-| eff | ≥ 8 % | 8.5 % | fast_hot (14.4 slow_cold, 16.2 fast_cold) | extracted | S3 |
-| eff_stretch | ≥ 15 % (stretch) | 12.6 %, not met | tt | extracted | S3 |
-| pdc_typical | ≤ 7.5 mW | 6.67 mW | tt | extracted | S3 |
-| tune_low | ≤ 2.39 GHz | 2.299 GHz; not measured at fast_cold | fast_hot | extracted | S3 |
-| tune_high | ≥ 2.50 GHz | 2.603 GHz; not measured at fast_cold | slow_cold | extracted | S3 |
-| tune_overlap | ≥ 0 MHz | 15.0 MHz; not measured at fast_cold | slow_cold | extracted | S3 |
-| settle | ≤ 10 % | 2.2 % | slow_cold, code 3 | extracted | S3 |
-| feedthrough | ≤ −30 dBc | −55.9 dBc | tt, worst of 10 samples | extracted | S3 |
-| pm_bias | ≥ 45° | 71.3° | fast_cold | extracted | S3 |
-| pm_headroom | ≥ 45° | 77.3° | fast_cold | extracted | S3 |
-| phase_noise | ≤ −120 dBc/Hz | −100.9 dBc/Hz, not met (an estimate) | tt | model | M2 |
-| pn_stretch | ≤ −126 dBc/Hz (stretch) | −100.9 dBc/Hz, not met (an estimate) | tt | model | M2 |
-| model_agreement | ≤ 1 dB | 0.27 dB (model −1.04, transistors −0.77 dBm) | tt | model | M2 |
+| function_pout_tt | ≥ −4 dBm | −0.77 dBm | tt | extracted | S6 |
+| function_fout_tt | 2.40 to 2.4835 GHz | 2.444 GHz | tt | extracted | S6 |
+| pout | ≥ −4 dBm | −2.28 dBm | fast_hot (−0.77 tt, −0.19 slow_cold, +0.46 fast_cold) | extracted | S6 |
+| eff_typical | ≥ 12 % | 12.54 % | tt | extracted | S6 |
+| eff | ≥ 8 % | 8.55 % | fast_hot (14.97 slow_cold, 16.33 fast_cold) | extracted | S6 |
+| eff_stretch | ≥ 15 % (stretch) | 12.54 %, not met | tt | extracted | S6 |
+| pdc_typical | ≤ 7.5 mW | 6.67 mW | tt | extracted | S6 |
+| tune_low | ≤ 2.39 GHz | 2.299 GHz | fast_hot (2.092 fast_cold) | extracted | S6 |
+| tune_high | ≥ 2.50 GHz | 2.603 GHz | slow_cold (2.655 fast_cold) | extracted | S6 |
+| tune_overlap | ≥ 0 MHz | 37.7 MHz | slow_cold (44.8 fast_cold) | extracted | S6 |
+| settle | ≤ 10 % | 0.54 % | slow_cold, code 0 | extracted | S6 |
+| feedthrough | ≤ −30 dBc | −55.8 dBc | tt, worst of 10 samples | extracted | S6 |
+| pm_bias | ≥ 45° | 87.0° | slow_cold | extracted | S6 |
+| pm_headroom | ≥ 45° | 83.9° | fast_cold | extracted | S6 |
+| phase_noise | ≤ −120 dBc/Hz | −112.0 dBc/Hz, not met (an estimate) | tt | model | S6, M3 |
+| pn_stretch | ≤ −126 dBc/Hz (stretch) | −112.0 dBc/Hz, not met (an estimate) | tt | model | S6, M3 |
+| model_agreement | ≤ 1 dB | 0.27 dB (model −1.03, transistors −0.76 dBm) | tt | model | S6, M3 |
 
 The project's own rows:
 
 | row | limit | worst figure | where | source | run |
 |---|---|---|---|---|---|
-| loop_bias_overshoot | ≤ 23 % | 5.7 % | slow_cold, code 3 | extracted | S3 |
-| loop_bias_ring | ≤ 5 % | 2.9 % | fast_cold, code 0 | extracted | S3 |
-| loop_headroom_overshoot | ≤ 23 % | 9.7 % | slow_cold, code 3 | extracted | S3 |
-| loop_headroom_ring | ≤ 5 % | 0.95 % | fast_cold, code 3 | extracted | S3 |
-| loop_ripple | ≤ 1 % | 0.09 % | slow_cold, code 3 | extracted | S3 |
-| loop_separation | ≥ 3 | 1.09, not met (at most 1.89) | fast_cold, code 0 | extracted | S3 |
-| tank_amp_low | ≥ 0.4 V | 0.47 V | fast_hot, code 0 | extracted | S3 |
-| class_c_low | ≥ 1 | 1.21 | fast_cold, code 0 (1.35 tt) | extracted | S3 |
-| tune_low_pwr0 | ≤ 2.39 GHz | 2.300 GHz | fast_hot, code 0 | extracted | S3 |
-| tune_high_pwr0 | ≥ 2.50 GHz | 2.722 GHz | slow_cold, code 0 | extracted | S3 |
-| tune_overlap_pwr0 | ≥ 0 MHz | 31.8 MHz | slow_cold, code 0 | extracted | S3 |
-| model_class_c | ≥ 1 | 1.05 (power code 1; 1.32, 1.11 and 1.83 at the others) | tt | model | M2 |
-| pdc_mismatch | ≤ 7.5 mW | 7.16 mW | tt, worst of 10 samples | extracted | S3 |
-| bank_overlap (core.toml) | ≥ 0 fF | 157.7 fF | slow_cold | extracted | S3 |
+| loop_bias_overshoot | ≤ 23 % | 4.0 % | slow_cold, code 3 | extracted | S6 |
+| loop_bias_ring | ≤ 5 % | 0.94 % | slow_cold, code 0 | extracted | S6 |
+| loop_headroom_overshoot | ≤ 23 % | 12.6 % | slow_cold, code 3 | extracted | S6 |
+| loop_headroom_ring | ≤ 5 % | 0.63 % | fast_cold, code 3 | extracted | S6 |
+| loop_ripple | ≤ 1 % | 0.13 % | slow_cold, code 3 | extracted | S6 |
+| loop_separation | ≥ 3 | 1.14, not met (at most 1.87) | fast_cold, code 0 | extracted | S6 |
+| filter_settled | ≤ 1 mV | 0.63 mV | slow_cold, code 3 | extracted | S6 |
+| window_open | ≤ 490 ns | 455 ns (302 ns at fast_hot) | slow_cold | extracted | S6 |
+| tank_amp_low | ≥ 0.4 V | 0.47 V | fast_hot, code 0 | extracted | S6 |
+| class_c_low | ≥ 1 | 1.20 | fast_cold, code 0 (1.32 tt) | extracted | S6 |
+| tune_low_pwr0 | ≤ 2.39 GHz | 2.300 GHz | fast_hot, code 0 | extracted | S6 |
+| tune_high_pwr0 | ≥ 2.50 GHz | 2.722 GHz | slow_cold, code 0 | extracted | S6 |
+| tune_overlap_pwr0 | ≥ 0 MHz | 42.1 MHz | slow_cold, code 0 | extracted | S6 |
+| model_class_c | ≥ 1 | 1.03 (power code 1; 1.30, 1.09 and 1.80 at the others) | tt | model | S6 |
+| pdc_mismatch | ≤ 7.5 mW | 7.17 mW | tt, worst of 10 samples | extracted | S6 |
+| bank_overlap (core.toml) | ≥ 0 fF | 157.7 fF | slow_cold | extracted | S6 |
 
-Operating point from tx in run S3, for the design review:
+The tuning rows at fast_cold, which earlier runs could not measure because
+the tank's envelope still moved after the largest bank steps, are measured
+and met in run S6 (2.092 to 2.655 GHz with 44.8 MHz of overlap at the top
+power code). Why they now settle was not studied, and the bank-step
+recovery has no row of its own.
+
+Operating point from tx in run S6, for the design review:
 
 | figure | tt | slow_cold | fast_hot | fast_cold |
 |---|---|---|---|---|
-| bank code chosen | 9 | 5 | 11 | 5 |
-| search codes skipped | 0 | 0 | 0 | 1 |
-| tank amplitude, differential peak | 0.89 V | 1.09 V | 0.77 V | 1.15 V |
-| pair least VDS | 0.039 V | −0.015 V | 0.099 V | −0.005 V |
-| V(ct) | 0.697 V | 0.656 V | 0.738 V | 0.736 V |
-| PA peak VDS | 1.88 V | 1.90 V | 1.84 V | 1.98 V |
-| least V(tail) | 0.184 V | 0.151 V | 0.194 V | 0.188 V |
-| I2f/IDC | 0.89 | 0.94 | 0.76 | 1.07 |
+| bank code chosen | 8 | 4 | 11 | 5 |
+| search codes skipped | 0 | 0 | 0 | 0 |
+| tank amplitude, differential peak | 0.91 V | 1.12 V | 0.77 V | 1.15 V |
+| pair least VDS | 0.035 V | −0.017 V | 0.098 V | −0.005 V |
+| V(ct) | 0.699 V | 0.658 V | 0.740 V | 0.738 V |
+| PA peak VDS | 1.87 V | 1.87 V | 1.84 V | 1.98 V |
+| least V(tail) | 0.187 V | 0.160 V | 0.196 V | 0.191 V |
+| I2f/IDC | 0.91 | 0.98 | 0.77 | 1.07 |
 
 ## Pins
 
@@ -265,6 +275,19 @@ by 11.5 MHz/mA at 2.5 MHz, gives −101.5 dBc/Hz. The headroom loop (−112.7)
 and the bias loop (−114.2) come next (design notes, "Phase-noise estimate at
 half the offset" and "Pushing by the stack current").
 
+Run M3 is the same command on the design with the filtered reference and
+its start-up window: −111.95 dBc/Hz, with the reference at −141.5 (the
+filter resistor's own noise), and the two loops' OTAs now the largest
+shares, ota_headroom −114.2 and ota_bias −117.4 dBc/Hz; the output power
+agrees within 0.27 dB and the bench took 833 s of CPU on a shared machine.
+The attempts that did not land each have their run, all with `signoff sim`
+at the corners named in the design notes: L1 and L2 are settle at the four
+corners and the model at tt with mirror units of L 1.5 um (the window's
+loop unsettled, then retuned, and the model's ISF stopped on a drifting
+tank), H1 is settle and tx with 10 pF at ota_headroom's output, and M4 is
+the model with ota_bias's longer loads (−112.3 dBc/Hz). The datasheet
+gives every share of M3.
+
 ## Stack current moved by ±20 %
 
 Run I1 is `signoff sim signoff/stiltstack.toml settle --at iref_scale=0.8,1.2`
@@ -334,3 +357,18 @@ the figures of run M2 again (−100.92 dBc/Hz). It printed 2140 s of wall time
 and 6870 s (114 min) of CPU on 8 cores, of which the faults check took 811 s
 of wall, most of it the model's fault with its rebuild and the model's
 longer estimate.
+
+Run S6, at the design with the filtered reference, printed 1850 s of wall
+time and 9413 s (156 min) of CPU on 8 cores: the cell's rows took 1349 s of
+wall and the faults check 422 s. The model's phase-noise estimate is now the
+bench `model` alone (833 s of CPU in run M3), and its class-C runs are the
+bench `class_c` (about 300 s), so the Ctail fault reruns only the latter.
+The two faults of the start-up window rerun settle at the four corners and
+both end codes each, about 12 CPU-minutes apiece. S6 exited 2 on two counts,
+both mended before the landing: the three tuning rows at fast_cold, listed
+as pending, were met, and the fault `window_opens_at_enable`, planted as a
+timer resistor a hundred times too short, killed the tank, so settle's post
+stopped without figures and signoff counted the row as not measured rather
+than failed. The fault is now the timer resistor drawn ten times too short,
+which opens the window about 55 ns after enable with the tank alive (nf 17
+to 19 mV off nb at tt in a `signoff sim` run of the patched copy).
