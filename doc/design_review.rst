@@ -622,8 +622,9 @@ as follows.
      - A second row reads the window's opening from the switch's gate.
      - the faults ``window_stays_closed`` (caught by ``window_open``: 3040
        ns, the whole run, in run S6) and ``window_opens_at_enable``, the
-       timer resistor ten times too short (caught by ``filter_settled``: the
-       window opens 55 ns after enable and nf is 17 to 19 mV off nb at tt).
-       A first version of that fault, a hundred times too short, killed the
-       tank, so settle's post gave no figures and run S6 counted the row as
-       not measured, not failed.
+       timer capacitor at a quarter of its area (caught by
+       ``filter_settled``: the window opens 78 to 123 ns after enable and nf
+       is 16 to 49 mV off nb at the four corners). Two earlier versions of
+       that fault, the timer resistor a hundred and ten times too short,
+       stopped the tank at some corners, so settle's post gave no figures
+       and runs S6 and S7 counted the row as not measured, not failed.

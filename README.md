@@ -369,6 +369,8 @@ both mended before the landing: the three tuning rows at fast_cold, listed
 as pending, were met, and the fault `window_opens_at_enable`, planted as a
 timer resistor a hundred times too short, killed the tank, so settle's post
 stopped without figures and signoff counted the row as not measured rather
-than failed. The fault is now the timer resistor drawn ten times too short,
-which opens the window about 55 ns after enable with the tank alive (nf 17
-to 19 mV off nb at tt in a `signoff sim` run of the patched copy).
+than failed. A timer resistor ten times too short (run S7) still stopped the
+tank at slow_cold, lowest code, with the same result. The fault is now the
+timer capacitor drawn at a quarter of its area, which opens the window 78 to
+123 ns after enable with the tank running at every corner (nf 16 to 49 mV
+off nb in `signoff sim` runs of the patched copy at the four corners).
