@@ -9,7 +9,7 @@ sys.path.insert(0, HERE)
 
 from class_c import BANK_CODE, WINDOW, centre_tap, code_run
 from codes import divider_codes
-from decks import ROOT, cell_deck, run
+from decks import ROOT, cell_deck, cpu_seconds, run
 from efficiency import dc_power
 from equations import dbm, pa_power, power_error_db, stack_efficiency
 from phase_noise import estimate
@@ -126,7 +126,4 @@ def main():
 if __name__ == "__main__":
     started = os.times()
     main()
-    used = os.times()
-    cpu = (used.children_user + used.children_system + used.user + used.system
-           - started.children_user - started.children_system - started.user - started.system)
-    print(f"model_cpu_s = {cpu:.1f}")
+    print(f"model_cpu_s = {cpu_seconds(started):.1f}")

@@ -6,7 +6,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
 sys.path.insert(0, HERE)
 
 from codes import divider_codes
-from decks import ROOT, cell_deck, run
+from decks import ROOT, cell_deck, cpu_seconds, run
 from equations import class_c_ratio, harmonics, worst
 from frequency import carrier_frequency
 from waveforms import read_point, read_table
@@ -80,7 +80,4 @@ def main():
 if __name__ == "__main__":
     started = os.times()
     main()
-    used = os.times()
-    cpu = (used.children_user + used.children_system + used.user + used.system
-           - started.children_user - started.children_system - started.user - started.system)
-    print(f"class_c_cpu_s = {cpu:.1f}")
+    print(f"class_c_cpu_s = {cpu_seconds(started):.1f}")

@@ -68,3 +68,10 @@ def run(deck, name, run_dir):
         if marker in text:
             raise RuntimeError(f"ngspice reported '{marker}' on {name}.sp, see {log}")
     return log
+
+
+def cpu_seconds(started):
+    # CPU time of this process and its finished children since started, an os.times() reading
+    used = os.times()
+    return (used.children_user + used.children_system + used.user + used.system
+            - started.children_user - started.children_system - started.user - started.system)

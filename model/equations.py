@@ -2,18 +2,13 @@ import math
 
 import numpy as np
 
+from waveforms import checked_record
+
 
 def harmonics(t, x, f, start, stop, orders=(1, 2, 3)):
     # DC and peak complex amplitudes of x at n f over whole periods of f, by direct projection
     # on a uniform grid; the window is cut to a whole number of periods from its start.
-    t = np.asarray(t, dtype=float)
-    x = np.asarray(x, dtype=float)
-    if len(t) < 2 or len(x) != len(t):
-        raise ValueError(f"{len(t)} time points and {len(x)} values, at least 2 of each and equal counts are needed")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(x))):
-        raise ValueError("the waveform holds a value that is not finite")
-    if np.any(np.diff(t) <= 0):
-        raise ValueError("time does not rise")
+    t, x = checked_record(t, x)
     if f <= 0:
         raise ValueError(f"frequency {f:g} Hz is not positive")
     periods = math.floor((stop - start) * f + 1e-9)

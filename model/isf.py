@@ -2,17 +2,12 @@ import math
 
 import numpy as np
 
+from waveforms import checked_record
+
 
 def rising_crossings(t, v):
     # rising zero crossings, linearly interpolated between samples
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if len(t) < 2 or len(v) != len(t):
-        raise ValueError(f"{len(t)} time points and {len(v)} values, at least 2 of each and equal counts are needed")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise ValueError("the waveform holds a value that is not finite")
-    if np.any(np.diff(t) <= 0):
-        raise ValueError("time does not rise")
+    t, v = checked_record(t, v)
     index = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
     return t[index] - v[index] * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
 

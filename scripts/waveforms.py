@@ -8,6 +8,19 @@ class WaveformError(ValueError):
     pass
 
 
+def checked_record(t, v):
+    # a sampled waveform as float arrays, refused when short, uneven, not finite or not rising in time
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if len(t) < 2 or len(v) != len(t):
+        raise ValueError(f"{len(t)} time points and {len(v)} values, at least 2 of each and equal counts are needed")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("the waveform holds a value that is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time does not rise")
+    return t, v
+
+
 def find_fault(path, header, rows):
     for number, line in rows:
         fields = line.split()
