@@ -117,10 +117,11 @@ Start-up
 2. Set the power code, the divider code of that power code (table below) and
    the bank code.
 3. Raise en. A detector in the bias cell speeds nb up until it is within
-   about 115 mV of its final value, and a start-up window, timed by an RC in
+   about 90 mV of its final value, and a start-up window, timed by an RC in
    the bias cell, shorts the reference filter and drives nb through a
-   follower at 100 uA until it opens 329 to 479 ns after enable. The
-   mirror's filtered gate nf is then within 1 mV of its final value. The two
+   follower at 30 uA until it opens 302 to 455 ns after enable (run S6). The
+   mirror's filtered gate nf is then within 1 mV of its final value (0.63 mV
+   at worst, run S6, extracted core). The two
    loops bring the tail node and the centre tap to their references. The
    oscillator starts from its own noise; the benches give it only a 1 fC
    kick into one tank node.

@@ -787,3 +787,17 @@ At slow_cold, code 3, with a carrier of 2.32132 GHz the last smoothing
 window of the ct step ended one rounding step past the record's last point,
 and the post script stopped. A window may now overrun the record by a
 billionth of its width.
+
+Early-window fault without figures
+----------------------------------
+
+The planted fault for a window that opens at enable was first the timer
+resistor a hundred times too short, then ten times. Either opened the
+window before nb had risen, so nf stayed far below it and the tank did not
+run by the end of settle at some corners (slow_cold, lowest code, in run
+S7). settle's post then stopped on the missing carrier, and signoff counted
+``filter_settled`` as not measured, which does not catch a fault. The fault
+is now the timer capacitor at a quarter of its area: the window opens 78 to
+123 ns after enable, nf is 16 to 49 mV off and the tank runs at every corner
+(``signoff sim`` runs of the patched copy, extracted core), and run S8
+caught it.

@@ -140,15 +140,16 @@ segment, 55 for pwr0 and 110 for pwr1, so the four codes carry (model, run M1) a
 code of every power code in the table `spice/codes.spice`, which every bench
 reads. The cell has no logic. Local inverters bias the bank switches and drive
 the enable pull-downs, and a detector in the bias cell speeds nb up at enable
-until it is within about 115 mV of its final value.
+until it is within about 90 mV of its final value.
 
 The tail mirror's gates take nf, the reference nb filtered by 600 kohm of
 res_high_po and 43 pF of MIM (a pole near 5 kHz with the mirror's gates), so
 that the diode's noise stays out of the stack current. A start-up window
-opens 329 to 479 ns after enable, timed by an RC in the bias cell. While it
-is closed a switch of about 25 ohm shorts the filter resistor, and a
-follower at 100 uA drives nb through a loop around the diode, so that nf
-is exact when the window opens. A matched level shift keeps the diode's
+opens 302 to 455 ns after enable over the corners (run S6, extracted core),
+timed by an RC in the bias cell. While it is closed a switch of about 50 ohm
+shorts the filter resistor, and a follower at 30 uA drives nb through a loop
+around the diode, so that nf is within 1 mV of its final value when the
+window opens (0.63 mV at worst, run S6). A matched level shift keeps the diode's
 drain at nb in both modes, and the follower is switched off with the
 window. vtref and vctref come from an 18-unit resistor string as vdd/9 and
 7/18 vdd, each through an RC of 1.2 Mohm and 5 pF that the window also
@@ -374,3 +375,7 @@ tank at slow_cold, lowest code, with the same result. The fault is now the
 timer capacitor drawn at a quarter of its area, which opens the window 78 to
 123 ns after enable with the tank running at every corner (nf 16 to 49 mV
 off nb in `signoff sim` runs of the patched copy at the four corners).
+Run S8 is the same `.ci/run` at the commit with that fault, 00bf7ae: it
+exited 0, with every figure of S6, the cell SIGNOFF OPEN with only
+`phase_noise` and `loop_separation` failing, both listed, all four faults
+caught, and 1691 s of wall and 8688 s (144 min) of CPU on 8 cores.
