@@ -693,7 +693,8 @@ Filtered reference: start-up window
 
 The filtered reference needs nf exact when the start-up window opens, and
 its first cuts missed that in several ways, each found with settle at tt or
-at a corner (schematic bias cell on the extracted core).
+at a corner in scratch runs of those cuts (schematic bias cell on the
+extracted core), which are not kept as named runs.
 
 - An nmos reference switch passed only 2 uA once ``shift`` sat near 1.4 V.
   The reference now enters through a pmos gated by enb.
@@ -756,7 +757,8 @@ Slowed headroom OTA
 
 ota_headroom was slowed to about 0.5 MHz in operation (5 uA tail, 10 pF at
 its output) with a separate 80 uA pair switched in while the window is
-closed. Settle and the loops met their rows at every corner, but after each
+closed, in scratch runs at the four corners (schematic OTAs on the
+extracted core). Settle and the loops met their rows at every corner, but after each
 bank step ct recovered with a time constant of 300 to 400 ns, so tx's search,
 which reads each code about 70 ns after the step, chose code 7 in place of
 8 at tt and efficiency fell to 11.93 %; the model's ISF failed because the
@@ -772,7 +774,8 @@ was not kept.
 Bias OTA variants
 -----------------
 
-A W 200 um, L 0.5 um input pair with W 10 um, L 4 um loads rang at 25 MHz
+In scratch runs (schematic OTAs on the extracted core), a W 200 um, L 0.5 um
+input pair with W 10 um, L 4 um loads rang at 25 MHz
 at fast_cold, code 0 (36 % after the vg step), and a W 320 um, L 1 um pair
 took the loop's margin down to 39°. Loads of W 3 um, L 2 um with 1 pF at
 the output and a 60 uA tail met the loop rows and took the bias loop's
