@@ -43,7 +43,7 @@ rsn sn tn 50
 
 .control
 set num_threads=1
-option numdgt=8
+set numdgt=15
 let fosc = 1.22e9
 let vtune_low = 0.3
 let vtune_high = supply - 0.3

@@ -10,6 +10,10 @@ stiltstack settle: output amplitude from enable at power code {pcode}, then a st
 .param vtune_mid={vdd/2} vmod_mid=1.05 bank_mid=8
 .param iref_scale=1
 
+* steps=0 ends the run at 2050 ns, before the loop steps, for the rows that read settling alone
+.param steps=1
+.csparam with_steps={steps}
+
 * loop steps: 3 uA moves V(tail) by about 6 mV and 1 uA moves V(ct) by about 10 mV at tt
 .param step_vg=3u step_vgpa=1u
 
@@ -60,7 +64,7 @@ xcell vdd 0 en iref pwr0 pwr1 bank0 bank1 bank2 bank3 div0 div1 div2 vtune vmod 
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=8
+set numdgt=15
 
 * capacitance at the tail node with the cell disabled, where Ctail's segments are set by pcode alone
 ac lin 1 2.44g 2.44g
@@ -71,7 +75,8 @@ destroy all
 save l.xcell.xc.xltank.l1#branch l.xcell.xc.xltank.l2#branch
 save v(rfout) v(xcell.xc.tp) v(xcell.xc.tn) v(xcell.xc.tail) v(xcell.xc.ct)
 save v(xcell.xc.nf) v(xcell.xc.nb) v(xcell.xc.win) v(vdd)
-tran 25p 3050n 0 25p
+let stop_time = 2050e-9 + with_steps*1000e-9
+tran 25p $&stop_time 0 25p
 let rfout = v(rfout)
 let tank = v(xcell.xc.tp) - v(xcell.xc.tn)
 let tail = v(xcell.xc.tail)

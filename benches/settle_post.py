@@ -40,8 +40,16 @@ print(f"filter_error_mv = {filter_error_v(t, wave['nf'], wave['nb'], EARLY) * 1e
 opened = opening_time(t, wave["win"], wave["vsup"][-1] / 2, ENABLE)
 print(f"window_open_ns = {((t[-1] if opened is None else opened) - ENABLE) * 1e9:.1f}")
 
-# settling: frequency from the last 200 ns, final amplitude from the last whole window
-f_out = carrier_frequency(t, rfout, END - 200e-9, END)
+# settling: frequency from the last 200 ns, final amplitude from the last whole window. A tank
+# dead by then has lost all of the amplitude that it had at 500 ns, so its error reads 100 %,
+# and the rows on what follows are not measured, which fails them.
+try:
+    f_out = carrier_frequency(t, rfout, END - 200e-9, END)
+except ValueError as error:
+    print(f"settle_post: no carrier at the end of the settling window ({error})", file=sys.stderr)
+    print("err_pct = 100.000")
+    print("tank_amp_v = 0.0000")
+    sys.exit(0)
 a_final = amplitude_at(t, rfout, f_out, END - PERIODS / (2 * f_out), PERIODS)
 a_early = amplitude_at(t, rfout, f_out, EARLY, PERIODS)
 print(f"err_pct = {settling_error_pct(a_early, a_final):.3f}")
@@ -52,9 +60,19 @@ tank_periods = int((settled[1] - settled[0]) * f_out / 2)
 print(f"fout_ghz = {f_out / 1e9:.5f}")
 print(f"tank_amp_v = {abs(tone(t, wave['tank'], f_out / 2, settled[0], tank_periods)):.4f}")
 print(f"ctail_pf = {c_tail * 1e12:.4f}")
-print(f"class_c_ratio = {class_c_ratio(t, wave['ipa'], wave['ct'], c_tail, f_out, *settled):.4f}")
+# a tank that has collapsed by the settled window gives its settling figures only; the rows on
+# what follows are then not measured, which fails them
+try:
+    ratio = class_c_ratio(t, wave['ipa'], wave['ct'], c_tail, f_out, *settled)
+except ValueError as error:
+    print(f"settle_post: tank collapsed in the settled window ({error})", file=sys.stderr)
+    sys.exit(0)
+print(f"class_c_ratio = {ratio:.4f}")
 
-# loop steps
+# loop steps, where the run holds them
+if t[-1] < STOP - 1e-9:
+    print(f"settle_post: the run ends at {t[-1] * 1e9:.0f} ns, before the loop steps", file=sys.stderr)
+    sys.exit(0)
 width = TANK_PERIODS * 2 / f_out
 shift, overshoot, ring = step_figures(t, wave["tail"], VG_STEP, VGPA_STEP, width)
 print(f"tail_step_mv = {shift * 1e3:.3f}")

@@ -34,13 +34,13 @@ rvmod vmod_drive vmod 1k
 * start-up kick, 1 fC into one tank node
 ikick 0 xcell.xc.tp pulse(0 1u 20n 100p 100p 0.9n 1)
 
-* after 500 ns of start-up at code 0, each bank code holds 160 ns at vtune low, then 160 ns at vtune high;
-* the largest bank steps need about 100 ns to recover at cold
-vvtune vtune_drive 0 pulse(0.3 {vdd-0.3} 659.95n 100p 100p 159.9n 320n)
-vbank0 bank0_drive 0 pulse(0 {vdd} 819.95n 100p 100p 319.9n 640n)
-vbank1 bank1_drive 0 pulse(0 {vdd} 1139.95n 100p 100p 639.9n 1280n)
-vbank2 bank2_drive 0 pulse(0 {vdd} 1779.95n 100p 100p 1279.9n 2560n)
-vbank3 bank3_drive 0 pulse(0 {vdd} 3059.95n 100p 100p 2559.9n 5120n)
+* 1 us of start-up at code 0 and vtune low, then each bank code holds 250 ns at vtune low and
+* 250 ns at vtune high; the hold after each step is read for the tank's recovery
+vvtune vtune_drive 0 pulse(0.3 {vdd-0.3} 1259.95n 100p 100p 249.9n 500n)
+vbank0 bank0_drive 0 pulse(0 {vdd} 1509.95n 100p 100p 499.9n 1000n)
+vbank1 bank1_drive 0 pulse(0 {vdd} 2009.95n 100p 100p 999.9n 2000n)
+vbank2 bank2_drive 0 pulse(0 {vdd} 3009.95n 100p 100p 1999.9n 4000n)
+vbank3 bank3_drive 0 pulse(0 {vdd} 5009.95n 100p 100p 3999.9n 8000n)
 rbank0 bank0_drive bank0 1k
 rbank1 bank1_drive bank1 1k
 rbank2 bank2_drive bank2 1k
@@ -49,8 +49,9 @@ rvtune vtune_drive vtune 1k
 
 .control
 set num_threads=1
+set numdgt=15
 save v(xcell.xc.tp) v(xcell.xc.tn) v(bank0_drive) v(bank1_drive) v(bank2_drive) v(bank3_drive) v(vtune_drive)
-tran 10p 5.62u 0 10p
+tran 20p 9.01u 0 20p
 
 let tank = v(xcell.xc.tp) - v(xcell.xc.tn)
 let bank0 = v(bank0_drive)

@@ -56,7 +56,7 @@ xcell vdd 0 en iref pwr0 pwr1 bank0 bank1 bank2 bank3 div0 div1 div2 vtune vmod 
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=8
+set numdgt=15
 
 * coarse tuning: the code whose carrier is nearest 2.44 GHz
 save v(xcell.xc.tp) v(xcell.xc.tn)

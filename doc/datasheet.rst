@@ -87,7 +87,9 @@ Pins
      - power code, CMOS levels
    * - bank0 to bank3
      - in
-     - coarse tuning code, binary, bank0 the smallest step
+     - coarse tuning code, binary, bank0 the smallest step; a step that
+       switches several bits at once stops the tank for tens of
+       nanoseconds (see Limitations)
    * - div0 to div2
      - in
      - PA divider code; each bit adds 0.1, 0.2 or 0.4 pF of shunt
@@ -129,7 +131,8 @@ Start-up
    enable at both end power codes and every corner (worst 1.7 % at
    slow_cold, lowest power code, run F1).
 5. The PLL's coarse tuning then chooses the bank code. A step of the bank
-   code disturbs the tank for some tens of nanoseconds (see Limitations).
+   code disturbs the tank, and a step that switches several bits at once
+   stops it for tens of nanoseconds (see Limitations).
 
 Power code
 ~~~~~~~~~~
@@ -836,25 +839,31 @@ The make target exited 0.
 Limitations
 -----------
 
-- A step of the bank code disturbs the tank for some tens of nanoseconds;
-  the recovery has no row yet. Earlier designs could not measure the top
-  power code's tuning at fast_cold for that reason, and run S6 measures
-  and meets it. A PLL's coarse tuning should allow at least 100 ns after a
-  bank step before it counts cycles.
+- A step of the bank code that switches several bits at once (into codes
+  2, 4, 8 and 12) stops the tank at every corner, for 60 to 80 ns at
+  fast_cold, and it restarts 32 to 55 % above its settled swing (run T3,
+  extracted core). At fast_cold a step that switches one bit, and every
+  vtune step, keeps at least 88 % of the swing (run B1). The recovery rows
+  ``step_alive`` and ``step_overshoot`` are listed as not met. Within
+  150 ns of every step the swing is within 2.7 % of its settled value, so a
+  PLL's coarse tuning should allow 150 ns after a bank step before it counts
+  cycles, and should prefer single-bit steps while the cell is enabled. A
+  thermometer-coded bank, one unit a step, is the mend found (see the
+  design notes).
 - The model estimates the phase noise at −112.0 dBc/Hz at 2.5 MHz (run M3),
   against the specification's −120 dBc/Hz (see Phase noise estimate). The
   two OTAs' own noise sets it.
 - The two loops' unity-gain frequencies with the oscillator running stand
   1.1 to 1.9 apart, not the 3 that the plan asks for. Both loops damp a step
   at every corner.
-- The start-up window is not run with the reference 20 % low or high on
-  this design; an earlier cut of it left nf 1.35 mV off at slow_cold.
+- With the reference 20 % low the mirror's filtered gate is up to 2.46 mV
+  off its final value 500 ns after enable (fast_hot, top power code, run
+  I3), against the 1 mV held at the nominal reference; the output settles
+  within 0.7 % there.
 - The OTAs and the bias cell draw about 0.13 mA, over the 0.10 mA that the
   phase-noise budget allows them.
 - The stack current is flat over temperature, so the tank grows when cold
   and the pair enters triode at its peak (least VDS −15 mV at slow_cold).
-- With the reference current 20 % low at fast_cold the tank at the top
-  power code dies; every other corner and code runs at ±20 %.
 - At slow_hot the tank amplitude at the lowest power code is 0.391 V, under
   the project's 0.4 V floor, although the cell settles and stays in class C.
 - Efficiency at tt is 12.6 %, short of the 15 % stretch target, and 6 of 100

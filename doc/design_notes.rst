@@ -804,3 +804,135 @@ is now the timer capacitor at a quarter of its area: the window opens 78 to
 123 ns after enable, nf is 16 to 49 mV off and the tank runs at every corner
 (``signoff sim`` runs of the patched copy, extracted core), and run S8
 caught it.
+
+Ring and dead tank when cold: the mirror's gate
+-----------------------------------------------
+
+Before the filtered reference, fast_cold showed two failures: at bank code 0
+with vtune low the tank rang with a 40 ns period and grew into collapses in
+tune, and with the bench's reference 20 % low the tank at power code 3 was
+dead at the end of settle (runs I1 and I2). Probe runs of settle with the
+bank held name the loop:
+
+- Run P1, the cell as it stood before the filtered reference, code 0 and
+  vtune at 0.3 V: at power code 3 the tank collapses and restarts every 100
+  to 150 ns, V(tail) swings from 3 mV to 0.6 V, and nb swings from 0.69 to
+  0.80 V with it. At power code 0 it settles.
+- Run P2, the same with nb held at its settled 0.731 V by a probe source:
+  the tank settles (0.09 % ripple).
+- Run P4, the same cell with the reference 20 % low at bank code 8: it
+  settles to 0.9 V and from 600 ns breaks into the same relaxation, with nb
+  moving from 0.68 to 0.79 V.
+- Run P3, the landed cell at code 0 and vtune low: the envelope is within
+  0.5 % from 400 ns at both end power codes.
+
+All four are ``signoff sim`` runs of settle on the extracted core at
+fast_cold, in scratch copies with probe nodes saved (P1, P2 and P4 at the
+last commit before the filtered reference, P2 with the probe source added
+to that copy's bias netlist).
+
+The tail mirror's gates hung on nb, which only the diode's 1/gm holds (about
+4 kohm at 10 uA, more at 8 uA). The tail's swing reached nb through the
+mirror's drain-gate capacitance, so the stack current followed V(tail): an
+envelope loop near 25 MHz, between the two regulating loops. The PA gates'
+bias feed is a second pole in the same loop, which is why halving it also
+removed the ring. The filtered gate nf (600 kohm and 43 pF) is stiff at these
+frequencies, and with it both failures are gone: run I3 settles within
+0.7 % at the reference ±20 % at every corner and both end codes. The fault
+``mirror_on_unfiltered_gate`` wires the mirror back to nb; in a probe run at
+fast_cold with the reference 20 % low it squegs again (nb 0.68 to 0.78 V)
+and settle reads 30 % at code 0 and 34 % at code 3.
+
+Bank steps that switch several units
+------------------------------------
+
+With the longer tune bench (1 us of start-up, 250 ns holds), every corner
+meets the tuning rows, but the tank stops after the steps into codes 2, 4, 8
+and 12 and restarts with 32 to 55 % overshoot at every corner and both end
+power codes (run T3; 60 to 80 ns dead at fast_cold in run B2). At fast_cold
+every step that switches one unit (into the odd codes) keeps at least 89 %
+of the swing with at most 7 % overshoot, and so does every vtune step (run
+B1). The swing is within 2.7 % of its settled value 150 ns after every step
+at every corner (run T3), so ``step_recovery`` is met. Probes of the
+step from 7 to 8 on the extracted core (run B2) show the sequence: the plates
+of bits 0 to 2 rise within 5 to 17 ns and lift the tank's common mode, so ct
+reaches 1.1 V and the headroom loop pulls vgpa down; bit 3's plates fall
+through their 21 kohm resistors in about 50 ns, and while its switch passes
+through an on-resistance near 1/(w C) the swing collapses within 3 ns. The
+class-C PA's gates then sit below threshold without RF drive, the stack
+current falls to 0.3 mA (V(tail) 3 mV) and the tank stays dead until both
+loops have re-biased it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt on the step from 7 to 8 at fast_cold, top power code
+     - least swing
+     - overshoot
+   * - as drawn (run B2)
+     - 0 %
+     - 36 %
+   * - PA gate feeds halved to 3 um
+     - 0 %
+     - 34 %
+   * - plate resistors of 7 um, or scaled from 84 um (bit 0) to 10.5 um
+       (bit 3) for one time constant
+     - 0 %
+     - 35 to 36 %
+   * - nfet pull-downs on every plate, W 0.5 to 4 um or 1 to 8 um, with and
+       without the shorter feeds or plates (run B3, schematic)
+     - 1 to 3 %
+     - 4 to 6 %
+   * - switch gates held off by an RC and a NAND until the plates have
+       fallen (run B3, schematic)
+     - 0 %
+     - 44 %
+
+The pull-downs drop the plates within a nanosecond and kick ct to 0 V, and a
+switch that closes on swinging plates dumps the tank, so no drive of a
+binary bit keeps it alive. A thermometer-coded bank, fifteen identical units
+on fifteen pins so that every step of the code moves one unit, keeps at
+least 92 % of the swing with at most 7 % overshoot on every bank step at
+fast_cold, top power code, in a schematic run (run B4; with 63 um plate
+resistors a unit passes its lossy range three times slower and the tank died
+again). The vtune steps at codes 0 to 3 died in that run with either bank,
+because without the extraction's capacitance the carrier sits near 2.9 GHz
+there; the extracted binary core keeps at least 88 % on every vtune step. Its
+first drawing, one unit a row in the core's channel layout (649 x 925 um),
+put 2366 capacitors into the extraction against 509, lowered the carrier by
+about 3 % (tx chose code 5 at tt), cost efficiency (12.18 % at tt and 8.24 %
+at fast_hot, under the 0.5-point margins) and made each run about three
+times slower (run B5). It did not land. It needs the units drawn compactly,
+with their plates and bias local to each unit, which belongs with the
+floorplan of the core; the pin change from four binary pins to fifteen was
+reviewed (T1 to T9 in the design review). The recovery rows stay listed.
+
+Runs B1 to B5 are ``signoff sim`` runs in scratch copies of the project:
+B1 is tune at fast_cold, B2 a one-step probe deck (1 us at code 7 and vtune
+high, then code 8 and vtune low) on the extracted core with the netlists
+edited for each attempt, B3 the same deck on the schematic core, B4 tune on
+the schematic core with the thermometer-coded bank, and B5 tx at tt and
+fast_hot, settle at slow_cold and tune at fast_cold on its drawn cut.
+
+wrdata kept six digits
+----------------------
+
+The longer tune run stopped in its post with "time does not increase" at
+1.25995 us. ``option numdgt=8`` does not reach wrdata, which kept six
+significant digits, so every time above 1 us was rounded to 10 ps. With
+``set numdgt=8`` the same run still failed at the same edge, because at the
+breakpoint of a 100 ps edge ngspice takes steps far below a femtosecond. Every deck
+and the model's decks now ``set numdgt=15``, which resolves those steps. The
+shorter records of tx and settle had been rounded the same way without a
+visible failure.
+
+Tune's time step
+----------------
+
+tune at 10 ps and at 20 ps of largest step, fast_cold, lowest power code
+(run B1): fmin 2.10386 and 2.10176 GHz, fmax 2.74670 and 2.74158 GHz, least
+overlap 47.03 and 46.89 MHz, worst step overshoot 50.0 and 49.6 %, latest
+step error 0.7 and 0.8 %. The longer step reads the carrier 0.1 to 0.2 % low,
+against at least 44 MHz of overlap and 100 MHz to the range rows, so tune
+runs at 20 ps and its 9 us record costs about what the 5.6 us record at
+10 ps did.

@@ -628,3 +628,129 @@ as follows.
        that fault, the timer resistor a hundred and ten times too short,
        stopped the tank at some corners, so settle's post gave no figures
        and runs S6 and S7 counted the row as not measured, not failed.
+
+Review of the bank-step recovery and the CPU budget
+---------------------------------------------------
+
+The findings of the revised plan's review on the cell's edges stand as
+follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - R23
+     - blocker
+     - At fast_cold the tank rings with a 40 ns period at code 0 and, after
+       large bank steps, dies and restarts.
+     - The ring was a loop through the mirror's gate, which the filtered
+       reference removed (design notes, runs P1 to P4); its fault is
+       ``mirror_on_unfiltered_gate``. tune now starts for 1 us and holds
+       250 ns, and reads every step's recovery. The tank still dies after
+       the steps that switch several units (into codes 2, 4, 8 and 12), and
+       restarts with up to 50 % overshoot; three attempts on the binary
+       bank's drive are in the design notes. A thermometer-coded bank keeps
+       it alive in a schematic run but did not land.
+     - tune met at every corner (runs T3 and S10); ``step_alive``, ``step_overshoot``
+       and ``step_recovery`` at both end power codes, the first two listed;
+       ``settle_reference_low`` and ``settle_reference_high`` at both end
+       codes and every corner (run F2).
+   * - R32
+     - major
+     - A slower bias loop stretches the restart after a bank step.
+     - The bias loop is unchanged; its unity-gain frequency in operation is
+       printed by settle. The restart is set by the PA's and the pair's
+       re-biasing once the tank has stopped, so the loop's speed does not
+       keep the tank alive.
+     - ``ugf_bias_mhz`` (run F2); ``step_recovery``.
+   * - R34
+     - major
+     - The revision's added runs could take CI past 180 CPU-minutes, and a
+       2-core machine past its two hours.
+     - A table of the CPU time of every run that CI makes is in the README
+       (run T3). tune runs at 20 ps of largest step, with its figures
+       compared at 10 ps (design notes), and the new fault reruns settle at
+       one reference only. No corner, row or sample count was dropped.
+     - ``.ci/run``'s printed wall and CPU time (run S10).
+
+Review of the thermometer-coded bank
+------------------------------------
+
+A thermometer-coded bank (fifteen units on fifteen pins) was described in
+the plan's terms, with the binary bank's failure at fast_cold, and reviewed
+by hand against the specification. It did not land (design notes, "Bank
+steps that switch several units"), so most findings bear on the next
+drawing of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - major
+     - The description gave the plate resistors in squares, and at about
+       300 ohm per square 21 squares are 6.3 kohm, not 21 kohm.
+     - The description's "squares" were micrometres of length: 21 um at
+       W 0.35 um is 60 squares, about 21 kohm. A 63 um resistor also
+       carries a few fF along its body, which raises its loading at
+       1.22 GHz.
+     - the netlists (``res_high_po`` W 0.35 L 21).
+   * - T2
+     - major
+     - A longer plate time constant keeps a unit's switch longer in its
+       lossy range than the measured one-unit steps did.
+     - Confirmed: with 63 um plate resistors the tank died after the steps
+       into codes 1 to 3. The unit keeps 21 um.
+     - run B4 (schematic tune at fast_cold, both lengths).
+   * - T3
+     - major
+     - A PLL that moves several pins at once, or two steps closer than a
+       few plate time constants, switches several units again.
+     - The pin table must state that exactly one pin changes per step while
+       the cell is enabled, and that larger changes are made with the cell
+       disabled. Not written yet, because the bank did not land.
+     - —
+   * - T4
+     - minor
+     - At low codes fifteen off units load the tank more than four off
+       bits.
+     - Seen in the drawn cut: tx chose code 5 at tt and lost 0.36 points.
+     - run B5.
+   * - T5
+     - minor
+     - A binary code written onto the thermometer pins is not monotonic.
+     - tune's post refused a pattern that is not a thermometer code in
+       that cut; the pin table must say it.
+     - —
+   * - T6
+     - minor
+     - tune steps upward only.
+     - Not run downward; tx's search also steps upward. Listed here.
+     - —
+   * - T7
+     - minor
+     - The CPU time of the benches is not given for the change.
+     - Each run of the drawn cut took about three times as long.
+     - run B5.
+   * - T8
+     - minor
+     - V(ct) sits near 0.7 V while the specification places the centre tap
+       near 0.6 V.
+     - Outside the change and known: vctref is 7/18 vdd (R11 above).
+     - tx ``ct_v``.
+   * - T9
+     - minor
+     - 10 uA copied 396:1 would be 3.96 mA, more than the 3.55 mA drawn.
+     - Outside the change: the mirror units sit at about 0.2 V of drain
+       voltage against the diode's 0.73 V and carry about 9 uA each.
+     - tx ``pdc_mw`` (run F2).

@@ -3,6 +3,7 @@ import shutil
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 from conftest import ROOT
@@ -30,3 +31,68 @@ def test_post_fails_on_garbled_waveforms(tmp_path, cases, bench):
     result = post(bench, tmp_path)
     assert result.returncode != 0
     assert " = " not in result.stdout
+
+
+def test_settle_post_reads_a_dead_tank_as_a_whole_error(tmp_path):
+    # the carrier runs until 1 us and is gone from then on, so there is nothing to read at the
+    # end of the settling window; the reference and window nodes sit at their settled values
+    t = np.arange(0, 3050e-9, 25e-12)
+    alive = t < 1000e-9
+    rfout = np.where(alive, 0.2 * np.sin(2 * np.pi * 2.44e9 * t), 0.0)
+    tank = np.where(alive, 0.9 * np.sin(2 * np.pi * 1.22e9 * t), 0.0)
+    flat = np.full_like(t, 0.7)
+    window = np.where(t < 400e-9, 0.0, 1.8)
+    columns = [t, rfout, tank, flat, flat, np.zeros_like(t), flat, flat, window, np.full_like(t, 1.8)]
+    np.savetxt(tmp_path / "settle.txt", np.column_stack(columns),
+               header="time rfout tank tail ct ipa nf nb win vsup", comments="")
+    (tmp_path / "tail_ac.txt").write_text("frequency ctail\n2.44e9 7e-12\n")
+
+    result = post("settle", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "err_pct = 100.000" in result.stdout
+    assert "tank_amp_v = 0.0000" in result.stdout
+    assert "no carrier" in result.stderr
+
+
+def test_settle_post_stops_at_a_collapsed_centre_tap(tmp_path):
+    # the carrier runs to the end, but the centre tap carries no tone, as when the tank
+    # collapses inside the settled window: the settling figures stand and nothing later is read
+    t = np.arange(0, 3050e-9, 25e-12)
+    rfout = 0.2 * np.sin(2 * np.pi * 2.44e9 * t)
+    tank = 0.9 * np.sin(2 * np.pi * 1.22e9 * t)
+    flat = np.full_like(t, 0.7)
+    window = np.where(t < 400e-9, 0.0, 1.8)
+    columns = [t, rfout, tank, flat, flat, np.zeros_like(t), flat, flat, window, np.full_like(t, 1.8)]
+    np.savetxt(tmp_path / "settle.txt", np.column_stack(columns),
+               header="time rfout tank tail ct ipa nf nb win vsup", comments="")
+    (tmp_path / "tail_ac.txt").write_text("frequency ctail\n2.44e9 7e-12\n")
+
+    result = post("settle", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "err_pct = 0.000" in result.stdout
+    assert "tank_amp_v = 0.9000" in result.stdout
+    assert "class_c_ratio" not in result.stdout
+    assert "collapsed" in result.stderr
+
+
+def test_settle_post_reads_a_run_without_loop_steps(tmp_path):
+    # a run that ends at 2050 ns, as with steps=0: settling and class C are read, no step figures
+    t = np.arange(0, 2050e-9, 25e-12)
+    rfout = 0.2 * np.sin(2 * np.pi * 2.44e9 * t)
+    tank = 0.9 * np.sin(2 * np.pi * 1.22e9 * t)
+    ct = 0.7 + 0.01 * np.sin(2 * np.pi * 2.44e9 * t)
+    ipa = 1e-3 * np.sin(2 * np.pi * 2.44e9 * t)
+    flat = np.full_like(t, 0.7)
+    window = np.where(t < 400e-9, 0.0, 1.8)
+    columns = [t, rfout, tank, flat, ct, ipa, flat, flat, window, np.full_like(t, 1.8)]
+    np.savetxt(tmp_path / "settle.txt", np.column_stack(columns),
+               header="time rfout tank tail ct ipa nf nb win vsup", comments="")
+    (tmp_path / "tail_ac.txt").write_text("frequency ctail\n2.44e9 7e-12\n")
+
+    result = post("settle", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "err_pct = 0.000" in result.stdout
+    # 1 mA over 10 mV at 2f against 2 pi 2.44 GHz 7 pF
+    assert "class_c_ratio = 0.9318" in result.stdout
+    assert "vg_overshoot_pct" not in result.stdout
+    assert "before the loop steps" in result.stderr

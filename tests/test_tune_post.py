@@ -41,12 +41,13 @@ def test_dead_quarter_and_missing_samples():
         envelope_spread(sparse, np.zeros(3), 0, 40e-9)
 
 
-HOLD = 100e-9
+HOLD = 250e-9
 STEP = 20e-12
 
 
-def tune_run(directory, frequency, skip=None, vdd=1.8):
-    # every bank code at both vtune ends, held 100 ns each, the tank at the output frequency / 2
+def tune_run(directory, frequency, skip=None, vdd=1.8, envelope=None):
+    # every bank code at both vtune ends, held 250 ns each, the tank at the output frequency / 2
+    # with a swing of 0.4 V times envelope(hold, time into the hold)
     blocks = []
     for code in range(16):
         for tune_high in (False, True):
@@ -54,7 +55,8 @@ def tune_run(directory, frequency, skip=None, vdd=1.8):
                 continue
             start = len(blocks) * HOLD
             t = start + np.arange(0, HOLD, STEP)
-            tank = 0.4 * np.sin(np.pi * frequency(code, tune_high) * t)
+            scale = 1.0 if envelope is None else envelope(len(blocks), t - start)
+            tank = 0.4 * scale * np.sin(np.pi * frequency(code, tune_high) * t)
             bits = [np.full_like(t, vdd * ((code >> k) & 1)) for k in range(4)]
             vtune = np.full_like(t, 1.4 if tune_high else 0.4)
             blocks.append(np.column_stack([t, tank, *bits, vtune]))
@@ -71,7 +73,10 @@ def falling(code, tune_high):
 
 def test_measure_reads_every_hold(tmp_path):
     tune_run(tmp_path, falling)
-    output, ranges = tune_post.measure(tmp_path)
+    output, ranges, steps = tune_post.measure(tmp_path)
+    assert len(steps) == 31
+    assert max(step[2] for step in steps) == pytest.approx(0, abs=0.01)
+    assert min(step[3] for step in steps) == pytest.approx(1, abs=0.01)
     assert output[0, True] == pytest.approx(2.75e9, rel=1e-4)
     assert output[15, False] == pytest.approx(2.75e9 * 0.98**15 * 0.97, rel=1e-4)
     assert min(low for low, _ in ranges) == pytest.approx(2.75e9 * 0.98**15 * 0.97, rel=1e-4)
@@ -84,3 +89,53 @@ def test_measure_rejects_missing_hold_and_file(tmp_path):
         tune_post.measure(tmp_path)
     with pytest.raises(ValueError, match="no such file"):
         tune_post.measure(tmp_path / "absent")
+
+
+def test_recovery_of_a_dip_and_of_an_overshoot():
+    # the swing falls to half at the step and climbs linearly back by 100 ns: nothing is left
+    # 150 ns on; an overshoot of 30 % decaying linearly to nothing at 200 ns leaves 7.5 % at 150 ns
+    f = 2.44e9
+    t = np.arange(0, 250e-9, 10e-12)
+    carrier = np.sin(np.pi * f * t)
+    dip = np.minimum(0.5 + 0.5 * t / 100e-9, 1.0)
+    overshoot, least, late = tune_post.recovery(t, 0.4 * dip * carrier, 0, 250e-9, 0.4, f)
+    assert overshoot == pytest.approx(0, abs=0.01)
+    assert least == pytest.approx(0.5, abs=0.01)
+    assert late == pytest.approx(0, abs=0.01)
+
+    bump = 1 + 0.3 * np.maximum(1 - t / 200e-9, 0)
+    overshoot, least, late = tune_post.recovery(t, 0.4 * bump * carrier, 0, 250e-9, 0.4, f)
+    assert overshoot == pytest.approx(0.3, abs=0.01)
+    assert least == pytest.approx(1, abs=0.01)
+    assert late == pytest.approx(0.075, abs=0.005)
+
+
+@pytest.mark.parametrize("first, second", [(5, 20), (20, 5)])
+def test_measure_keeps_the_worst_step_in_either_order(tmp_path, first, second):
+    # a 40 % overshoot in one hold and a dead spell of 60 ns in the other, each settled by
+    # 100 ns into its hold, whichever comes first
+    def envelope(hold, time):
+        if hold == first:
+            return 1 + 0.4 * np.maximum(1 - time / 100e-9, 0)
+        if hold == second:
+            return np.where(time < 60e-9, 0.0, np.minimum((time - 60e-9) / 40e-9, 1.0))
+        return np.ones_like(time)
+
+    tune_run(tmp_path, falling, envelope=envelope)
+    _, _, steps = tune_post.measure(tmp_path)
+    assert max(step[2] for step in steps) == pytest.approx(0.4, abs=0.01)
+    assert min(step[3] for step in steps) == pytest.approx(0, abs=0.01)
+    assert max(step[4] for step in steps) == pytest.approx(0, abs=0.01)
+
+
+def test_recovery_refuses_short_holds_and_sparse_records():
+    f = 2.44e9
+    t = np.arange(0, 120e-9, 10e-12)
+    v = 0.4 * np.sin(np.pi * f * t)
+    with pytest.raises(TuneError, match="ends before"):
+        tune_post.recovery(t, v, 0, 120e-9, 0.4, f)
+
+    sparse = np.arange(0, 250e-9, 400e-12)
+    with pytest.raises(TuneError, match="under 4 samples"):
+        tune_post.recovery(sparse, np.sin(np.pi * f * sparse), 0, 250e-9, 1.0, f)
+

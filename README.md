@@ -55,7 +55,13 @@ The cell's verdict is SIGNOFF OPEN: everything that fails is in
 `signoff/pending`, which CI prints. Run F1 is `signoff sim
 signoff/stiltstack.toml BENCH --corner C --samples 0` on the same design,
 for settle, tx and loops at the four corners and tune and class_c at tt,
-and gave the same figures as S6 where both ran. Runs S3 and S4 are the same
+and gave the same figures as S6 where both ran. Run F2 is `make signoff` on the design
+with the longer tune bench and the rows of the bank-step recovery and the
+reference ±20 %: every row that S6 also judged gave S6's figure, the new
+settle rows are met, and its tune runs stopped in their post on a wrdata
+precision fault (design notes, "wrdata kept six digits"). Run T3 is each
+bench at each corner once more after that mend (see CPU time), and gives the
+tuning and recovery figures below. Runs S3 and S4 are the same
 `.ci/run` on the design before the filter (S4 added the model, the gfsk
 bench and the datasheet with the circuit of S3); the figures of the longer
 records below still come from that design where they say so.
@@ -69,9 +75,9 @@ records below still come from that design where they say so.
 | eff | ≥ 8 % | 8.55 % | fast_hot (14.97 slow_cold, 16.33 fast_cold) | extracted | S6 |
 | eff_stretch | ≥ 15 % (stretch) | 12.54 %, not met | tt | extracted | S6 |
 | pdc_typical | ≤ 7.5 mW | 6.67 mW | tt | extracted | S6 |
-| tune_low | ≤ 2.39 GHz | 2.299 GHz | fast_hot (2.092 fast_cold) | extracted | S6 |
-| tune_high | ≥ 2.50 GHz | 2.603 GHz | slow_cold (2.655 fast_cold) | extracted | S6 |
-| tune_overlap | ≥ 0 MHz | 37.7 MHz | slow_cold (44.8 fast_cold) | extracted | S6 |
+| tune_low | ≤ 2.39 GHz | 2.296 GHz | fast_hot (2.090 fast_cold) | extracted | T3 |
+| tune_high | ≥ 2.50 GHz | 2.598 GHz | slow_cold (2.650 fast_cold) | extracted | T3 |
+| tune_overlap | ≥ 0 MHz | 36.0 MHz | slow_cold (43.8 fast_cold) | extracted | T3 |
 | settle | ≤ 10 % | 0.54 % | slow_cold, code 0 | extracted | S6 |
 | feedthrough | ≤ −30 dBc | −55.8 dBc | tt, worst of 10 samples | extracted | S6 |
 | pm_bias | ≥ 45° | 87.0° | slow_cold | extracted | S6 |
@@ -94,18 +100,29 @@ The project's own rows:
 | window_open | ≤ 490 ns | 455 ns (302 ns at fast_hot) | slow_cold | extracted | S6 |
 | tank_amp_low | ≥ 0.4 V | 0.47 V | fast_hot, code 0 | extracted | S6 |
 | class_c_low | ≥ 1 | 1.20 | fast_cold, code 0 (1.32 tt) | extracted | S6 |
-| tune_low_pwr0 | ≤ 2.39 GHz | 2.300 GHz | fast_hot, code 0 | extracted | S6 |
-| tune_high_pwr0 | ≥ 2.50 GHz | 2.722 GHz | slow_cold, code 0 | extracted | S6 |
-| tune_overlap_pwr0 | ≥ 0 MHz | 42.1 MHz | slow_cold, code 0 | extracted | S6 |
+| tune_low_pwr0 | ≤ 2.39 GHz | 2.297 GHz | fast_hot, code 0 | extracted | T3 |
+| tune_high_pwr0 | ≥ 2.50 GHz | 2.717 GHz | slow_cold, code 0 | extracted | T3 |
+| tune_overlap_pwr0 | ≥ 0 MHz | 42.0 MHz | slow_cold, code 0 | extracted | T3 |
+| step_alive | ≥ 20 % | 0 %, not met | tt, slow_cold and fast_cold (0.4 % fast_hot) | extracted | T3 |
+| step_alive_pwr0 | ≥ 20 % | 0 %, not met | fast_cold and slow_cold (0.2 % tt, 6.3 % fast_hot) | extracted | T3 |
+| step_overshoot | ≤ 10 % | 37.4 %, not met | fast_hot (31.9 to 35.5 % elsewhere) | extracted | T3 |
+| step_overshoot_pwr0 | ≤ 10 % | 54.5 %, not met | fast_hot (40.6 to 49.9 % elsewhere) | extracted | T3 |
+| step_recovery | ≤ 10 % | 2.67 % | fast_cold | extracted | T3 |
+| step_recovery_pwr0 | ≤ 10 % | 1.73 % | slow_cold, code 0 | extracted | T3 |
+| settle_reference_low | ≤ 10 % | 0.50 % | fast_hot, code 3 | extracted | F2 |
+| settle_reference_high | ≤ 10 % | 0.60 % | tt, code 0 | extracted | F2 |
 | model_class_c | ≥ 1 | 1.03 (power code 1; 1.30, 1.09 and 1.80 at the others) | tt | model | S6 |
 | pdc_mismatch | ≤ 7.5 mW | 7.17 mW | tt, worst of 10 samples | extracted | S6 |
 | bank_overlap (core.toml) | ≥ 0 fF | 157.7 fF | slow_cold | extracted | S6 |
 
 The tuning rows at fast_cold, which earlier runs could not measure because
-the tank's envelope still moved after the largest bank steps, are measured
-and met in run S6 (2.092 to 2.655 GHz with 44.8 MHz of overlap at the top
-power code). Why they now settle was not studied, and the bank-step
-recovery has no row of its own.
+the tank's envelope still moved after the largest bank steps, are met since
+run S6. The filtered reference settled them: before it, the tail mirror's
+gate followed the tail through the mirror's own capacitance, which made an
+envelope loop near 25 MHz at fast_cold (design notes, "Ring and dead tank
+when cold: the mirror's gate", probe runs P1 to P4). The bank-step recovery
+has rows of its own, read from tune; the tank still stops after the steps
+that switch several bank bits at once, and those rows are listed.
 
 Operating point from tx in run S6, for the design review:
 
@@ -128,7 +145,7 @@ Operating point from tx in run S6, for the design review:
 | iref | in | 10 uA reference current, sunk by the cell |
 | en | in | enable, CMOS level; low pulls nb, vg and vgpa to ground |
 | pwr0, pwr1 | in | power code, CMOS levels |
-| bank0 to bank3 | in | coarse tuning code, binary, bank0 the smallest step (about 1.3 % in frequency at tt, tune in run S3, extracted) |
+| bank0 to bank3 | in | coarse tuning code, binary, bank0 the smallest step (about 1.3 % in frequency at tt, tune in run S3, extracted); a step that switches several bits at once stops the tank for tens of nanoseconds at every corner (run T3) |
 | div0 to div2 | in | PA divider code; each bit adds 0.1, 0.2 or 0.4 pF of shunt capacitance at both PA gates; code 0 for every power code (`spice/codes.spice`) |
 | vtune | in | channel varactor control, 0.3 V to vdd − 0.3 V |
 | vmod | in | GFSK varactor control, held at 1.05 V (its steepest point at tt) ± 0.2 V |
@@ -194,8 +211,8 @@ read the waveforms that a deck writes and use the measurement scripts in
 | bench | run | figures |
 |---|---|---|
 | tx | Enable at 10 ns, then every bank code in turn at mid vtune, 100 ns each, and the code whose carrier is nearest 2.44 GHz is kept; a code whose tank shows no oscillation in its hold is skipped and counted. A second transient in the same ngspice run starts from enable again at that code and lasts 1 us. Power, frequency, efficiency and feedthrough come from 600 ns to 1 us. | pout_dbm, fout_ghz, eff_pct, pdc_mw, ft_dbc, and bank_code, search_skipped, tank_amp_v, pair_vds_min_v, ct_v, pa_vds_max_v, tail_min_v, i2f_ratio |
-| settle | An AC run of the tail node with the cell disabled gives Ctail for the power code. Then enable at 10 ns with a 1 fC kick into tp and no initial condition, at bank code 8 and power code `{pcode}`; a 3 uA step into vg at 2050 ns and a 1 uA step into vgpa at 2550 ns; 3.05 us in all. `iref_scale` scales the bench's reference. | filter_error_mv, window_open_ns, err_pct, fout_ghz, tank_amp_v, ctail_pf, class_c_ratio, tail_step_mv, vg_overshoot_pct, vg_ring_pct, ct_step_mv, vgpa_overshoot_pct, vgpa_ring_pct, ripple_pct |
-| tune | One start-up, then all 16 bank codes at both vtune ends, 160 ns each, at power code `{pcode}`. | fmin_ghz, fmax_ghz, overlap_mhz |
+| settle | An AC run of the tail node with the cell disabled gives Ctail for the power code. Then enable at 10 ns with a 1 fC kick into tp and no initial condition, at bank code 8 and power code `{pcode}`; a 3 uA step into vg at 2050 ns and a 1 uA step into vgpa at 2550 ns; 3.05 us in all. `iref_scale` scales the bench's reference, and the rows `settle_reference_low` and `settle_reference_high` run it at 0.8 and 1.2 with `steps=0`, which ends the run at 2050 ns, before the loop steps. | filter_error_mv, window_open_ns, err_pct, fout_ghz, tank_amp_v, ctail_pf, class_c_ratio, tail_step_mv, vg_overshoot_pct, vg_ring_pct, ct_step_mv, vgpa_overshoot_pct, vgpa_ring_pct, ripple_pct |
+| tune | Enable at 10 ns and 1 us of start-up at code 0, then all 16 bank codes at both vtune ends, 250 ns each, at power code `{pcode}`; after every step but the start-up the tank's swing, one tank period at a time, is read against the swing settled at the end of its hold. | fmin_ghz, fmax_ghz, overlap_mhz, step_overshoot_pct, step_least_pct, step_error_pct |
 | gfsk (outside CI, as no row uses it) | Enable at 10 ns at bank code 9 and mid vtune; after 1.2 us vmod steps from 1.05 V to 1.25 V, 0.85 V and back, 300 ns each, and the frequency is read over the last 150 ns of each hold. | fout_ghz, drift_khz, dev_up_khz, dev_down_khz, kmod_mhz_per_v |
 | model | The Python model as a command bench at tt (see below). | pn_dbc, pout_error_db and the model's terms |
 | class_c | The model's class-C runs alone, a command bench at tt (see below). | class_c_min, and each power code's g2, Ctail and ratio |
@@ -212,7 +229,12 @@ amplitude at rfout over 24 periods and A(final) taken at the end of the run.
 The overlap is the least overlap between the frequency ranges of adjacent bank
 codes, negative for a gap. tune rejects a hold whose tank envelope moves more
 than 50 % between the quarters of its 40 ns window, so that a squegging tank
-is not read as a frequency.
+is not read as a frequency. The step figures take half the peak-to-peak
+tank swing over each whole tank period of a hold, against half the
+peak-to-peak swing of the hold's last 40 ns: the largest over it less one
+(overshoot), the least (a tank under a fifth of its swing has stopped), and
+the largest error from 150 ns after the step to the end of the hold. A
+settle run whose carrier is gone at the end reads an error of 100 %.
 
 I2f/IDC is the second-harmonic current leaving the centre tap into the tank
 coil's halves over its DC value. The class-C ratio is g2/(2 wLO Ctail) with the
@@ -291,13 +313,18 @@ gives every share of M3.
 
 ## Stack current moved by ±20 %
 
-Run I1 is `signoff sim signoff/stiltstack.toml settle --at iref_scale=0.8,1.2`
-at each of the four corners, on the design of run S2 (extracted core), outside
-CI; run I2 repeats it at fast_cold on the design of run S3. With the bench's reference 20 % low or high, every power code at
-every corner settles within 6.0 % at 500 ns, and both loops damp their steps
-with at most 12.5 % overshoot and 2.3 % ringing, except one case: at fast_cold
-with the reference 20 % low, the tank at power code 3 is dead by the end of
-the run, in I1 and again in I2. That case is listed in `signoff/pending`.
+The rows `settle_reference_low` and `settle_reference_high` run settle with
+the bench's reference 20 % low and high at both end power codes and every
+corner. In run F2 every case settles within 0.50 % (low) and 0.60 % (high)
+at 500 ns. Run I3 is `signoff sim signoff/stiltstack.toml settle --at
+iref_scale=0.8,1.2` at each of the four corners on the same design, outside
+CI, and gave the same settling errors; both loops damp their steps there
+with at most 14.5 % overshoot and 3.4 % ringing. With the reference 20 %
+low the filter node is up to 2.46 mV off nb at fast_hot, top power code
+(listed as `window_reference_20`). Runs I1 and I2, on the designs before
+the filtered reference, found the tank at the top power code dead at
+fast_cold with the reference 20 % low; the design notes give the cause
+(the mirror's gate on the diode's own node) and its probe runs.
 
 ## Crossings
 
@@ -328,25 +355,42 @@ fast_cold of the sign-off.
 
 ## CPU time
 
-Run T2 timed each bench with `/usr/bin/time` around `signoff sim ... --corner
-C --samples 0` on the design of run S4, several benches at once on 8 cores.
-The figures are user CPU time of one corner, with both power codes where the
-bench runs two (settle and tune), against the plan's budget for one run.
+Run T3 timed each bench with `/usr/bin/time` around `signoff sim ... --corner
+C --samples 0` on the design of run F2, after the wrdata mend, all sixteen
+benches and corners at once on 8 cores, so each figure is user CPU time
+under about four runs to a core and stands 20 to 35 % above what the same
+run takes in CI. settle was timed before the reference rows moved to runs
+that end at 2050 ns, so it holds six full runs a corner.
 
-| bench | tt | slow_cold | fast_hot | fast_cold | budget |
+| bench | runs a corner | tt | slow_cold | fast_hot | fast_cold |
 |---|---|---|---|---|---|
-| tx | 136 s | 136 s | 136 s | 131 s | 5 min |
-| settle, codes 0 and 3 | 176 s | 177 s | 168 s | 176 s | 5 min each |
-| tune, codes 3 and 0 | 661 s | 650 s | 657 s | 648 s | 8 min each |
-| loops | 6 s | 8 s | 7 s | 7 s | 1 min |
-| model | 446 s (786 s in run M2) | — | — | — | 15 min |
+| tx | 1 | 189 s | 183 s | 180 s | 188 s |
+| settle | 6 (codes 0 and 3 at the reference 0.8, 1 and 1.2) | 708 s | 711 s | 688 s | 731 s |
+| tune | 2 (codes 3 and 0) | 801 s | 818 s | 771 s | 832 s |
+| loops | 1 | 7 s | 7 s | 7 s | 7 s |
 
-Each bench stays inside its budget; a tune run at one power code takes
-about 5.5 min. In run S4 the whole of `.ci/run` took 1570 s of wall time and
-108 min of CPU on 8 cores, which other simulations shared for its first
-minutes; the model's fault, which rebuilds the netlists and the extraction
-and reruns the model, took most of the 552 s of the faults check. In run S3,
-without the model, it took 1099 s and 93 min.
+The model benches print their own CPU time: `model` 739 s and `class_c`
+272 s in run F2. Every run that CI makes, with its CPU time from T3 (or, for
+the model, from F2):
+
+| run | rows | faults | CPU a run | CPU in CI |
+|---|---|---|---|---|
+| tx | 4 corners and 10 mismatch samples at tt | none | 185 s | 2590 s |
+| settle to 3050 ns | 8 (4 corners, codes 0 and 3) | 16 (`window_stays_closed`, `window_opens_at_enable`) | 118 s | 2830 s |
+| settle to 2050 ns (`steps=0`) | 16 (the reference 0.8 and 1.2) | 8 (`mirror_on_unfiltered_gate`) | about 80 s | about 1920 s |
+| tune | 8 (4 corners, codes 3 and 0) | none | 403 s | 3220 s |
+| loops | 4 | 4 (`bias_loop_polarity`) | 7 s | 56 s |
+| model | 1 | none | 739 s | 739 s |
+| class_c | 1 | 1 (`ctail_segments_swapped`, after a rebuild of the netlists and the extraction) | 272 s | 544 s |
+| core.toml, builds and tests | DRC, LVS, the tank's AC runs, the layout fault, the netlists, the drawing and extraction twice, pytest | | | about 200 s |
+
+With T3's contention this adds up to about 12100 s; CI's own runs take
+less, and `.ci/run` prints what they took. The savings that keep it inside
+180 CPU-minutes: tune runs at 20 ps of largest step (its figures at 10 ps
+in the design notes), and the reference rows and their fault run settle
+only to the end of its settling window, a third shorter. tx at 20 ps in its
+transmit run was tried and not kept, because it moved efficiency at tt from
+12.54 to 12.47 % (run T4).
 
 `.ci/run` prints its wall and CPU time at its end, the CPU time taken from
 the shell's own count of its finished children. Run S5 is `.ci/run` on a
