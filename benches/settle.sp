@@ -75,8 +75,11 @@ destroy all
 save l.xcell.xc.xltank.l1#branch l.xcell.xc.xltank.l2#branch
 save v(rfout) v(xcell.xc.tp) v(xcell.xc.tn) v(xcell.xc.tail) v(xcell.xc.ct)
 save v(xcell.xc.nf) v(xcell.xc.nb) v(xcell.xc.win) v(vdd)
+* a run without the loop steps serves only the settling error, which a 30 ps step moves by
+* under 0.3 points; the loop steps need 25 ps
 let stop_time = 2050e-9 + with_steps*1000e-9
-tran 25p $&stop_time 0 25p
+let largest_step = 30e-12 - with_steps*5e-12
+tran $&largest_step $&stop_time 0 $&largest_step
 let rfout = v(rfout)
 let tank = v(xcell.xc.tp) - v(xcell.xc.tn)
 let tail = v(xcell.xc.tail)

@@ -51,7 +51,7 @@ rvtune vtune_drive vtune 1k
 set num_threads=1
 set numdgt=15
 save v(xcell.xc.tp) v(xcell.xc.tn) v(bank0_drive) v(bank1_drive) v(bank2_drive) v(bank3_drive) v(vtune_drive)
-tran 20p 9.01u 0 20p
+tran 30p 9.01u 0 30p
 
 let tank = v(xcell.xc.tp) - v(xcell.xc.tn)
 let bank0 = v(bank0_drive)

@@ -929,10 +929,19 @@ visible failure.
 Tune's time step
 ----------------
 
-tune at 10 ps and at 20 ps of largest step, fast_cold, lowest power code
-(run B1): fmin 2.10386 and 2.10176 GHz, fmax 2.74670 and 2.74158 GHz, least
-overlap 47.03 and 46.89 MHz, worst step overshoot 50.0 and 49.6 %, latest
-step error 0.7 and 0.8 %. The longer step reads the carrier 0.1 to 0.2 % low,
-against at least 44 MHz of overlap and 100 MHz to the range rows, so tune
-runs at 20 ps and its 9 us record costs about what the 5.6 us record at
-10 ps did.
+tune at 10, 20, 25 and 30 ps of largest step, fast_cold, lowest power code
+(runs B1 and B6): fmax 2.74670, 2.74158, 2.7377 and 2.7331 GHz, least
+overlap 47.03, 46.89, 46.78 and 46.66 MHz, worst step overshoot 50.0, 49.6,
+49.4 and 49.2 %, latest step error 0.7, 0.8, 0.7 and 0.8 %. At slow_cold,
+top power code, 20, 25 and 30 ps give fmax 2.5975, 2.5940 and 2.5897 GHz and
+overlap 36.01, 35.92 and 35.90 MHz. A longer step reads the carrier low, by
+0.5 % at 30 ps against 10 ps, while the overlap moves by 0.4 MHz and the
+step figures by under a point. The tuning rows keep at least 3.6 % of margin
+to their limits and the step rows miss by tens of percent, so no verdict
+moves, and tune runs at 30 ps. settle at 30 ps was tried as well (run B6)
+and not kept: its loop-step figures moved by up to three points (the bias
+loop's ring at slow_cold, code 3, from 0.9 to 4.0 %, against 5 %). Nor was
+tx's code search at 40 ps: at fast_cold it chose code 4 at 2.475 GHz in
+place of code 5 at 2.443 GHz. Run B6 is these ``signoff sim`` runs of tune
+at slow_cold and fast_cold, settle at the four corners and tx at the four
+corners, each in a scratch copy with only the step changed.

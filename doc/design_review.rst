@@ -673,10 +673,12 @@ follows.
      - The revision's added runs could take CI past 180 CPU-minutes, and a
        2-core machine past its two hours.
      - A table of the CPU time of every run that CI makes is in the README
-       (run T3). tune runs at 20 ps of largest step, with its figures
-       compared at 10 ps (design notes), and the new fault reruns settle at
-       one reference only. No corner, row or sample count was dropped.
-     - ``.ci/run``'s printed wall and CPU time (run S10).
+       (run T3). Run S10 took 181 CPU-minutes with tune at 20 ps. tune now
+       runs at 30 ps, with its figures compared at 10 to 25 ps (design
+       notes), and the reference rows and their fault run settle only to
+       2050 ns, at 30 ps. Steps that moved figures were not kept (README). No
+       corner, row or sample count was dropped.
+     - ``.ci/run``'s printed wall and CPU time (runs S10 and S11).
 
 Review of the thermometer-coded bank
 ------------------------------------

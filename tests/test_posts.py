@@ -33,19 +33,26 @@ def test_post_fails_on_garbled_waveforms(tmp_path, cases, bench):
     assert " = " not in result.stdout
 
 
+
+def settle_record(folder, t, rfout, tank, ct=None, ipa=None):
+    # a settle record with the reference and window nodes at settled values, and Ctail 7 pF
+    flat = np.full_like(t, 0.7)
+    ct = flat if ct is None else ct
+    ipa = np.zeros_like(t) if ipa is None else ipa
+    window = np.where(t < 400e-9, 0.0, 1.8)
+    columns = [t, rfout, tank, flat, ct, ipa, flat, flat, window, np.full_like(t, 1.8)]
+    np.savetxt(folder / "settle.txt", np.column_stack(columns),
+               header="time rfout tank tail ct ipa nf nb win vsup", comments="")
+    (folder / "tail_ac.txt").write_text("frequency ctail\n2.44e9 7e-12\n")
+
+
 def test_settle_post_reads_a_dead_tank_as_a_whole_error(tmp_path):
     # the carrier runs until 1 us and is gone from then on, so there is nothing to read at the
-    # end of the settling window; the reference and window nodes sit at their settled values
+    # end of the settling window
     t = np.arange(0, 3050e-9, 25e-12)
     alive = t < 1000e-9
-    rfout = np.where(alive, 0.2 * np.sin(2 * np.pi * 2.44e9 * t), 0.0)
-    tank = np.where(alive, 0.9 * np.sin(2 * np.pi * 1.22e9 * t), 0.0)
-    flat = np.full_like(t, 0.7)
-    window = np.where(t < 400e-9, 0.0, 1.8)
-    columns = [t, rfout, tank, flat, flat, np.zeros_like(t), flat, flat, window, np.full_like(t, 1.8)]
-    np.savetxt(tmp_path / "settle.txt", np.column_stack(columns),
-               header="time rfout tank tail ct ipa nf nb win vsup", comments="")
-    (tmp_path / "tail_ac.txt").write_text("frequency ctail\n2.44e9 7e-12\n")
+    settle_record(tmp_path, t, np.where(alive, 0.2 * np.sin(2 * np.pi * 2.44e9 * t), 0.0),
+                  np.where(alive, 0.9 * np.sin(2 * np.pi * 1.22e9 * t), 0.0))
 
     result = post("settle", tmp_path)
     assert result.returncode == 0, result.stderr
@@ -58,14 +65,7 @@ def test_settle_post_stops_at_a_collapsed_centre_tap(tmp_path):
     # the carrier runs to the end, but the centre tap carries no tone, as when the tank
     # collapses inside the settled window: the settling figures stand and nothing later is read
     t = np.arange(0, 3050e-9, 25e-12)
-    rfout = 0.2 * np.sin(2 * np.pi * 2.44e9 * t)
-    tank = 0.9 * np.sin(2 * np.pi * 1.22e9 * t)
-    flat = np.full_like(t, 0.7)
-    window = np.where(t < 400e-9, 0.0, 1.8)
-    columns = [t, rfout, tank, flat, flat, np.zeros_like(t), flat, flat, window, np.full_like(t, 1.8)]
-    np.savetxt(tmp_path / "settle.txt", np.column_stack(columns),
-               header="time rfout tank tail ct ipa nf nb win vsup", comments="")
-    (tmp_path / "tail_ac.txt").write_text("frequency ctail\n2.44e9 7e-12\n")
+    settle_record(tmp_path, t, 0.2 * np.sin(2 * np.pi * 2.44e9 * t), 0.9 * np.sin(2 * np.pi * 1.22e9 * t))
 
     result = post("settle", tmp_path)
     assert result.returncode == 0, result.stderr
@@ -78,16 +78,9 @@ def test_settle_post_stops_at_a_collapsed_centre_tap(tmp_path):
 def test_settle_post_reads_a_run_without_loop_steps(tmp_path):
     # a run that ends at 2050 ns, as with steps=0: settling and class C are read, no step figures
     t = np.arange(0, 2050e-9, 25e-12)
-    rfout = 0.2 * np.sin(2 * np.pi * 2.44e9 * t)
-    tank = 0.9 * np.sin(2 * np.pi * 1.22e9 * t)
-    ct = 0.7 + 0.01 * np.sin(2 * np.pi * 2.44e9 * t)
-    ipa = 1e-3 * np.sin(2 * np.pi * 2.44e9 * t)
-    flat = np.full_like(t, 0.7)
-    window = np.where(t < 400e-9, 0.0, 1.8)
-    columns = [t, rfout, tank, flat, ct, ipa, flat, flat, window, np.full_like(t, 1.8)]
-    np.savetxt(tmp_path / "settle.txt", np.column_stack(columns),
-               header="time rfout tank tail ct ipa nf nb win vsup", comments="")
-    (tmp_path / "tail_ac.txt").write_text("frequency ctail\n2.44e9 7e-12\n")
+    tone = np.sin(2 * np.pi * 2.44e9 * t)
+    settle_record(tmp_path, t, 0.2 * tone, 0.9 * np.sin(2 * np.pi * 1.22e9 * t),
+                  ct=0.7 + 0.01 * tone, ipa=1e-3 * tone)
 
     result = post("settle", tmp_path)
     assert result.returncode == 0, result.stderr

@@ -378,19 +378,25 @@ the model, from F2):
 | tx | 4 corners and 10 mismatch samples at tt | none | 185 s | 2590 s |
 | settle to 3050 ns | 8 (4 corners, codes 0 and 3) | 16 (`window_stays_closed`, `window_opens_at_enable`) | 118 s | 2830 s |
 | settle to 2050 ns (`steps=0`) | 16 (the reference 0.8 and 1.2) | 8 (`mirror_on_unfiltered_gate`) | about 80 s | about 1920 s |
-| tune | 8 (4 corners, codes 3 and 0) | none | 403 s | 3220 s |
+| tune | 8 (4 corners, codes 3 and 0) | none | 403 s at 20 ps (about 300 s at 30 ps, run B6) | 3220 s at 20 ps |
 | loops | 4 | 4 (`bias_loop_polarity`) | 7 s | 56 s |
 | model | 1 | none | 739 s | 739 s |
 | class_c | 1 | 1 (`ctail_segments_swapped`, after a rebuild of the netlists and the extraction) | 272 s | 544 s |
 | core.toml, builds and tests | DRC, LVS, the tank's AC runs, the layout fault, the netlists, the drawing and extraction twice, pytest | | | about 200 s |
 
 With T3's contention this adds up to about 12100 s; CI's own runs take
-less, and `.ci/run` prints what they took. The savings that keep it inside
-180 CPU-minutes: tune runs at 20 ps of largest step (its figures at 10 ps
-in the design notes), and the reference rows and their fault run settle
-only to the end of its settling window, a third shorter. tx at 20 ps in its
-transmit run was tried and not kept, because it moved efficiency at tt from
-12.54 to 12.47 % (run T4).
+less, and `.ci/run` prints what they took. Run S10, the clean-clone `.ci/run`
+of that configuration with tune at 20 ps, exited 0 but printed 10890 s
+(181 min) of CPU, one minute over the budget. The savings that keep CI
+inside 180 CPU-minutes: tune runs at 30 ps of largest step (its figures at
+10 to 30 ps in the design notes, "Tune's time step"), and the reference rows and their fault run settle
+only to the end of its settling window, a third shorter, at 30 ps (their
+settling error moved by under 0.3 points in run B6). Four more were
+tried and not kept because their figures moved: the model's running tank
+at 20 ps (its ISF then failed its linearity check, run M5), tx's transmit run at 20 ps
+(efficiency at tt from 12.54 to 12.47 %, run T4), tx's code search at 40 ps
+(another code at fast_cold) and settle's runs with the loop steps at 30 ps
+(their loop-step figures moved by up to three points), both in run B6.
 
 `.ci/run` prints its wall and CPU time at its end, the CPU time taken from
 the shell's own count of its finished children. Run S5 is `.ci/run` on a
