@@ -841,11 +841,11 @@ Limitations
 
 - A step of the bank code that switches several bits at once (into codes
   2, 4, 8 and 12) stops the tank at every corner, for 60 to 80 ns at
-  fast_cold, and it restarts 32 to 55 % above its settled swing (run T3,
+  fast_cold, and it restarts 31 to 54 % above its settled swing (run S11,
   extracted core). At fast_cold a step that switches one bit, and every
   vtune step, keeps at least 88 % of the swing (run B1). The recovery rows
   ``step_alive`` and ``step_overshoot`` are listed as not met. Within
-  150 ns of every step the swing is within 2.7 % of its settled value, so a
+  150 ns of every step the swing is within 2.6 % of its settled value, so a
   PLL's coarse tuning should allow 150 ns after a bank step before it counts
   cycles, and should prefer single-bit steps while the cell is enabled. A
   thermometer-coded bank, one unit a step, is the mend found (see the

@@ -848,12 +848,12 @@ Bank steps that switch several units
 
 With the longer tune bench (1 us of start-up, 250 ns holds), every corner
 meets the tuning rows, but the tank stops after the steps into codes 2, 4, 8
-and 12 and restarts with 32 to 55 % overshoot at every corner and both end
-power codes (run T3; 60 to 80 ns dead at fast_cold in run B2). At fast_cold
+and 12 and restarts with 31 to 54 % overshoot at every corner and both end
+power codes (run S11; 60 to 80 ns dead at fast_cold in run B2). At fast_cold
 every step that switches one unit (into the odd codes) keeps at least 89 %
 of the swing with at most 7 % overshoot, and so does every vtune step (run
-B1). The swing is within 2.7 % of its settled value 150 ns after every step
-at every corner (run T3), so ``step_recovery`` is met. Probes of the
+B1). The swing is within 2.6 % of its settled value 150 ns after every step
+at every corner (run S11), so ``step_recovery`` is met. Probes of the
 step from 7 to 8 on the extracted core (run B2) show the sequence: the plates
 of bits 0 to 2 rise within 5 to 17 ns and lift the tank's common mode, so ct
 reaches 1.1 V and the headroom loop pulls vgpa down; bit 3's plates fall
@@ -938,9 +938,12 @@ overlap 36.01, 35.92 and 35.90 MHz. A longer step reads the carrier low, by
 0.5 % at 30 ps against 10 ps, while the overlap moves by 0.4 MHz and the
 step figures by under a point. The tuning rows keep at least 3.6 % of margin
 to their limits and the step rows miss by tens of percent, so no verdict
-moves, and tune runs at 30 ps. settle at 30 ps was tried as well (run B6)
-and not kept: its loop-step figures moved by up to three points (the bias
-loop's ring at slow_cold, code 3, from 0.9 to 4.0 %, against 5 %). Nor was
+moves, and tune runs at 30 ps. settle at 30 ps was tried as well (run B6):
+the settling error moved by under 0.3 points, so the runs without loop
+steps, which serve only the reference rows, take 30 ps, but the loop-step
+figures moved by up to three points (the bias loop's ring at slow_cold,
+code 3, from 0.9 to 4.0 %, against 5 %), so the runs with the steps keep
+25 ps. Nor was
 tx's code search at 40 ps: at fast_cold it chose code 4 at 2.475 GHz in
 place of code 5 at 2.443 GHz. Run B6 is these ``signoff sim`` runs of tune
 at slow_cold and fast_cold, settle at the four corners and tx at the four

@@ -656,10 +656,10 @@ follows.
        restarts with up to 50 % overshoot; three attempts on the binary
        bank's drive are in the design notes. A thermometer-coded bank keeps
        it alive in a schematic run but did not land.
-     - tune met at every corner (runs T3 and S10); ``step_alive``, ``step_overshoot``
+     - tune met at every corner (runs T3 and S11); ``step_alive``, ``step_overshoot``
        and ``step_recovery`` at both end power codes, the first two listed;
        ``settle_reference_low`` and ``settle_reference_high`` at both end
-       codes and every corner (run F2).
+       codes and every corner (runs F2 and S11).
    * - R32
      - major
      - A slower bias loop stretches the restart after a bank step.

@@ -60,8 +60,10 @@ with the longer tune bench and the rows of the bank-step recovery and the
 reference ±20 %: every row that S6 also judged gave S6's figure, the new
 settle rows are met, and its tune runs stopped in their post on a wrdata
 precision fault (design notes, "wrdata kept six digits"). Run T3 is each
-bench at each corner once more after that mend (see CPU time), and gives the
-tuning and recovery figures below. Runs S3 and S4 are the same
+bench at each corner once more after that mend at 20 ps (see CPU time), and
+run S11, the clean-clone `.ci/run` of the landed configuration with tune at
+30 ps, gives the tuning and recovery figures below; T3's differ from them by
+under 0.4 % in frequency and a point in the step figures. Runs S3 and S4 are the same
 `.ci/run` on the design before the filter (S4 added the model, the gfsk
 bench and the datasheet with the circuit of S3); the figures of the longer
 records below still come from that design where they say so.
@@ -75,9 +77,9 @@ records below still come from that design where they say so.
 | eff | ≥ 8 % | 8.55 % | fast_hot (14.97 slow_cold, 16.33 fast_cold) | extracted | S6 |
 | eff_stretch | ≥ 15 % (stretch) | 12.54 %, not met | tt | extracted | S6 |
 | pdc_typical | ≤ 7.5 mW | 6.67 mW | tt | extracted | S6 |
-| tune_low | ≤ 2.39 GHz | 2.296 GHz | fast_hot (2.090 fast_cold) | extracted | T3 |
-| tune_high | ≥ 2.50 GHz | 2.598 GHz | slow_cold (2.650 fast_cold) | extracted | T3 |
-| tune_overlap | ≥ 0 MHz | 36.0 MHz | slow_cold (43.8 fast_cold) | extracted | T3 |
+| tune_low | ≤ 2.39 GHz | 2.292 GHz | fast_hot (2.087 fast_cold) | extracted | S11 |
+| tune_high | ≥ 2.50 GHz | 2.590 GHz | slow_cold (2.642 fast_cold) | extracted | S11 |
+| tune_overlap | ≥ 0 MHz | 35.9 MHz | slow_cold (43.6 fast_cold) | extracted | S11 |
 | settle | ≤ 10 % | 0.54 % | slow_cold, code 0 | extracted | S6 |
 | feedthrough | ≤ −30 dBc | −55.8 dBc | tt, worst of 10 samples | extracted | S6 |
 | pm_bias | ≥ 45° | 87.0° | slow_cold | extracted | S6 |
@@ -100,17 +102,17 @@ The project's own rows:
 | window_open | ≤ 490 ns | 455 ns (302 ns at fast_hot) | slow_cold | extracted | S6 |
 | tank_amp_low | ≥ 0.4 V | 0.47 V | fast_hot, code 0 | extracted | S6 |
 | class_c_low | ≥ 1 | 1.20 | fast_cold, code 0 (1.32 tt) | extracted | S6 |
-| tune_low_pwr0 | ≤ 2.39 GHz | 2.297 GHz | fast_hot, code 0 | extracted | T3 |
-| tune_high_pwr0 | ≥ 2.50 GHz | 2.717 GHz | slow_cold, code 0 | extracted | T3 |
-| tune_overlap_pwr0 | ≥ 0 MHz | 42.0 MHz | slow_cold, code 0 | extracted | T3 |
-| step_alive | ≥ 20 % | 0 %, not met | tt, slow_cold and fast_cold (0.4 % fast_hot) | extracted | T3 |
-| step_alive_pwr0 | ≥ 20 % | 0 %, not met | fast_cold and slow_cold (0.2 % tt, 6.3 % fast_hot) | extracted | T3 |
-| step_overshoot | ≤ 10 % | 37.4 %, not met | fast_hot (31.9 to 35.5 % elsewhere) | extracted | T3 |
-| step_overshoot_pwr0 | ≤ 10 % | 54.5 %, not met | fast_hot (40.6 to 49.9 % elsewhere) | extracted | T3 |
-| step_recovery | ≤ 10 % | 2.67 % | fast_cold | extracted | T3 |
-| step_recovery_pwr0 | ≤ 10 % | 1.73 % | slow_cold, code 0 | extracted | T3 |
-| settle_reference_low | ≤ 10 % | 0.50 % | fast_hot, code 3 | extracted | F2 |
-| settle_reference_high | ≤ 10 % | 0.60 % | tt, code 0 | extracted | F2 |
+| tune_low_pwr0 | ≤ 2.39 GHz | 2.293 GHz | fast_hot, code 0 | extracted | S11 |
+| tune_high_pwr0 | ≥ 2.50 GHz | 2.709 GHz | slow_cold, code 0 | extracted | S11 |
+| tune_overlap_pwr0 | ≥ 0 MHz | 41.8 MHz | slow_cold, code 0 | extracted | S11 |
+| step_alive | ≥ 20 % | 0 %, not met | tt, slow_cold and fast_cold (0.4 % fast_hot) | extracted | S11 |
+| step_alive_pwr0 | ≥ 20 % | 0 %, not met | fast_cold and slow_cold (0.2 % tt, 6.0 % fast_hot) | extracted | S11 |
+| step_overshoot | ≤ 10 % | 37.8 %, not met | fast_hot (31.5 to 35.5 % elsewhere) | extracted | S11 |
+| step_overshoot_pwr0 | ≤ 10 % | 53.5 %, not met | fast_hot (40.9 to 49.2 % elsewhere) | extracted | S11 |
+| step_recovery | ≤ 10 % | 2.58 % | fast_cold | extracted | S11 |
+| step_recovery_pwr0 | ≤ 10 % | 1.67 % | slow_cold, code 0 | extracted | S11 |
+| settle_reference_low | ≤ 10 % | 0.53 % | fast_hot, code 3 | extracted | S11 |
+| settle_reference_high | ≤ 10 % | 0.76 % | fast_hot, code 0 | extracted | S11 |
 | model_class_c | ≥ 1 | 1.03 (power code 1; 1.30, 1.09 and 1.80 at the others) | tt | model | S6 |
 | pdc_mismatch | ≤ 7.5 mW | 7.17 mW | tt, worst of 10 samples | extracted | S6 |
 | bank_overlap (core.toml) | ≥ 0 fF | 157.7 fF | slow_cold | extracted | S6 |
@@ -145,7 +147,7 @@ Operating point from tx in run S6, for the design review:
 | iref | in | 10 uA reference current, sunk by the cell |
 | en | in | enable, CMOS level; low pulls nb, vg and vgpa to ground |
 | pwr0, pwr1 | in | power code, CMOS levels |
-| bank0 to bank3 | in | coarse tuning code, binary, bank0 the smallest step (about 1.3 % in frequency at tt, tune in run S3, extracted); a step that switches several bits at once stops the tank for tens of nanoseconds at every corner (run T3) |
+| bank0 to bank3 | in | coarse tuning code, binary, bank0 the smallest step (about 1.3 % in frequency at tt, tune in run S3, extracted); a step that switches several bits at once stops the tank for tens of nanoseconds at every corner (run S11) |
 | div0 to div2 | in | PA divider code; each bit adds 0.1, 0.2 or 0.4 pF of shunt capacitance at both PA gates; code 0 for every power code (`spice/codes.spice`) |
 | vtune | in | channel varactor control, 0.3 V to vdd − 0.3 V |
 | vmod | in | GFSK varactor control, held at 1.05 V (its steepest point at tt) ± 0.2 V |
@@ -315,8 +317,9 @@ gives every share of M3.
 
 The rows `settle_reference_low` and `settle_reference_high` run settle with
 the bench's reference 20 % low and high at both end power codes and every
-corner. In run F2 every case settles within 0.50 % (low) and 0.60 % (high)
-at 500 ns. Run I3 is `signoff sim signoff/stiltstack.toml settle --at
+corner. In run S11, whose runs for these rows end at 2050 ns at 30 ps,
+every case settles within 0.53 % (low) and 0.76 % (high) at 500 ns; run F2,
+at full length and 25 ps, read 0.50 and 0.60 %. Run I3 is `signoff sim signoff/stiltstack.toml settle --at
 iref_scale=0.8,1.2` at each of the four corners on the same design, outside
 CI, and gave the same settling errors; both loops damp their steps there
 with at most 14.5 % overshoot and 3.4 % ringing. With the reference 20 %
@@ -397,6 +400,13 @@ at 20 ps (its ISF then failed its linearity check, run M5), tx's transmit run at
 (efficiency at tt from 12.54 to 12.47 %, run T4), tx's code search at 40 ps
 (another code at fast_cold) and settle's runs with the loop steps at 30 ps
 (their loop-step figures moved by up to three points), both in run B6.
+
+Run S11 is the same `.ci/run` at the commit with these savings, 8616519: it
+exited 0 with 157 tests passed, the core SIGNOFF PASS and the cell SIGNOFF
+OPEN with every failure listed in `signoff/pending` (phase_noise,
+loop_separation, step_alive and step_overshoot at both power codes), all
+five circuit faults caught, and printed 2117 s of wall and 9411 s (156 min)
+of CPU on 8 cores.
 
 `.ci/run` prints its wall and CPU time at its end, the CPU time taken from
 the shell's own count of its finished children. Run S5 is `.ci/run` on a
