@@ -57,13 +57,16 @@ signoff/stiltstack.toml BENCH --corner C --samples 0` on the same design,
 for settle, tx and loops at the four corners and tune and class_c at tt,
 and gave the same figures as S6 where both ran. Run F2 is `make signoff` on the design
 with the longer tune bench and the rows of the bank-step recovery and the
-reference ±20 %: every row that S6 also judged gave S6's figure, the new
+reference ±20 %: every row outside tune that S6 also judged gave S6's figure, the new
 settle rows are met, and its tune runs stopped in their post on a wrdata
 precision fault (design notes, "wrdata kept six digits"). Run T3 is each
 bench at each corner once more after that mend at 20 ps (see CPU time), and
 run S11, the clean-clone `.ci/run` of the landed configuration with tune at
-30 ps, gives the tuning and recovery figures below; T3's differ from them by
-under 0.4 % in frequency and a point in the step figures. Runs S3 and S4 are the same
+30 ps, gives the tuning and recovery figures below. Run S12 is the same
+`.ci/run` at the commit that records S11 here, with circuits and benches
+unchanged: it gave S11's tuning and recovery figures and S6's figure for
+every other row that S6 judged. T3's figures differ from S11's by under
+0.4 % in frequency and a point in the step figures. Runs S3 and S4 are the same
 `.ci/run` on the design before the filter (S4 added the model, the gfsk
 bench and the datasheet with the circuit of S3); the figures of the longer
 records below still come from that design where they say so.
@@ -406,7 +409,9 @@ exited 0 with 157 tests passed, the core SIGNOFF PASS and the cell SIGNOFF
 OPEN with every failure listed in `signoff/pending` (phase_noise,
 loop_separation, step_alive and step_overshoot at both power codes), all
 five circuit faults caught, and printed 2117 s of wall and 9411 s (156 min)
-of CPU on 8 cores.
+of CPU on 8 cores. Run S12, the same at the next commit (83d3d2f), which
+changes only the documents, exited 0 with the same verdicts and figures and
+printed 2020 s of wall and 8814 s (146 min) of CPU.
 
 `.ci/run` prints its wall and CPU time at its end, the CPU time taken from
 the shell's own count of its finished children. Run S5 is `.ci/run` on a
