@@ -841,11 +841,13 @@ Limitations
 
 - A step of the bank code that switches several bits at once (into codes
   2, 4, 8 and 12) stops the tank at every corner, for 60 to 80 ns at
-  fast_cold, and it restarts 31 to 54 % above its settled swing (run S11,
-  extracted core). At fast_cold a step that switches one bit, and every
-  vtune step, keeps at least 88 % of the swing (run B1). The recovery rows
+  fast_cold (run B2), and it restarts 31 to 54 % above its settled swing
+  (run S11). At fast_cold a step that switches one bit, and every vtune
+  step, keeps at least 88 % of the swing (run B1). All three runs are of
+  the extracted core. The recovery rows
   ``step_alive`` and ``step_overshoot`` are listed as not met. Within
-  150 ns of every step the swing is within 2.6 % of its settled value, so a
+  150 ns of every step the swing is within 2.6 % of its settled value (run
+  S11, extracted core), so a
   PLL's coarse tuning should allow 150 ns after a bank step before it counts
   cycles, and should prefer single-bit steps while the cell is enabled. A
   thermometer-coded bank, one unit a step, is the mend found (see the
@@ -858,7 +860,7 @@ Limitations
   at every corner.
 - With the reference 20 % low the mirror's filtered gate is up to 2.46 mV
   off its final value 500 ns after enable (fast_hot, top power code, run
-  I3), against the 1 mV held at the nominal reference; the output settles
+  I3, extracted core), against the 1 mV held at the nominal reference; the output settles
   within 0.7 % there.
 - The OTAs and the bias cell draw about 0.13 mA, over the 0.10 mA that the
   phase-noise budget allows them.

@@ -948,3 +948,26 @@ tx's code search at 40 ps: at fast_cold it chose code 4 at 2.475 GHz in
 place of code 5 at 2.443 GHz. Run B6 is these ``signoff sim`` runs of tune
 at slow_cold and fast_cold, settle at the four corners and tx at the four
 corners, each in a scratch copy with only the step changed.
+
+Settle's post on a dead tank
+----------------------------
+
+In a probe run of the fault ``mirror_on_unfiltered_gate`` at fast_cold with
+the reference 20 % low, the tank squegged through settle's settled window
+and the post stopped on the class-C ratio (no tone at the centre tap), so
+the run gave no figures and signoff would have counted the row as not
+measured. settle's post now prints the settling error first and stops with
+its figures read: a carrier gone at the end reads a 100 % error, and a
+collapsed centre tap ends the post after the settling figures. The rows on
+what it could not read are then reported as not measured.
+
+CI over its CPU budget
+----------------------
+
+With the reference rows and tune at 20 ps, run S10 printed 181 CPU-minutes
+against 180. The model's running tank at 20 ps cut its run from 561 to
+295 s, but the ISF injections then missed the tank's phase and the estimate
+stopped on its linearity check (run M5, a ``signoff sim`` run of the model
+at tt in a scratch copy), so the model keeps 10 ps. tune at 30 ps and the
+reference rows' short runs at 30 ps brought CI to 156 CPU-minutes in run
+S11 (README, "CPU time").
