@@ -19,6 +19,9 @@ stiltstack settle: output amplitude from enable at power code {pcode}, then a st
 
 vsup vdd 0 {vdd}
 iref vdd iref {10u*iref_scale}
+* the reference source's own capacitance on the pin, none unless a row sets it
+.param iref_pf=0
+ciref iref 0 {iref_pf*1p}
 rload rfout 0 50
 
 * control pins through 1 kohm with 100 ps edges

@@ -10,8 +10,20 @@ stiltstack tx: whole cell from enable at the top power code
 .param div={divcode(pcode)}
 .param vtune_mid={vdd/2} vmod_mid=1.05
 
+* trim=1 moves the carrier onto 2.44 GHz with vtune at the chosen code before the transmit run.
+* vtune holds vtune_hold, and in the trim's own run steps every 200 ns from 600 ns through
+* vtune_span below it, half of it below, half of it above and all of it above
+.param trim=0
+.csparam with_trim={trim}
+.csparam vtune_centre={vtune_mid}
+.csparam vtune_top={vdd-0.3}
+.param vtune_hold={vtune_mid} vtune_span=0
+
 vsup vdd 0 {vdd}
 iref vdd iref 10u
+* the reference source's own capacitance on the pin, none unless a row sets it
+.param iref_pf=0
+ciref iref 0 {iref_pf*1p}
 rload rfout 0 50
 
 * control pins through 1 kohm with 100 ps edges
@@ -27,7 +39,9 @@ vd1 d1_s 0 {vdd*(floor(div/2)-2*floor(div/4))}
 rd1 d1_s div1 1k
 vd2 d2_s 0 {vdd*floor(div/4)}
 rd2 d2_s div2 1k
-vtn vt_s 0 {vtune_mid}
+vtn vt_s 0 pwl(0 {vtune_hold} 600n {vtune_hold} 600.1n {vtune_hold-vtune_span}
++ 800n {vtune_hold-vtune_span} 800.1n {vtune_hold-vtune_span/2} 1000n {vtune_hold-vtune_span/2}
++ 1000.1n {vtune_hold+vtune_span/2} 1200n {vtune_hold+vtune_span/2} 1200.1n {vtune_hold+vtune_span})
 rtn vt_s vtune 1k
 vmd vm_s 0 {vmod_mid}
 rmd vm_s vmod 1k
@@ -117,9 +131,91 @@ echo "search_skipped = $&skipped"
 set chosen = $&best
 destroy all
 
+* vtune trim at the chosen code: the carrier at mid vtune and at 0.125 V and 0.25 V either
+* side, each read over 40 ns near the end of its hold, then vtune from a quadratic through the
+* reading nearest 2.44 GHz and its neighbours, as a function of the carrier, within the pin's
+* range. The varactor gates take some 30 ns to settle after a vtune step, and the trim runs at
+* the transmit run's 10 ps, because a 20 ps step reads the carrier some 3 MHz low.
+set trimmed = $&vtune_centre
+if with_trim > 0
+  alterparam search=0
+  alterparam best=$chosen
+  alterparam vtune_span=0.25
+  reset
+  save v(xcell.xc.tp) v(xcell.xc.tn)
+  tran 10p 1400n 0 10p
+  let tank = v(xcell.xc.tp) - v(xcell.xc.tn)
+  let levels = vtune_centre + 0.125*(vector(5) - 2)
+  let starts = vector(5)
+  let starts[0] = 750e-9
+  let starts[1] = 950e-9
+  let starts[2] = 550e-9
+  let starts[3] = 1150e-9
+  let starts[4] = 1350e-9
+  let carriers = vector(5)
+  let n = length(tank)
+  let k = 0
+  while k < 5
+    let from = starts[k]
+    let to = from + 40e-9
+    let count = 0
+    let first = 0
+    let last = 0
+    let i = 1
+    while i < n
+      if time[i] > to
+        break
+      end
+      if time[i] > from
+        if tank[i-1] < 0
+          if tank[i] >= 0
+            let crossing = time[i-1] - tank[i-1]*(time[i] - time[i-1])/(tank[i] - tank[i-1])
+            if count = 0
+              let first = crossing
+            end
+            let last = crossing
+            let count = count + 1
+          end
+        end
+      end
+      let i = i + 1
+    end
+    if count < 3
+      echo "tx: no oscillation in a hold of the vtune trim"
+      quit 1
+    end
+    let carriers[k] = 2*(count - 1)/(last - first)
+    let k = k + 1
+  end
+  let f = carriers/1e9 - 2.44
+  let m = 1
+  let k = 2
+  while k < 4
+    if abs(f[k]) < abs(f[m])
+      let m = k
+    end
+    let k = k + 1
+  end
+  let weight0 = f[m]*f[m+1]/((f[m-1] - f[m])*(f[m-1] - f[m+1]))
+  let weight1 = f[m-1]*f[m+1]/((f[m] - f[m-1])*(f[m] - f[m+1]))
+  let weight2 = f[m-1]*f[m]/((f[m+1] - f[m-1])*(f[m+1] - f[m]))
+  let vtune_trim = levels[m-1]*weight0 + levels[m]*weight1 + levels[m+1]*weight2
+  if vtune_trim < 0.3
+    let vtune_trim = 0.3
+  end
+  if vtune_trim > vtune_top
+    let vtune_trim = vtune_top
+  end
+  set trimmed = $&vtune_trim
+  destroy all
+end
+echo "vtune_v = $trimmed"
+
 * transmit at the chosen code
 alterparam search=0
 alterparam best=$chosen
+alterparam vtune_hold=$trimmed
+alterparam vtune_span=0
 reset
 save v(vdd) v(rfout) i(vsup) v(xcell.xc.tp) v(xcell.xc.tn) v(xcell.xc.ct) v(xcell.xc.tail) v(xcell.xc.pa_d)
 save l.xcell.xc.xltank.l1#branch l.xcell.xc.xltank.l2#branch
