@@ -44,7 +44,7 @@ Typical performance
 -------------------
 
 At tt (typical devices and passives, 1.8 V, 27 C), top power code, the bank
-code nearest 2.44 GHz (code 8), mid vtune, run S6:
+code nearest 2.44 GHz (code 8), mid vtune, run F3:
 
 .. list-table::
    :header-rows: 1
@@ -52,17 +52,17 @@ code nearest 2.44 GHz (code 8), mid vtune, run S6:
    * - figure
      - value
    * - output power into 50 ohm
-     - −0.77 dBm at 2.444 GHz
+     - −0.79 dBm at 2.444 GHz
    * - TX efficiency, all DC power
      - 12.5 %
    * - supply power
-     - 6.67 mW
+     - 6.66 mW
    * - 1.22 GHz feedthrough at the antenna
      - −55.8 dBc, worst of 10 mismatch samples
    * - amplitude error 500 ns after enable
-     - 0.23 %
+     - 0.22 %
    * - phase noise at 2.5 MHz
-     - −112.0 dBc/Hz, a model estimate (run M3), against −120 (not met)
+     - −112.0 dBc/Hz, a model estimate, against −120 (not met)
 
 Pins
 ----
@@ -121,15 +121,16 @@ Start-up
 3. Raise en. A detector in the bias cell speeds nb up until it is within
    about 90 mV of its final value, and a start-up window, timed by an RC in
    the bias cell, shorts the reference filter and drives nb through a
-   follower at 30 uA until it opens 302 to 455 ns after enable (run S6). The
-   mirror's filtered gate nf is then within 1 mV of its final value (0.63 mV
-   at worst, run S6, extracted core). The two
+   follower at 100 uA until it opens 299 to 435 ns after enable (run F3). The
+   mirror's filtered gate nf is then within 1 mV of its final value (0.36 mV
+   at worst over the corners, 0.34 mV at fast devices, 1.71 V and 85 C with
+   0.5 pF on iref, run F3, extracted core). The two
    loops bring the tail node and the centre tap to their references. The
    oscillator starts from its own noise; the benches give it only a 1 fC
    kick into one tank node.
 4. The output amplitude is within 10 % of its final value 500 ns after
-   enable at both end power codes and every corner (worst 1.7 % at
-   slow_cold, lowest power code, run F1).
+   enable at both end power codes and every corner (worst 0.58 % at
+   slow_cold, lowest power code, run F3).
 5. The PLL's coarse tuning then chooses the bank code. A step of the bank
    code disturbs the tank, and a step that switches several bits at once
    stops it for tens of nanoseconds (see Limitations).
@@ -190,9 +191,9 @@ Bank code
 Output frequency in GHz at each bank code, from vtune at vdd − 0.3 V to vtune
 at 0.3 V, top power code, from tune in run S3 (its ``tune_codes.txt`` at each
 corner). The frequency falls as vtune rises.
-In run S6, on the design with the filtered reference, the top power code
-covers 2.092 to 2.655 GHz at fast_cold with 44.8 MHz of least overlap, and
-the lowest power code 2.104 to 2.747 GHz there; the table below is of run S3.
+In run F3, on the design described here, the top power code covers 2.087
+to 2.643 GHz at fast_cold with 43.6 MHz of least overlap, and the lowest
+power code 2.098 to 2.733 GHz there; the table below is of run S3.
 
 .. list-table::
    :header-rows: 1
@@ -368,135 +369,143 @@ extracted core unless it says model.
      - run
    * - output power at 2.44 GHz, tt alone
      - ≥ −4 dBm
-     - −0.77
-     - −0.77
-     - −0.77 dBm
+     - −0.79
+     - −0.79
+     - −0.79 dBm
      - tt
-     - S6
+     - F3
    * - output frequency, tt alone
      - 2.40 to 2.4835 GHz
      - 2.444
      - 2.444
      - 2.444 GHz
      - tt
-     - S6
+     - F3
    * - output power at 2.44 GHz
      - ≥ −4 dBm
-     - +0.46
-     - −0.77
-     - −2.28 dBm
+     - +0.44
+     - −0.79
+     - −2.32 dBm
      - fast_hot
-     - S6
+     - F3
    * - TX efficiency at tt
      - ≥ 12 %
      - 12.5
      - 12.5
      - 12.5 %
      - tt
-     - S6
+     - F3
    * - TX efficiency
      - ≥ 8 %
      - 16.3
      - 12.5
      - 8.5 %
      - fast_hot
-     - S6
+     - F3
+   * - TX efficiency at ff, 1.71 V, 85 C, low passives, carrier trimmed to
+       2.440 GHz, 0.5 pF on iref
+     - ≥ 8 %
+     - —
+     - —
+     - 8.15 %
+     - fast_hot_low_supply
+     - F3
    * - TX efficiency, stretch
      - ≥ 15 %
      - 12.5
      - 12.5
      - 12.5 %, not met
      - tt
-     - S6
+     - F3
    * - supply power at tt
      - ≤ 7.5 mW
-     - 6.67
-     - 6.67
-     - 6.67 mW
+     - 6.66
+     - 6.66
+     - 6.66 mW
      - tt
-     - S6
+     - F3
    * - supply power over 10 mismatch samples
      - ≤ 7.5 mW
      - 6.19
      - —
-     - 7.17 mW
+     - 7.14 mW
      - tt
-     - S6
+     - F3
    * - lowest tuned frequency
      - ≤ 2.39 GHz
-     - 2.085
-     - 2.191
-     - 2.299 GHz
+     - 2.079
+     - 2.184
+     - 2.292 GHz
      - fast_hot
-     - S6
+     - F3
    * - highest tuned frequency
      - ≥ 2.50 GHz
-     - 2.910
-     - 2.767
-     - 2.603 GHz
+     - 2.893
+     - 2.753
+     - 2.589 GHz
      - slow_cold
-     - S6
+     - F3
    * - least overlap of adjacent bank codes
      - ≥ 0 MHz
-     - 63.5
-     - 52.0
-     - 37.7 MHz
+     - 62.4
+     - 50.7
+     - 35.9 MHz
      - slow_cold
-     - S6
+     - F3
    * - amplitude error 500 ns after enable, codes 0 and 3
      - ≤ 10 %
-     - 0.05
-     - 0.28
-     - 0.54 %
+     - 0.10
+     - 0.30
+     - 0.58 %
      - slow_cold, code 0
-     - S6
+     - F3
    * - 1.22 GHz feedthrough, 10 mismatch samples
      - ≤ −30 dBc
-     - −71.6
+     - −71.5
      - —
      - −55.8 dBc
      - tt
-     - S6
+     - F3
    * - bias loop phase margin, silent point
      - ≥ 45°
      - 87.5
      - 87.2
      - 87.0°
      - slow_cold
-     - S6
+     - F3
    * - headroom loop phase margin, silent point
      - ≥ 45°
      - 87.3
      - 86.1
      - 83.9°
      - fast_cold
-     - S6
+     - F3
    * - phase noise at 2.5 MHz, model estimate
      - ≤ −120 dBc/Hz
      - —
      - −112.0
      - −112.0 dBc/Hz, not met
      - tt
-     - M3
+     - F3
    * - phase noise, stretch, model estimate
      - ≤ −126 dBc/Hz
      - —
      - −112.0
      - −112.0 dBc/Hz, not met
      - tt
-     - M3
+     - F3
    * - model output power against the transistors
      - ≤ 1 dB
      - —
      - 0.27
      - 0.27 dB
      - tt
-     - M3
+     - F3
 
 For the rows over mismatch samples the table gives the best and the worst
-sample of run S6, and no typical figure. The phase margins are taken at the DC operating point, where the
+sample of run F3, and no typical figure. The phase margins are taken at the DC operating point, where the
 oscillator does not run; the loop-step rows of ``signoff/stiltstack.toml`` hold both loops with
-the oscillator running (at most 12.6 % overshoot and 0.94 % ringing, run S6).
+the oscillator running (at most 12.9 % overshoot and 1.1 % ringing, run F3).
 
 Coils and match
 ---------------
@@ -545,7 +554,9 @@ In run M3 the estimate is −112.0 dBc/Hz at 2.5 MHz from the 2.44 GHz
 carrier at tt, against the specification's −120 dBc/Hz, so the row is not
 met. The ISF's rms value is 0.76 and its mean 0.014, and the tank's charge
 swing qmax is 3.2 pC; halving the injected charge halved the phase shift
-(ratio 0.49). Each share is referred to the 2.44 GHz output:
+(ratio 0.49). Run F3, on the design with the start-up window's ten-unit
+follower, gives −111.98 dBc/Hz with every share below within 0.1 dB of
+run M3's. Each share is referred to the 2.44 GHz output:
 
 .. list-table::
    :header-rows: 1
@@ -634,8 +645,7 @@ code and computes its Fourier terms, the PA's g2 and the class-C ratio.
 ``model`` runs the same transient at the top code, takes the network's
 resistance and efficiency from an AC run, the stack efficiency
 ηPA·(1 − V(ct)/VDD), the output power that these predict, and the phase-noise
-estimate. Runs M3 (``model``) and F1 (``class_c``) give these figures on the
-design with the filtered reference:
+estimate. Run F3 gives these figures:
 
 
 .. list-table::
@@ -656,12 +666,12 @@ design with the filtered reference:
    * - efficiency predicted, all DC power
      - 11.8 %
    * - output power, model and transistors
-     - −1.03 and −0.76 dBm (0.27 dB apart; the specification allows 1 dB)
+     - −1.04 and −0.77 dBm (0.27 dB apart; the specification allows 1 dB)
    * - least g2 / (2 ωLO Ctail) over the power codes
-     - 1.03 (power code 1; 1.30, 1.09 and 1.80 at the others)
+     - 1.03 (power code 1; 1.30, 1.08 and 1.77 at the others)
    * - CPU time of the benches
-     - ``model`` 833 s and ``class_c`` about 300 s on one core, on a
-       machine shared with other runs, against the plan's 15 min
+     - ``model`` 847 s and ``class_c`` 288 s on one core, on a machine
+       shared with other runs, against the plan's 15 min
 
 The class-C row of the model (``model_class_c``, at least 1, from the
 ``class_c`` bench) is the one that the planted fault ``ctail_segments_swapped`` must fail: it swaps the sizes of
@@ -852,23 +862,25 @@ Limitations
   cycles, and should prefer single-bit steps while the cell is enabled. A
   thermometer-coded bank, one unit a step, is the mend found (see the
   design notes).
-- The model estimates the phase noise at −112.0 dBc/Hz at 2.5 MHz (run M3),
+- The model estimates the phase noise at −112.0 dBc/Hz at 2.5 MHz (run F3),
   against the specification's −120 dBc/Hz (see Phase noise estimate). The
   two OTAs' own noise sets it.
 - The two loops' unity-gain frequencies with the oscillator running stand
   1.1 to 1.9 apart, not the 3 that the plan asks for. Both loops damp a step
   at every corner.
-- With the reference 20 % low the mirror's filtered gate is up to 2.46 mV
-  off its final value 500 ns after enable (fast_hot, top power code, run
-  I3, extracted core), against the 1 mV held at the nominal reference; the output settles
-  within 0.7 % there.
 - The OTAs and the bias cell draw about 0.13 mA, over the 0.10 mA that the
   phase-noise budget allows them.
 - The stack current is flat over temperature, so the tank grows when cold
   and the pair enters triode at its peak (least VDS −15 mV at slow_cold).
-- At slow_hot the tank amplitude at the lowest power code is 0.391 V, under
-  the project's 0.4 V floor, although the cell settles and stays in class C.
-- Efficiency at tt is 12.6 %, short of the 15 % stretch target, and 6 of 100
+- At slow_hot the tank amplitude at the lowest power code is 0.392 V, under
+  the project's 0.4 V floor, although the cell settles and stays in class C,
+  and the start-up window opens at 498 ns, past the project's 490 ns (run
+  X3). At slow devices with low passives, 1.71 V and 85 C, the window opens
+  at 298 ns while the tank is still starting, and the filtered gate is
+  1.52 mV off its final value 500 ns after enable at the top power code,
+  against 1 mV; the output settles within 0.51 % there, and the efficiency
+  with the carrier on 2.44 GHz is 8.01 % (run X4).
+- Efficiency at tt is 12.5 % (run F3), short of the 15 % stretch target, and 6 of 100
   mismatch samples at tt fall under 12 % (11.8 % the least, run MM1).
 
 Runs
@@ -881,7 +893,7 @@ Runs
      - what was run
    * - S3
      - ``.ci/run`` on a clean clone with an empty HOME on 2026-12-22 at the
-       design described here: ``signoff run`` on ``signoff/core.toml`` and
+       design before the filtered reference: ``signoff run`` on ``signoff/core.toml`` and
        ``signoff/stiltstack.toml``, four corners, ten fixed-seed mismatch
        samples of tx at tt
    * - S4
@@ -893,20 +905,21 @@ Runs
        design, with the phase-noise estimate at half the offset
    * - M2
      - the same command on the same design with the corrected estimate
-   * - S6
-     - ``.ci/run`` on a clean clone at the design with the filtered
-       reference and its start-up window: every row at the four corners and
-       ten mismatch samples of tx at tt, extracted core
    * - M3
      - ``signoff sim signoff/stiltstack.toml model --corner tt`` on the
-       design with the filtered reference and its start-up window
-   * - F1
-     - ``signoff sim signoff/stiltstack.toml BENCH --corner C --samples 0``
-       on the same design: settle, tx and loops at the four corners, tune
-       and class_c at tt
+       design with the filtered reference and its first start-up window
+   * - C1
+     - ``signoff sim signoff/crossing.toml BENCH --corner
+       fast_hot_low_supply`` for tx and settle on the design with the first
+       start-up window
+   * - F3
+     - ``make signoff`` on the design described here: ``signoff run`` on
+       ``signoff/core.toml``, ``signoff/crossing.toml`` and
+       ``signoff/stiltstack.toml``, every row at its corners, ten
+       fixed-seed mismatch samples of tx at tt, the model and every fault
    * - G1
      - ``signoff sim signoff/stiltstack.toml gfsk`` at the four corners on
-       the same design
+       the design with the filtered reference and its first start-up window
    * - P1
      - ``make sweep-power``: tx at tt at each power code, no mismatch
    * - D1
@@ -918,5 +931,6 @@ Runs
        at −40, 0, 27 and 85 C
    * - MM1
      - ``make mismatch``: tx at tt, 100 fixed-seed mismatch samples
-   * - X2
-     - the crossings of the specification's ranges (README, Crossings)
+   * - X3, X4
+     - ``make crossings`` on the design described here, and the crossing
+       configuration's tx at slow_devices_low_passives (README, Crossings)

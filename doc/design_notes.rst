@@ -749,8 +749,10 @@ those changes settle met both new rows at the four corners (nf within
 fast_hot, but the model's ISF stopped on a tank whose phase drifted 1.56
 rad across the injections (run L2), so neither phase noise nor the model's
 agreement could be read. The cause was not found in the time given to it;
-the mirror is kept at L 0.5 um with the first window, whose model runs
-complete, and the longer units stay listed.
+the mirror is kept at L 0.5 um, and the longer units stay listed. The
+window's changes (ten units, the clamp, the sharper edge and the long supply
+switch) came back later on their own, with the L 0.5 um mirror (see "Window
+still ringing at hot, low supply").
 
 Slowed headroom OTA
 -------------------
@@ -971,3 +973,60 @@ stopped on its linearity check (run M5, a ``signoff sim`` run of the model
 at tt in a scratch copy), so the model keeps 10 ps. tune at 30 ps and the
 reference rows' short runs at 30 ps brought CI to 156 CPU-minutes in run
 S11 (README, "CPU time").
+
+Window still ringing at hot, low supply
+---------------------------------------
+
+At the crossing fast_hot_low_supply (ff, 1.71 V, 85 C, low passives), with
+0.5 pF on iref and the carrier trimmed to 2.4395 GHz, tx gave 7.75 % against
+the 8 % of every corner, and nf stood 2.06 and 3.10 mV under nb 500 ns after
+enable at codes 0 and 3 (run C1). The cell grounds iref while en is low, so
+the reference first recharges the pin. Meanwhile the diode's drain and
+``shift`` wound up, the follower took nb 17 mV past its final value by
+140 ns, and the loop of three units at 30 uA was still ringing when the
+window opened at 313 ns. The window's edge came from one inverter on the
+timer's slow ramp and took some 100 ns, so nf kept a value from the ring.
+The filter then held the error for tens of microseconds with the stack
+current about 3 % low. With an ideal source the same crossing read 1.28 mV,
+already over the row.
+
+Three attempts, each a ``signoff sim`` run of settle, tx or a probe deck of
+settle's first microsecond at that crossing in a scratch copy whose bias
+netlist was edited by hand:
+
+- Run W1, two more inverters after the timer, so that win falls in a few
+  nanoseconds: nf within 0.30 mV with an ideal source, but 1.2 mV with
+  0.5 pF on iref, where tx gave 8.11 % at 2.443 GHz with the first trim
+  (see "tx's vtune trim").
+- Run W2, W1 with the diode tied to nb while the kick runs (M47, gated by
+  kc), so that ``shift`` cannot wind up: 0.37 mV with 0.5 pF, but nb still
+  moved by about 1 mV in 10 ns when the window opened, so the figure
+  depended on where the ring stood.
+- Run W3, W2 with the follower and its sink at ten units (100 uA) and the
+  follower's supply switch 1 um long. nb is within 0.4 mV of its final value
+  by 200 ns, as the tank starts, with or without the pin's capacitance.
+  The short switch had leaked enough at 85 C, through the follower, to lift
+  nb's final value by 0.3 mV once the window had opened.
+
+W3 landed. At the crossing nf is within 0.34 mV and tx gives 8.15 % at
+2.4402 GHz (run F3), and at the four corners nf is within 0.36 mV, and within
+0.46 mV with the reference 20 % low or high. The window now opens 299 to
+435 ns after enable, earlier than before at slow_cold (421 against 455 ns),
+because win no longer lags the timer. The efficiency at fast_hot fell from
+8.55 to 8.51 %, most of it the supply switch's leakage that no longer raises
+nb.
+
+tx's vtune trim
+---------------
+
+The first trim for the crossing's row read the carrier at mid vtune and
+0.25 V either side, 100 ns each at 20 ps, and interpolated between the two
+readings that bracket 2.44 GHz. The transmit run then landed 3 MHz high. A
+20 ps step reads the carrier about 3 MHz lower than the transmit run's
+10 ps, and after each vtune step the varactor gates settle through their
+7 kohm bias resistors for some 30 ns, so holds read 40 ns after a step are
+off. At 10 ps and 100 ns holds with a quadratic through three readings, the
+carrier landed 3.6 MHz low, because the varactor's curve bends more than a
+quadratic over 0.5 V. The trim now reads five levels 0.125 V apart, 200 ns
+each at 10 ps, and fits the quadratic through the reading nearest 2.44 GHz
+and its neighbours: 2.4395 and 2.4402 GHz in run C1 and run F3.

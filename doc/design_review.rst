@@ -235,6 +235,13 @@ Cases from a second reading of the plan
        but cost 2.4 dB of output, and at pcode 3 code 0 is best on every
        figure.
      - every bench; tune at both end power codes.
+   * - C4
+     - major
+     - Fast devices, 1.71 V, 85 C, 0.5 pF on iref: the window opens on a
+       ringing nb, nf 3.1 mV low, efficiency 7.75 %.
+     - Sharp window edge, wind-up clamp, ten-unit follower and sink, long
+       supply switch.
+     - ``signoff/crossing.toml`` (run F3).
 
 Review of the partly PTAT reference
 -----------------------------------
@@ -442,12 +449,11 @@ estimates.
      - The loop is compensated at ``shift`` (30 kohm with 0.8 pF), which
        gave 64° or more at every corner in a scratch AC run with the window
        held closed, and the filter capacitor is 43 pF. The follower and its
-       sink run three units at 30 uA, only while the window is closed. With
-       mirror units of three times the gate area the loop overshot and rang
-       until it was given ten units and a clamp against wind-up (design
-       notes); those units are not kept.
-     - the row ``filter_settled`` at both end codes and every corner (run
-       F1: at most 0.63 mV).
+       sink run ten units at 100 uA, only while the window is closed, and
+       the diode is tied to nb while the kick runs, so that the loop cannot
+       wind up (design notes).
+     - the row ``filter_settled`` at both end codes, every corner and the
+       crossing fast_hot_low_supply (run F3: at most 0.36 mV).
    * - W2
      - blocker
      - ota_headroom's noise is thermal, so slowing it by cutting its gm
@@ -520,8 +526,8 @@ estimates.
      - minor
      - With reltol 1e-3 a node near 0.7 V is converged to about 0.7 mV,
        close to the 1 mV row.
-     - Not rerun at a tighter reltol. The worst figure is 0.63 mV at
-       slow_cold, code 3, and nf also carries about 1 to 2 mV peak to peak
+     - Not rerun at a tighter reltol. The worst figure is 0.36 mV at
+       fast_cold, code 3 (run F3), and nf also carries about 1 to 2 mV peak to peak
        of carrier ripple through the mirror's gate-drain capacitance, so
        the margin is thin and is written here.
      - —

@@ -288,7 +288,7 @@ C {lab_pin.sym} -1680 850 0 1 {name=l108 lab=diode}
 N -1680 800 -1660 800 {}
 C {lab_pin.sym} -1660 800 0 1 {name=l109 lab=vss}
 T {level shift, 10 ua} -1640 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -1300 800 0 0 {name=M26 L=0.5 W=10.5 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1300 800 0 0 {name=M26 L=0.5 W=35 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N -1280 770 -1280 750 {}
 C {lab_pin.sym} -1280 750 0 1 {name=l110 lab=follow}
 N -1320 800 -1340 800 {}
@@ -297,8 +297,8 @@ N -1280 830 -1280 850 {}
 C {lab_pin.sym} -1280 850 0 1 {name=l112 lab=nb}
 N -1280 800 -1260 800 {}
 C {lab_pin.sym} -1260 800 0 1 {name=l113 lab=vss}
-T {follower, three shift units at 30 ua, so diode sits at nb} -1240 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -900 1000 0 0 {name=M27 L=0.5 W=10.5 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+T {follower, ten shift units at 100 ua, so diode sits at nb} -1240 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -900 1000 0 0 {name=M27 L=0.5 W=35 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 N -880 970 -880 950 {}
 C {lab_pin.sym} -880 950 0 1 {name=l114 lab=sink}
 N -920 1000 -940 1000 {}
@@ -307,7 +307,7 @@ N -880 1030 -880 1050 {}
 C {lab_pin.sym} -880 1050 0 1 {name=l116 lab=vss}
 N -880 1000 -860 1000 {}
 C {lab_pin.sym} -860 1000 0 1 {name=l117 lab=vss}
-T {three tail units, 30 ua} -840 1010 0 0 0.2 0.2 {}
+T {ten tail units, 100 ua, to settle the 47 pf on nb before the window opens} -840 1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -900 800 0 0 {name=M28 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N -880 770 -880 750 {}
 C {lab_pin.sym} -880 750 0 1 {name=l118 lab=nb}
@@ -328,7 +328,7 @@ C {lab_pin.sym} -1680 1050 0 1 {name=l124 lab=nb}
 N -1680 1000 -1660 1000 {}
 C {lab_pin.sym} -1660 1000 0 1 {name=l125 lab=vss}
 T {diode connection once the follower is off} -1640 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -1300 550 0 0 {name=M41 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -1300 550 0 0 {name=M41 L=1 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N -1280 520 -1280 540 {}
 C {lab_pin.sym} -1280 540 0 1 {name=l126 lab=feed}
 N -1320 550 -1340 550 {}
@@ -337,7 +337,7 @@ N -1280 580 -1280 560 {}
 C {lab_pin.sym} -1280 560 0 1 {name=l128 lab=follow}
 N -1280 550 -1260 550 {}
 C {lab_pin.sym} -1260 550 0 1 {name=l129 lab=vdd}
-T {follower supply} -1240 560 0 0 0.2 0.2 {}
+T {follower supply, long so that its leakage when hot stays out of the diode once the window has opened} -1240 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1300 350 0 0 {name=M46 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N -1280 320 -1280 340 {}
 C {lab_pin.sym} -1280 340 0 1 {name=l130 lab=vdd}
@@ -407,7 +407,7 @@ C {lab_pin.sym} 1820 1060 0 1 {name=l154 lab=nf}
 N 1820 1050 1840 1050 {}
 C {lab_pin.sym} 1840 1050 0 1 {name=l155 lab=vdd}
 T {wide, cancels the nmos charge} 1860 1060 0 0 0.2 0.2 {}
-T {from enable a resistor charges the timer, and the window opens when the first inverter trips; the follower hands over some 20 ns later} -440 1450 0 0 0.3 0.3 {}
+T {from enable a resistor charges the timer, and the window opens when the first of three inverters trips; the follower hands over some 20 ns later} -440 1450 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 1350 0 0 {name=M33 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N -380 1320 -380 1340 {}
 C {lab_pin.sym} -380 1340 0 1 {name=l156 lab=vdd}
@@ -441,93 +441,93 @@ N -100 1670 -100 1650 {}
 C {lab_pin.sym} -100 1650 0 1 {name=l167 lab=timer}
 N -100 1730 -100 1750 {}
 C {lab_pin.sym} -100 1750 0 1 {name=l168 lab=vss}
-T {1.8 pf, opens 300 to 460 ns after enable, once the tank has settled} -40 1710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1540 0 0 {name=M34 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-N 320 1510 320 1530 {}
-C {lab_pin.sym} 320 1530 0 1 {name=l169 lab=vdd}
-N 280 1540 260 1540 {}
-C {lab_pin.sym} 260 1540 0 0 {name=l170 lab=timer}
-N 320 1570 320 1550 {}
-C {lab_pin.sym} 320 1550 0 1 {name=l171 lab=win}
-N 320 1540 340 1540 {}
-C {lab_pin.sym} 340 1540 0 1 {name=l172 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1800 0 0 {name=M35 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-N 320 1770 320 1750 {}
-C {lab_pin.sym} 320 1750 0 1 {name=l173 lab=win}
-N 280 1800 260 1800 {}
-C {lab_pin.sym} 260 1800 0 0 {name=l174 lab=timer}
-N 320 1830 320 1850 {}
-C {lab_pin.sym} 320 1850 0 1 {name=l175 lab=vss}
-N 320 1800 340 1800 {}
-C {lab_pin.sym} 340 1800 0 1 {name=l176 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1540 0 0 {name=M36 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-N 620 1510 620 1530 {}
-C {lab_pin.sym} 620 1530 0 1 {name=l177 lab=vdd}
-N 580 1540 560 1540 {}
-C {lab_pin.sym} 560 1540 0 0 {name=l178 lab=win}
-N 620 1570 620 1550 {}
-C {lab_pin.sym} 620 1550 0 1 {name=l179 lab=winb}
-N 620 1540 640 1540 {}
-C {lab_pin.sym} 640 1540 0 1 {name=l180 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1800 0 0 {name=M37 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-N 620 1770 620 1750 {}
-C {lab_pin.sym} 620 1750 0 1 {name=l181 lab=winb}
-N 580 1800 560 1800 {}
-C {lab_pin.sym} 560 1800 0 0 {name=l182 lab=win}
-N 620 1830 620 1850 {}
-C {lab_pin.sym} 620 1850 0 1 {name=l183 lab=vss}
-N 620 1800 640 1800 {}
-C {lab_pin.sym} 640 1800 0 1 {name=l184 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1000 1540 0 0 {name=R23 W=0.35 L=200 model=res_high_po spiceprefix=X}
-N 1000 1510 1000 1490 {}
-C {lab_pin.sym} 1000 1490 0 1 {name=l185 lab=win}
-N 1000 1570 1000 1590 {}
-C {lab_pin.sym} 1000 1590 0 1 {name=l186 lab=delay}
-N 980 1540 1000 1540 {}
-C {lab_pin.sym} 1000 1540 0 0 {name=l187 lab=vss}
-T {200 kohm} 1060 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1800 0 0 {name=C6 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-N 1000 1770 1000 1750 {}
-C {lab_pin.sym} 1000 1750 0 1 {name=l188 lab=delay}
-N 1000 1830 1000 1850 {}
-C {lab_pin.sym} 1000 1850 0 1 {name=l189 lab=vss}
-T {the follower stays on until nf is parted from nb} 1060 1810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 1540 0 0 {name=M42 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-N 1420 1510 1420 1530 {}
-C {lab_pin.sym} 1420 1530 0 1 {name=l190 lab=vdd}
-N 1380 1540 1360 1540 {}
-C {lab_pin.sym} 1360 1540 0 0 {name=l191 lab=delay}
-N 1420 1570 1420 1550 {}
-C {lab_pin.sym} 1420 1550 0 1 {name=l192 lab=driveb}
-N 1420 1540 1440 1540 {}
-C {lab_pin.sym} 1440 1540 0 1 {name=l193 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1800 0 0 {name=M43 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-N 1420 1770 1420 1750 {}
-C {lab_pin.sym} 1420 1750 0 1 {name=l194 lab=driveb}
-N 1380 1800 1360 1800 {}
-C {lab_pin.sym} 1360 1800 0 0 {name=l195 lab=delay}
-N 1420 1830 1420 1850 {}
-C {lab_pin.sym} 1420 1850 0 1 {name=l196 lab=vss}
-N 1420 1800 1440 1800 {}
-C {lab_pin.sym} 1440 1800 0 1 {name=l197 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 1540 0 0 {name=M44 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-N 1720 1510 1720 1530 {}
-C {lab_pin.sym} 1720 1530 0 1 {name=l198 lab=vdd}
-N 1680 1540 1660 1540 {}
-C {lab_pin.sym} 1660 1540 0 0 {name=l199 lab=driveb}
-N 1720 1570 1720 1550 {}
-C {lab_pin.sym} 1720 1550 0 1 {name=l200 lab=drive}
-N 1720 1540 1740 1540 {}
-C {lab_pin.sym} 1740 1540 0 1 {name=l201 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 1800 0 0 {name=M45 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-N 1720 1770 1720 1750 {}
-C {lab_pin.sym} 1720 1750 0 1 {name=l202 lab=drive}
-N 1680 1800 1660 1800 {}
-C {lab_pin.sym} 1660 1800 0 0 {name=l203 lab=driveb}
-N 1720 1830 1720 1850 {}
-C {lab_pin.sym} 1720 1850 0 1 {name=l204 lab=vss}
-N 1720 1800 1740 1800 {}
-C {lab_pin.sym} 1740 1800 0 1 {name=l205 lab=vss}
+T {1.8 pf, opens 300 to 435 ns after enable, once the tank has settled} -40 1710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1540 0 0 {name=M34 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 920 1510 920 1530 {}
+C {lab_pin.sym} 920 1530 0 1 {name=l169 lab=vdd}
+N 880 1540 860 1540 {}
+C {lab_pin.sym} 860 1540 0 0 {name=l170 lab=timed}
+N 920 1570 920 1550 {}
+C {lab_pin.sym} 920 1550 0 1 {name=l171 lab=win}
+N 920 1540 940 1540 {}
+C {lab_pin.sym} 940 1540 0 1 {name=l172 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1800 0 0 {name=M35 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 920 1770 920 1750 {}
+C {lab_pin.sym} 920 1750 0 1 {name=l173 lab=win}
+N 880 1800 860 1800 {}
+C {lab_pin.sym} 860 1800 0 0 {name=l174 lab=timed}
+N 920 1830 920 1850 {}
+C {lab_pin.sym} 920 1850 0 1 {name=l175 lab=vss}
+N 920 1800 940 1800 {}
+C {lab_pin.sym} 940 1800 0 1 {name=l176 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1540 0 0 {name=M36 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 1220 1510 1220 1530 {}
+C {lab_pin.sym} 1220 1530 0 1 {name=l177 lab=vdd}
+N 1180 1540 1160 1540 {}
+C {lab_pin.sym} 1160 1540 0 0 {name=l178 lab=win}
+N 1220 1570 1220 1550 {}
+C {lab_pin.sym} 1220 1550 0 1 {name=l179 lab=winb}
+N 1220 1540 1240 1540 {}
+C {lab_pin.sym} 1240 1540 0 1 {name=l180 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1800 0 0 {name=M37 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1220 1770 1220 1750 {}
+C {lab_pin.sym} 1220 1750 0 1 {name=l181 lab=winb}
+N 1180 1800 1160 1800 {}
+C {lab_pin.sym} 1160 1800 0 0 {name=l182 lab=win}
+N 1220 1830 1220 1850 {}
+C {lab_pin.sym} 1220 1850 0 1 {name=l183 lab=vss}
+N 1220 1800 1240 1800 {}
+C {lab_pin.sym} 1240 1800 0 1 {name=l184 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1600 1540 0 0 {name=R23 W=0.35 L=200 model=res_high_po spiceprefix=X}
+N 1600 1510 1600 1490 {}
+C {lab_pin.sym} 1600 1490 0 1 {name=l185 lab=win}
+N 1600 1570 1600 1590 {}
+C {lab_pin.sym} 1600 1590 0 1 {name=l186 lab=delay}
+N 1580 1540 1600 1540 {}
+C {lab_pin.sym} 1600 1540 0 0 {name=l187 lab=vss}
+T {200 kohm} 1660 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1800 0 0 {name=C6 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+N 1600 1770 1600 1750 {}
+C {lab_pin.sym} 1600 1750 0 1 {name=l188 lab=delay}
+N 1600 1830 1600 1850 {}
+C {lab_pin.sym} 1600 1850 0 1 {name=l189 lab=vss}
+T {the follower stays on until nf is parted from nb} 1660 1810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1540 0 0 {name=M42 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 2020 1510 2020 1530 {}
+C {lab_pin.sym} 2020 1530 0 1 {name=l190 lab=vdd}
+N 1980 1540 1960 1540 {}
+C {lab_pin.sym} 1960 1540 0 0 {name=l191 lab=delay}
+N 2020 1570 2020 1550 {}
+C {lab_pin.sym} 2020 1550 0 1 {name=l192 lab=driveb}
+N 2020 1540 2040 1540 {}
+C {lab_pin.sym} 2040 1540 0 1 {name=l193 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1800 0 0 {name=M43 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 2020 1770 2020 1750 {}
+C {lab_pin.sym} 2020 1750 0 1 {name=l194 lab=driveb}
+N 1980 1800 1960 1800 {}
+C {lab_pin.sym} 1960 1800 0 0 {name=l195 lab=delay}
+N 2020 1830 2020 1850 {}
+C {lab_pin.sym} 2020 1850 0 1 {name=l196 lab=vss}
+N 2020 1800 2040 1800 {}
+C {lab_pin.sym} 2040 1800 0 1 {name=l197 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 1540 0 0 {name=M44 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 2320 1510 2320 1530 {}
+C {lab_pin.sym} 2320 1530 0 1 {name=l198 lab=vdd}
+N 2280 1540 2260 1540 {}
+C {lab_pin.sym} 2260 1540 0 0 {name=l199 lab=driveb}
+N 2320 1570 2320 1550 {}
+C {lab_pin.sym} 2320 1550 0 1 {name=l200 lab=drive}
+N 2320 1540 2340 1540 {}
+C {lab_pin.sym} 2340 1540 0 1 {name=l201 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 1800 0 0 {name=M45 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 2320 1770 2320 1750 {}
+C {lab_pin.sym} 2320 1750 0 1 {name=l202 lab=drive}
+N 2280 1800 2260 1800 {}
+C {lab_pin.sym} 2260 1800 0 0 {name=l203 lab=driveb}
+N 2320 1830 2320 1850 {}
+C {lab_pin.sym} 2320 1850 0 1 {name=l204 lab=vss}
+N 2320 1800 2340 1800 {}
+C {lab_pin.sym} 2340 1800 0 1 {name=l205 lab=vss}
 T {tap filters, shorted while the window is closed} 2360 -1020 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 2400 -400 0 0 {name=R21 W=0.35 L=1200 model=res_high_po spiceprefix=X}
 N 2400 -430 2400 -450 {}
@@ -575,3 +575,50 @@ N 2820 -870 2820 -850 {}
 C {lab_pin.sym} 2820 -850 0 1 {name=l222 lab=vctref}
 N 2820 -900 2840 -900 {}
 C {lab_pin.sym} 2840 -900 0 1 {name=l223 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1540 0 0 {name=M48 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 320 1510 320 1530 {}
+C {lab_pin.sym} 320 1530 0 1 {name=l224 lab=vdd}
+N 280 1540 260 1540 {}
+C {lab_pin.sym} 260 1540 0 0 {name=l225 lab=timer}
+N 320 1570 320 1550 {}
+C {lab_pin.sym} 320 1550 0 1 {name=l226 lab=timerb}
+N 320 1540 340 1540 {}
+C {lab_pin.sym} 340 1540 0 1 {name=l227 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1800 0 0 {name=M49 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 320 1770 320 1750 {}
+C {lab_pin.sym} 320 1750 0 1 {name=l228 lab=timerb}
+N 280 1800 260 1800 {}
+C {lab_pin.sym} 260 1800 0 0 {name=l229 lab=timer}
+N 320 1830 320 1850 {}
+C {lab_pin.sym} 320 1850 0 1 {name=l230 lab=vss}
+N 320 1800 340 1800 {}
+C {lab_pin.sym} 340 1800 0 1 {name=l231 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1540 0 0 {name=M50 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 620 1510 620 1530 {}
+C {lab_pin.sym} 620 1530 0 1 {name=l232 lab=vdd}
+N 580 1540 560 1540 {}
+C {lab_pin.sym} 560 1540 0 0 {name=l233 lab=timerb}
+N 620 1570 620 1550 {}
+C {lab_pin.sym} 620 1550 0 1 {name=l234 lab=timed}
+N 620 1540 640 1540 {}
+C {lab_pin.sym} 640 1540 0 1 {name=l235 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1800 0 0 {name=M51 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 620 1770 620 1750 {}
+C {lab_pin.sym} 620 1750 0 1 {name=l236 lab=timed}
+N 580 1800 560 1800 {}
+C {lab_pin.sym} 560 1800 0 0 {name=l237 lab=timerb}
+N 620 1830 620 1850 {}
+C {lab_pin.sym} 620 1850 0 1 {name=l238 lab=vss}
+N 620 1800 640 1800 {}
+C {lab_pin.sym} 640 1800 0 1 {name=l239 lab=vss}
+T {two more inverters sharpen the edge on win, so nf is let go at one instant and not over 100 ns of a slow ramp} 240 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1700 1200 0 0 {name=M47 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N -1680 1170 -1680 1150 {}
+C {lab_pin.sym} -1680 1150 0 1 {name=l240 lab=diode}
+N -1720 1200 -1740 1200 {}
+C {lab_pin.sym} -1740 1200 0 0 {name=l241 lab=kc}
+N -1680 1230 -1680 1250 {}
+C {lab_pin.sym} -1680 1250 0 1 {name=l242 lab=nb}
+N -1680 1200 -1660 1200 {}
+C {lab_pin.sym} -1660 1200 0 1 {name=l243 lab=vss}
+T {diode connection during the kick, so shift cannot wind up toward vdd while nb is low} -1640 1210 0 0 0.2 0.2 {}

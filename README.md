@@ -43,103 +43,99 @@ halves and the divider are mirrored about the tank axis.
 
 ## Results
 
-Run S6 is `.ci/run` on a clean clone with an empty HOME and `PDK` unset on
-2026-12-23, at the design described here, with the filtered reference and
-its start-up window: `signoff run` on `signoff/core.toml` and on
-`signoff/stiltstack.toml`, the four corners, ten fixed-seed mismatch samples
-at tt, and power codes 0 and 3 where a row asks. Every figure of the cell
-comes from the extracted core with the OTAs and the bias cell as schematics
-(source "extracted" below). The core alone passes DRC in Magic and KLayout,
-LVS and its own row, and its planted layout fault is caught (SIGNOFF PASS).
-The cell's verdict is SIGNOFF OPEN: everything that fails is in
-`signoff/pending`, which CI prints. Run F1 is `signoff sim
-signoff/stiltstack.toml BENCH --corner C --samples 0` on the same design,
-for settle, tx and loops at the four corners and tune and class_c at tt,
-and gave the same figures as S6 where both ran. Run F2 is `make signoff` on the design
-with the longer tune bench and the rows of the bank-step recovery and the
-reference ±20 %: every row outside tune that S6 also judged gave S6's figure, the new
-settle rows are met, and its tune runs stopped in their post on a wrdata
-precision fault (design notes, "wrdata kept six digits"). Run T3 is each
-bench at each corner once more after that mend at 20 ps (see CPU time), and
-run S11, the clean-clone `.ci/run` of the landed configuration with tune at
-30 ps, gives the tuning and recovery figures below. Run S12 is the same
-`.ci/run` at the commit that records S11 here, with circuits and benches
-unchanged: it gave S11's tuning and recovery figures and S6's figure for
-every other row that S6 judged. T3's figures differ from S11's by under
-0.4 % in frequency and a point in the step figures. Runs S3 and S4 are the same
-`.ci/run` on the design before the filter (S4 added the model, the gfsk
-bench and the datasheet with the circuit of S3); the figures of the longer
-records below still come from that design where they say so.
+Run F3 is `make signoff` on the design described here: `signoff run` on
+`signoff/core.toml`, `signoff/crossing.toml` and `signoff/stiltstack.toml`,
+the four corners and the crossing fast_hot_low_supply, ten fixed-seed
+mismatch samples at tt, power codes 0 and 3 where a row asks, and every
+planted fault. Every figure of the cell comes from the extracted core with
+the OTAs and the bias cell as schematics (source "extracted" below; signoff
+writes such rows as "met on the schematic", after the cells it did not
+extract). The core alone passes DRC in Magic and KLayout, LVS and its own
+row, and its planted layout fault is caught (SIGNOFF PASS). The crossing's
+three rows are met; in F3 that configuration still failed, only because
+`signoff/pending` listed its two rows, which are now gone from the list. The
+cell's verdict is SIGNOFF OPEN: everything that fails is in
+`signoff/pending`, which CI prints, and all five circuit faults are caught.
+Run S14 is `.ci/run` on a clean clone of the same design (see CPU time).
+Earlier runs named below were made on earlier designs: S3 and S4 before the
+filtered reference, where the longer records below still come from, and F1,
+F2, T3, S6, S11 and S12 with the first start-up window (design notes,
+"Window still ringing at hot, low supply").
 
 | row | limit | worst figure | where | source | run |
 |---|---|---|---|---|---|
-| function_pout_tt | ≥ −4 dBm | −0.77 dBm | tt | extracted | S6 |
-| function_fout_tt | 2.40 to 2.4835 GHz | 2.444 GHz | tt | extracted | S6 |
-| pout | ≥ −4 dBm | −2.28 dBm | fast_hot (−0.77 tt, −0.19 slow_cold, +0.46 fast_cold) | extracted | S6 |
-| eff_typical | ≥ 12 % | 12.54 % | tt | extracted | S6 |
-| eff | ≥ 8 % | 8.55 % | fast_hot (14.97 slow_cold, 16.33 fast_cold) | extracted | S6 |
-| eff_stretch | ≥ 15 % (stretch) | 12.54 %, not met | tt | extracted | S6 |
-| pdc_typical | ≤ 7.5 mW | 6.67 mW | tt | extracted | S6 |
-| tune_low | ≤ 2.39 GHz | 2.292 GHz | fast_hot (2.087 fast_cold) | extracted | S11 |
-| tune_high | ≥ 2.50 GHz | 2.590 GHz | slow_cold (2.642 fast_cold) | extracted | S11 |
-| tune_overlap | ≥ 0 MHz | 35.9 MHz | slow_cold (43.6 fast_cold) | extracted | S11 |
-| settle | ≤ 10 % | 0.54 % | slow_cold, code 0 | extracted | S6 |
-| feedthrough | ≤ −30 dBc | −55.8 dBc | tt, worst of 10 samples | extracted | S6 |
-| pm_bias | ≥ 45° | 87.0° | slow_cold | extracted | S6 |
-| pm_headroom | ≥ 45° | 83.9° | fast_cold | extracted | S6 |
-| phase_noise | ≤ −120 dBc/Hz | −112.0 dBc/Hz, not met (an estimate) | tt | model | S6, M3 |
-| pn_stretch | ≤ −126 dBc/Hz (stretch) | −112.0 dBc/Hz, not met (an estimate) | tt | model | S6, M3 |
-| model_agreement | ≤ 1 dB | 0.27 dB (model −1.03, transistors −0.76 dBm) | tt | model | S6, M3 |
+| function_pout_tt | ≥ −4 dBm | −0.79 dBm | tt | extracted | F3 |
+| function_fout_tt | 2.40 to 2.4835 GHz | 2.444 GHz | tt | extracted | F3 |
+| pout | ≥ −4 dBm | −2.32 dBm | fast_hot (−0.79 tt, −0.17 slow_cold, +0.44 fast_cold) | extracted | F3 |
+| eff_typical | ≥ 12 % | 12.52 % | tt | extracted | F3 |
+| eff | ≥ 8 % | 8.51 % | fast_hot (14.96 slow_cold, 16.30 fast_cold) | extracted | F3 |
+| eff_stretch | ≥ 15 % (stretch) | 12.52 %, not met | tt | extracted | F3 |
+| pdc_typical | ≤ 7.5 mW | 6.66 mW | tt | extracted | F3 |
+| tune_low | ≤ 2.39 GHz | 2.292 GHz | fast_hot (2.087 fast_cold) | extracted | F3 |
+| tune_high | ≥ 2.50 GHz | 2.589 GHz | slow_cold (2.643 fast_cold) | extracted | F3 |
+| tune_overlap | ≥ 0 MHz | 35.9 MHz | slow_cold (43.6 fast_cold) | extracted | F3 |
+| settle | ≤ 10 % | 0.58 % | slow_cold, code 0 | extracted | F3 |
+| feedthrough | ≤ −30 dBc | −55.8 dBc | tt, worst of 10 samples | extracted | F3 |
+| pm_bias | ≥ 45° | 87.0° | slow_cold | extracted | F3 |
+| pm_headroom | ≥ 45° | 83.9° | fast_cold | extracted | F3 |
+| phase_noise | ≤ −120 dBc/Hz | −112.0 dBc/Hz, not met (an estimate) | tt | model | F3 |
+| pn_stretch | ≤ −126 dBc/Hz (stretch) | −112.0 dBc/Hz, not met (an estimate) | tt | model | F3 |
+| model_agreement | ≤ 1 dB | 0.27 dB (model −1.04, transistors −0.77 dBm) | tt | model | F3 |
 
 The project's own rows:
 
 | row | limit | worst figure | where | source | run |
 |---|---|---|---|---|---|
-| loop_bias_overshoot | ≤ 23 % | 4.0 % | slow_cold, code 3 | extracted | S6 |
-| loop_bias_ring | ≤ 5 % | 0.94 % | slow_cold, code 0 | extracted | S6 |
-| loop_headroom_overshoot | ≤ 23 % | 12.6 % | slow_cold, code 3 | extracted | S6 |
-| loop_headroom_ring | ≤ 5 % | 0.63 % | fast_cold, code 3 | extracted | S6 |
-| loop_ripple | ≤ 1 % | 0.13 % | slow_cold, code 3 | extracted | S6 |
-| loop_separation | ≥ 3 | 1.14, not met (at most 1.87) | fast_cold, code 0 | extracted | S6 |
-| filter_settled | ≤ 1 mV | 0.63 mV | slow_cold, code 3 | extracted | S6 |
-| window_open | ≤ 490 ns | 455 ns (302 ns at fast_hot) | slow_cold | extracted | S6 |
-| tank_amp_low | ≥ 0.4 V | 0.47 V | fast_hot, code 0 | extracted | S6 |
-| class_c_low | ≥ 1 | 1.20 | fast_cold, code 0 (1.32 tt) | extracted | S6 |
-| tune_low_pwr0 | ≤ 2.39 GHz | 2.293 GHz | fast_hot, code 0 | extracted | S11 |
-| tune_high_pwr0 | ≥ 2.50 GHz | 2.709 GHz | slow_cold, code 0 | extracted | S11 |
-| tune_overlap_pwr0 | ≥ 0 MHz | 41.8 MHz | slow_cold, code 0 | extracted | S11 |
-| step_alive | ≥ 20 % | 0 %, not met | tt, slow_cold and fast_cold (0.4 % fast_hot) | extracted | S11 |
-| step_alive_pwr0 | ≥ 20 % | 0 %, not met | fast_cold and slow_cold (0.2 % tt, 6.0 % fast_hot) | extracted | S11 |
-| step_overshoot | ≤ 10 % | 37.8 %, not met | fast_hot (31.5 to 35.5 % elsewhere) | extracted | S11 |
-| step_overshoot_pwr0 | ≤ 10 % | 53.5 %, not met | fast_hot (40.9 to 49.2 % elsewhere) | extracted | S11 |
-| step_recovery | ≤ 10 % | 2.58 % | fast_cold | extracted | S11 |
-| step_recovery_pwr0 | ≤ 10 % | 1.67 % | slow_cold, code 0 | extracted | S11 |
-| settle_reference_low | ≤ 10 % | 0.53 % | fast_hot, code 3 | extracted | S11 |
-| settle_reference_high | ≤ 10 % | 0.76 % | fast_hot, code 0 | extracted | S11 |
-| model_class_c | ≥ 1 | 1.03 (power code 1; 1.30, 1.09 and 1.80 at the others) | tt | model | S6 |
-| pdc_mismatch | ≤ 7.5 mW | 7.17 mW | tt, worst of 10 samples | extracted | S6 |
-| bank_overlap (core.toml) | ≥ 0 fF | 157.7 fF | slow_cold | extracted | S6 |
+| loop_bias_overshoot | ≤ 23 % | 3.1 % | slow_cold, code 3 | extracted | F3 |
+| loop_bias_ring | ≤ 5 % | 1.1 % | fast_hot, code 3 | extracted | F3 |
+| loop_headroom_overshoot | ≤ 23 % | 12.9 % | slow_cold, code 3 | extracted | F3 |
+| loop_headroom_ring | ≤ 5 % | 0.77 % | slow_cold, code 3 | extracted | F3 |
+| loop_ripple | ≤ 1 % | 0.10 % | slow_cold, code 3 | extracted | F3 |
+| loop_separation | ≥ 3 | 1.13, not met (at most 1.73) | fast_cold, code 0 | extracted | F3 |
+| filter_settled | ≤ 1 mV | 0.36 mV | fast_cold, code 3 | extracted | F3 |
+| window_open | ≤ 490 ns | 435 ns (299 ns at fast_hot) | fast_cold | extracted | F3 |
+| tank_amp_low | ≥ 0.4 V | 0.47 V | fast_hot, code 0 | extracted | F3 |
+| class_c_low | ≥ 1 | 1.19 | fast_cold, code 0 (1.32 tt) | extracted | F3 |
+| tune_low_pwr0 | ≤ 2.39 GHz | 2.293 GHz | fast_hot, code 0 | extracted | F3 |
+| tune_high_pwr0 | ≥ 2.50 GHz | 2.709 GHz | slow_cold, code 0 | extracted | F3 |
+| tune_overlap_pwr0 | ≥ 0 MHz | 41.8 MHz | slow_cold, code 0 | extracted | F3 |
+| step_alive | ≥ 20 % | 0 %, not met | tt, slow_cold and fast_cold (0.4 % fast_hot) | extracted | F3 |
+| step_alive_pwr0 | ≥ 20 % | 0 %, not met | fast_cold and slow_cold (0.2 % tt, 6.2 % fast_hot) | extracted | F3 |
+| step_overshoot | ≤ 10 % | 37.4 %, not met | fast_hot (31.5 to 35.6 % elsewhere) | extracted | F3 |
+| step_overshoot_pwr0 | ≤ 10 % | 53.9 %, not met | fast_hot (41.4 to 49.2 % elsewhere) | extracted | F3 |
+| step_recovery | ≤ 10 % | 2.61 % | fast_cold | extracted | F3 |
+| step_recovery_pwr0 | ≤ 10 % | 1.63 % | slow_cold, code 0 | extracted | F3 |
+| settle_reference_low | ≤ 10 % | 0.43 % | slow_cold, code 0 | extracted | F3 |
+| settle_reference_high | ≤ 10 % | 0.77 % | fast_hot, code 0 | extracted | F3 |
+| model_class_c | ≥ 1 | 1.03 (power code 1; 1.30, 1.08 and 1.77 at the others) | tt | model | F3 |
+| pdc_mismatch | ≤ 7.5 mW | 7.14 mW | tt, worst of 10 samples | extracted | F3 |
+| bank_overlap (core.toml) | ≥ 0 fF | 157.7 fF | slow_cold | extracted | F3 |
+| eff_crossing (crossing.toml) | ≥ 8 % | 8.15 % | fast_hot_low_supply, 0.5 pF on iref | extracted | F3 |
+| carrier_trimmed (crossing.toml) | 2.435 to 2.445 GHz | 2.4402 GHz (vtune 0.969 V, bank code 11) | fast_hot_low_supply | extracted | F3 |
+| filter_settled (crossing.toml) | ≤ 1 mV | 0.34 mV | fast_hot_low_supply, code 0, 0.5 pF on iref | extracted | F3 |
 
-The tuning rows at fast_cold, which earlier runs could not measure because
-the tank's envelope still moved after the largest bank steps, are met since
-run S6. The filtered reference settled them: before it, the tail mirror's
-gate followed the tail through the mirror's own capacitance, which made an
-envelope loop near 25 MHz at fast_cold (design notes, "Ring and dead tank
-when cold: the mirror's gate", probe runs P1 to P4). The bank-step recovery
-has rows of its own, read from tune; the tank still stops after the steps
-that switch several bank bits at once, and those rows are listed.
+The crossing of fast devices, low passives, 1.71 V and 85 C is where the
+efficiency first missed its 8 % (design notes, "Window still ringing at hot,
+low supply"), so `signoff/crossing.toml` holds it in CI with a carrier
+trimmed onto 2.44 GHz (the efficiency reads about 0.1 points higher for
+every 10 MHz above it) and 0.5 pF of the reference source's own on iref,
+which the cell grounds while disabled and recharges at enable. The crossing
+with slow devices in its place has less margin still and runs outside CI
+(see Crossings). The bank-step recovery has rows of its own, read from
+tune; the tank still stops after the steps that switch several bank bits at
+once, and those rows are listed.
 
-Operating point from tx in run S6, for the design review:
+Operating point from tx in run F3, for the design review:
 
 | figure | tt | slow_cold | fast_hot | fast_cold |
 |---|---|---|---|---|
 | bank code chosen | 8 | 4 | 11 | 5 |
 | search codes skipped | 0 | 0 | 0 | 0 |
 | tank amplitude, differential peak | 0.91 V | 1.12 V | 0.77 V | 1.15 V |
-| pair least VDS | 0.035 V | −0.017 V | 0.098 V | −0.005 V |
+| pair least VDS | 0.036 V | −0.017 V | 0.099 V | −0.004 V |
 | V(ct) | 0.699 V | 0.658 V | 0.740 V | 0.738 V |
-| PA peak VDS | 1.87 V | 1.87 V | 1.84 V | 1.98 V |
-| least V(tail) | 0.187 V | 0.160 V | 0.196 V | 0.191 V |
+| PA peak VDS | 1.86 V | 1.88 V | 1.84 V | 1.98 V |
+| least V(tail) | 0.188 V | 0.161 V | 0.196 V | 0.191 V |
 | I2f/IDC | 0.91 | 0.98 | 0.77 | 1.07 |
 
 ## Pins
@@ -167,13 +163,15 @@ until it is within about 90 mV of its final value.
 The tail mirror's gates take nf, the reference nb filtered by 600 kohm of
 res_high_po and 43 pF of MIM (a pole near 5 kHz with the mirror's gates), so
 that the diode's noise stays out of the stack current. A start-up window
-opens 302 to 455 ns after enable over the corners (run S6, extracted core),
-timed by an RC in the bias cell. While it is closed a switch of about 50 ohm
-shorts the filter resistor, and a follower at 30 uA drives nb through a loop
-around the diode, so that nf is within 1 mV of its final value when the
-window opens (0.63 mV at worst, run S6). A matched level shift keeps the diode's
-drain at nb in both modes, and the follower is switched off with the
-window. vtref and vctref come from an 18-unit resistor string as vdd/9 and
+opens 299 to 435 ns after enable over the corners (run F3, extracted core),
+timed by an RC in the bias cell and three inverters, so that it opens within
+a few nanoseconds. While it is closed a switch of about 50 ohm shorts the
+filter resistor, and a follower at 100 uA drives nb through a loop around
+the diode, so that nf is within 1 mV of its final value when the window
+opens (0.36 mV at worst over the corners, run F3). A matched level shift
+keeps the diode's drain at nb in both modes, the diode is tied to nb while
+the detector's boost runs, so that the loop cannot wind up, and the
+follower is switched off with the window. vtref and vctref come from an 18-unit resistor string as vdd/9 and
 7/18 vdd, each through an RC of 1.2 Mohm and 5 pF that the window also
 shorts. The OTAs' bias copy ib1 is taken from nf.
 
@@ -194,7 +192,7 @@ last line of SIGNOFF PASS from `signoff run` means signed off.
 | `make check` | netlists the leaf cells and runs the pytest cases of the measurement scripts |
 | `make layout`, `make extract` | draws the core into `build/layout/` with `layout/core.tcl`, and extracts it (capacitance only, fingers merged) into `build/extracted/` |
 | `make plot` | renders the drawn core into `doc/plots/core_layout.png` |
-| `make signoff` | `signoff run` on every configuration in `signoff/`: `core.toml` (DRC, LVS and the core's own row) and `stiltstack.toml` (every row on the extracted core) |
+| `make signoff` | `signoff run` on every configuration in `signoff/`: `core.toml` (DRC, LVS and the core's own row), `crossing.toml` (efficiency and the filtered gate at fast devices, 1.71 V and 85 C) and `stiltstack.toml` (every row on the extracted core) |
 | `make settle`, `make tune`, `make loops`, `make model`, `make class_c` | one bench at tt, as `make tx` |
 | `make sweep-power`, `make sweep-supply`, `make sweep-temperature`, `make sweep-divider`, `make mismatch` | the longer records of the datasheet, outside CI |
 | `make plots RUN=... MODEL=...` | the datasheet's plots from the folders of a whole `signoff run` and of the model bench |
@@ -208,14 +206,15 @@ The test command, which CI runs after installing what it needs, is
 ## Benches
 
 Each bench is a plain ngspice deck in `benches/` that instantiates the whole
-cell with its real loads: 50 ohm at rfout, an ideal 10 uA into iref from vdd,
-and every control pin through 1 kohm with 100 ps edges. Python post scripts
+cell with its real loads: 50 ohm at rfout, an ideal 10 uA into iref from vdd
+(with `iref_pf` of capacitance on the pin, 0.5 pF in the crossing's rows and
+none elsewhere), and every control pin through 1 kohm with 100 ps edges. Python post scripts
 read the waveforms that a deck writes and use the measurement scripts in
 `scripts/`.
 
 | bench | run | figures |
 |---|---|---|
-| tx | Enable at 10 ns, then every bank code in turn at mid vtune, 100 ns each, and the code whose carrier is nearest 2.44 GHz is kept; a code whose tank shows no oscillation in its hold is skipped and counted. A second transient in the same ngspice run starts from enable again at that code and lasts 1 us. Power, frequency, efficiency and feedthrough come from 600 ns to 1 us. | pout_dbm, fout_ghz, eff_pct, pdc_mw, ft_dbc, and bank_code, search_skipped, tank_amp_v, pair_vds_min_v, ct_v, pa_vds_max_v, tail_min_v, i2f_ratio |
+| tx | Enable at 10 ns, then every bank code in turn at mid vtune, 100 ns each, and the code whose carrier is nearest 2.44 GHz is kept; a code whose tank shows no oscillation in its hold is skipped and counted. With `trim=1` a run from enable at that code holds vtune at mid range and then at 0.125 V and 0.25 V either side, 200 ns each at 10 ps, and vtune for 2.44 GHz comes from a quadratic through the reading nearest 2.44 GHz and its neighbours. A last transient in the same ngspice run starts from enable again at that code and vtune and lasts 1 us. Power, frequency, efficiency and feedthrough come from 600 ns to 1 us. | pout_dbm, fout_ghz, eff_pct, pdc_mw, ft_dbc, and bank_code, search_skipped, vtune_v, tank_amp_v, pair_vds_min_v, ct_v, pa_vds_max_v, tail_min_v, i2f_ratio |
 | settle | An AC run of the tail node with the cell disabled gives Ctail for the power code. Then enable at 10 ns with a 1 fC kick into tp and no initial condition, at bank code 8 and power code `{pcode}`; a 3 uA step into vg at 2050 ns and a 1 uA step into vgpa at 2550 ns; 3.05 us in all. `iref_scale` scales the bench's reference, and the rows `settle_reference_low` and `settle_reference_high` run it at 0.8 and 1.2 with `steps=0`, which ends the run at 2050 ns, before the loop steps. | filter_error_mv, window_open_ns, err_pct, fout_ghz, tank_amp_v, ctail_pf, class_c_ratio, tail_step_mv, vg_overshoot_pct, vg_ring_pct, ct_step_mv, vgpa_overshoot_pct, vgpa_ring_pct, ripple_pct |
 | tune | Enable at 10 ns and 1 us of start-up at code 0, then all 16 bank codes at both vtune ends, 250 ns each, at power code `{pcode}`; after every step but the start-up the tank's swing, one tank period at a time, is read against the swing settled at the end of its hold. | fmin_ghz, fmax_ghz, overlap_mhz, step_overshoot_pct, step_least_pct, step_error_pct |
 | gfsk (outside CI, as no row uses it) | Enable at 10 ns at bank code 9 and mid vtune; after 1.2 us vmod steps from 1.05 V to 1.25 V, 0.85 V and back, 300 ns each, and the frequency is read over the last 150 ns of each hold. | fout_ghz, drift_khz, dev_up_khz, dev_down_khz, kmod_mhz_per_v |
@@ -304,10 +303,13 @@ and the bias loop (−114.2) come next (design notes, "Phase-noise estimate at
 half the offset" and "Pushing by the stack current").
 
 Run M3 is the same command on the design with the filtered reference and
-its start-up window: −111.95 dBc/Hz, with the reference at −141.5 (the
-filter resistor's own noise), and the two loops' OTAs now the largest
+its first start-up window: −111.95 dBc/Hz, with the reference at −141.5
+(the filter resistor's own noise), and the two loops' OTAs now the largest
 shares, ota_headroom −114.2 and ota_bias −117.4 dBc/Hz; the output power
 agrees within 0.27 dB and the bench took 833 s of CPU on a shared machine.
+The model in run F3, on the design described here, gave −111.98 dBc/Hz
+with every share within 0.1 dB of M3's, 0.27 dB of agreement and 847 s of
+CPU.
 The attempts that did not land each have their run, all with `signoff sim`
 at the corners named in the design notes: L1 and L2 are settle at the four
 corners and the model at tt with mirror units of L 1.5 um (the window's
@@ -320,44 +322,57 @@ gives every share of M3.
 
 The rows `settle_reference_low` and `settle_reference_high` run settle with
 the bench's reference 20 % low and high at both end power codes and every
-corner. In run S11, whose runs for these rows end at 2050 ns at 30 ps,
-every case settles within 0.53 % (low) and 0.76 % (high) at 500 ns; run F2,
-at full length and 25 ps, read 0.50 and 0.60 %. Run I3 is `signoff sim signoff/stiltstack.toml settle --at
-iref_scale=0.8,1.2` at each of the four corners on the same design, outside
-CI, and gave the same settling errors; both loops damp their steps there
-with at most 14.5 % overshoot and 3.4 % ringing. With the reference 20 %
-low the filter node is up to 2.46 mV off nb at fast_hot, top power code
-(listed as `window_reference_20`). Runs I1 and I2, on the designs before
-the filtered reference, found the tank at the top power code dead at
-fast_cold with the reference 20 % low; the design notes give the cause
-(the mirror's gate on the diode's own node) and its probe runs.
+corner, in runs that end at 2050 ns at 30 ps. In run F3 every case settles
+within 0.43 % (low) and 0.77 % (high) at 500 ns, and the filter node is
+within 0.46 mV of nb (tt, top power code, reference 20 % low). Run I3, on
+the design with the first start-up window, gave the same settling errors
+with the loop steps as well, and both loops damped their steps there with at
+most 14.5 % overshoot and 3.4 % ringing. Runs I1 and I2, on the designs
+before the filtered reference, found the tank at the top power code dead at
+fast_cold with the reference 20 % low; the design notes give the cause (the
+mirror's gate on the diode's own node) and its probe runs.
 
 ## Crossings
 
-Run X2 is `signoff sim crossings/stiltstack.toml BENCH --corner CROSSING
---samples 0` for tx, settle, tune and loops at the three crossings of the
-specification's ranges that are not corners of the sign-off, on the design of
-run S3 (extracted core), outside CI. Every bench ran at every crossing.
+Run X3 is `make crossings` on the design described here: `signoff sim
+crossings/stiltstack.toml BENCH --samples 0` for tx, settle, tune and loops
+at the four corners and the three crossings of the specification's ranges
+that are not corners of the sign-off, outside CI, with an ideal source on
+iref and tx's carrier not trimmed. Every bench ran at every crossing, and
+the four corners gave run F3's figures. Run X4 is `signoff sim` of the
+crossing configuration's tx, with the carrier trimmed and 0.5 pF on iref,
+at slow_devices_low_passives, from a copy of the configuration that names
+that crossing; at fast_hot_low_supply the same figure comes from F3.
 
 | figure | slow_hot (ss, 1.71 V, 85 C, high passives) | fast_hot_low_supply (ff, 1.71 V, 85 C, low passives) | slow_devices_low_passives (ss, 1.71 V, 85 C, low passives) |
 |---|---|---|---|
-| pout | −2.85 dBm | −2.96 dBm | −2.85 dBm |
-| efficiency | 8.11 % | 8.24 % | 8.11 % |
-| fout, bank code | 2.438 GHz, 5 | 2.458 GHz, 11 | 2.456 GHz, 11 |
-| feedthrough | −68.4 dBc | −75.6 dBc | −76.9 dBc |
-| settle err, codes 0 and 3 | 2.4 and 3.6 % | 0.08 and 0.30 % | 0.33 and 0.11 % |
-| tank amplitude, code 0 | 0.391 V | 0.458 V | 0.482 V |
-| class-C ratio, code 0 | 1.49 | 1.38 | 1.44 |
-| tune, top code | 2.084 to 2.677 GHz, 35.4 MHz | 2.296 to 2.887 GHz, 59.5 MHz | 2.295 to 2.866 GHz, 58.9 MHz |
-| phase margins | 74.2°, 83.6° | 72.3°, 80.8° | 74.1°, 84.0° |
+| pout | −2.79 dBm | −2.96 dBm | −2.97 dBm |
+| efficiency | 8.23 % | 8.24 % | 8.04 % |
+| fout, bank code | 2.438 GHz, 5 | 2.459 GHz, 11 | 2.458 GHz, 11 |
+| efficiency at 2.440 GHz, 0.5 pF on iref | not run | 8.15 % (F3) | 8.01 % (X4) |
+| feedthrough | −68.9 dBc | −75.7 dBc | −77.1 dBc |
+| settle err, codes 0 and 3 | 0.25 and 0.06 % | 0.22 and 0.38 % | 0.30 and 0.51 % |
+| nf off nb 500 ns after enable, codes 0 and 3 | 0.07 and 0.33 mV | 0.01 and 0.51 mV | 0.59 and 1.52 mV |
+| window opens | 498 ns | 308 ns | 298 ns |
+| tank amplitude, code 0 | 0.392 V | 0.460 V | 0.480 V |
+| class-C ratio, code 0 | 1.46 | 1.36 | 1.41 |
+| tune, top code | 2.079 to 2.661 GHz, 42.1 MHz | 2.289 to 2.871 GHz, 58.1 MHz | 2.288 to 2.855 GHz, 57.1 MHz |
+| phase margins | 87.6°, 88.8° | 86.9°, 86.9° | 87.7°, 89.4° |
 
-Every locked row holds at the crossings. The project's floor on the tank
-amplitude at the lowest power code (0.4 V) is missed at slow_hot (0.391 V),
-where the tank still settles and stays in class C; that case is listed in
-`signoff/pending`. The loops' separation misses there as at every corner.
-The crossing of fast devices,
-high passives, −40 C and 1.89 V, where the first cut squegged, is the corner
-fast_cold of the sign-off.
+Every locked row holds at the crossings, and the efficiency at
+slow_devices_low_passives, with the carrier on 2.44 GHz, holds by 0.005
+points. Three of the project's rows miss at the crossings and are listed
+in `signoff/pending`: the tank amplitude at the lowest power code at
+slow_hot (0.392 V against 0.4 V, while the tank settles and stays in class
+C), the window's opening at slow_hot (498 ns against 490 ns), and the
+filtered gate at slow_devices_low_passives (1.52 mV at code 3 and 1.77 mV
+with the reference 20 % low, against 1 mV), where the window, timed by the
+low passives, opens at 298 ns while the slow devices are still starting the
+tank. The settling error there is 0.51 %. The loops' separation and the
+bank-step rows miss there as at every corner, the overshoot after a bank
+step most at slow_hot (45.5 % at the top code, 65.2 % at the lowest). The
+crossing of fast devices, high passives, −40 C and 1.89 V, where the first
+cut squegged, is the corner fast_cold of the sign-off.
 
 ## CPU time
 
@@ -388,6 +403,8 @@ the model, from F2):
 | loops | 4 | 4 (`bias_loop_polarity`) | 7 s | 56 s |
 | model | 1 | none | 739 s | 739 s |
 | class_c | 1 | 1 (`ctail_segments_swapped`, after a rebuild of the netlists and the extraction) | 272 s | 544 s |
+| tx with the vtune trim (crossing.toml) | 1 (fast_hot_low_supply, 0.5 pF on iref) | none | about 370 s (the wall time of run W3's tx, design notes) | about 370 s |
+| settle to 2050 ns (crossing.toml) | 2 (codes 0 and 3) | none | about 80 s | about 160 s |
 | core.toml, builds and tests | DRC, LVS, the tank's AC runs, the layout fault, the netlists, the drawing and extraction twice, pytest | | | about 200 s |
 
 With T3's contention this adds up to about 12100 s; CI's own runs take
