@@ -972,7 +972,11 @@ against 180. The model's running tank at 20 ps cut its run from 561 to
 stopped on its linearity check (run M5, a ``signoff sim`` run of the model
 at tt in a scratch copy), so the model keeps 10 ps. tune at 30 ps and the
 reference rows' short runs at 30 ps brought CI to 156 CPU-minutes in run
-S11 (README, "CPU time").
+S11 (README, "CPU time"). With the crossing's configuration added, run S14
+printed 181 CPU-minutes. The fault ``window_opens_at_enable`` had rerun
+eight settle runs of 3050 ns at the four corners, about 1400 s of run time,
+and now reruns the crossing's two runs of 2050 ns, where it is caught as
+well (nf 197 mV off nb).
 
 Window still ringing at hot, low supply
 ---------------------------------------

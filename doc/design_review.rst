@@ -629,8 +629,10 @@ as follows.
      - the faults ``window_stays_closed`` (caught by ``window_open``: 3040
        ns, the whole run, in run S6) and ``window_opens_at_enable``, the
        timer capacitor at a quarter of its area (caught by
-       ``filter_settled``: the window opens 78 to 123 ns after enable and nf
-       is 16 to 49 mV off nb at the four corners). Two earlier versions of
+       ``filter_settled`` at the crossing fast_hot_low_supply: the window
+       opens 79 ns after enable and nf is 197 and 199 mV off nb; in run F3,
+       where it still ran at the four corners, 77 to 113 ns and 37 to
+       258 mV). Two earlier versions of
        that fault, the timer resistor a hundred and ten times too short,
        stopped the tank at some corners, so settle's post gave no figures
        and runs S6 and S7 counted the row as not measured, not failed.

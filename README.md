@@ -48,9 +48,10 @@ Run F3 is `make signoff` on the design described here: `signoff run` on
 the four corners and the crossing fast_hot_low_supply, ten fixed-seed
 mismatch samples at tt, power codes 0 and 3 where a row asks, and every
 planted fault. Every figure of the cell comes from the extracted core with
-the OTAs and the bias cell as schematics (source "extracted" below; signoff
-writes such rows as "met on the schematic", after the cells it did not
-extract). The core alone passes DRC in Magic and KLayout, LVS and its own
+the OTAs and the bias cell as schematics (source "extracted" below; signoff's
+table marks these rows "met on the schematic" and notes that bias, ota_bias
+and ota_headroom are simulated from their netlists with no layout
+extracted). The core alone passes DRC in Magic and KLayout, LVS and its own
 row, and its planted layout fault is caught (SIGNOFF PASS). The crossing's
 three rows are met; in F3 that configuration still failed, only because
 `signoff/pending` listed its two rows, which are now gone from the list. The
@@ -397,14 +398,14 @@ the model, from F2):
 | run | rows | faults | CPU a run | CPU in CI |
 |---|---|---|---|---|
 | tx | 4 corners and 10 mismatch samples at tt | none | 185 s | 2590 s |
-| settle to 3050 ns | 8 (4 corners, codes 0 and 3) | 16 (`window_stays_closed`, `window_opens_at_enable`) | 118 s | 2830 s |
+| settle to 3050 ns | 8 (4 corners, codes 0 and 3) | 8 (`window_stays_closed`) | 118 s | 1890 s |
 | settle to 2050 ns (`steps=0`) | 16 (the reference 0.8 and 1.2) | 8 (`mirror_on_unfiltered_gate`) | about 80 s | about 1920 s |
 | tune | 8 (4 corners, codes 3 and 0) | none | 403 s at 20 ps (about 300 s at 30 ps, run B6) | 3220 s at 20 ps |
 | loops | 4 | 4 (`bias_loop_polarity`) | 7 s | 56 s |
 | model | 1 | none | 739 s | 739 s |
 | class_c | 1 | 1 (`ctail_segments_swapped`, after a rebuild of the netlists and the extraction) | 272 s | 544 s |
 | tx with the vtune trim (crossing.toml) | 1 (fast_hot_low_supply, 0.5 pF on iref) | none | about 370 s (the wall time of run W3's tx, design notes) | about 370 s |
-| settle to 2050 ns (crossing.toml) | 2 (codes 0 and 3) | none | about 80 s | about 160 s |
+| settle to 2050 ns (crossing.toml) | 2 (codes 0 and 3) | 2 (`window_opens_at_enable`) | about 80 s | about 320 s |
 | core.toml, builds and tests | DRC, LVS, the tank's AC runs, the layout fault, the netlists, the drawing and extraction twice, pytest | | | about 200 s |
 
 With T3's contention this adds up to about 12100 s; CI's own runs take
@@ -430,6 +431,16 @@ of CPU on 8 cores. Run S12, the same at the next commit (83d3d2f), which
 changes only the documents, exited 0 with the same verdicts and figures and
 printed 2020 s of wall and 8814 s (146 min) of CPU.
 
+Run S14 is the same `.ci/run` at d4c38de, the design described here with
+the crossing's configuration: it exited 0 with 157 tests passed, the core
+and the crossing SIGNOFF PASS, the cell SIGNOFF OPEN with every failure
+listed, all five circuit faults caught and F3's figures, and printed 2721 s
+of wall and 10860 s (181 min) of CPU, a minute over the budget. The fault
+`window_opens_at_enable` then reran settle at the four corners and both end
+codes, about 1400 s of run time in S14; it now reruns the crossing's two
+short runs (49 s of wall in a `signoff run signoff/crossing.toml`, where nf
+was 197 and 199 mV off nb).
+
 `.ci/run` prints its wall and CPU time at its end, the CPU time taken from
 the shell's own count of its finished children. Run S5 is `.ci/run` on a
 clean clone with an empty HOME and `PDK` unset, at the commit that corrects
@@ -446,7 +457,7 @@ time and 9413 s (156 min) of CPU on 8 cores: the cell's rows took 1349 s of
 wall and the faults check 422 s. The model's phase-noise estimate is now the
 bench `model` alone (833 s of CPU in run M3), and its class-C runs are the
 bench `class_c` (about 300 s), so the Ctail fault reruns only the latter.
-The two faults of the start-up window rerun settle at the four corners and
+The two faults of the start-up window reran settle at the four corners and
 both end codes each, about 12 CPU-minutes apiece. S6 exited 2 on two counts,
 both mended before the landing: the three tuning rows at fast_cold, listed
 as pending, were met, and the fault `window_opens_at_enable`, planted as a
