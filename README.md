@@ -57,7 +57,8 @@ three rows are met; in F3 that configuration still failed, only because
 `signoff/pending` listed its two rows, which are now gone from the list. The
 cell's verdict is SIGNOFF OPEN: everything that fails is in
 `signoff/pending`, which CI prints, and all five circuit faults are caught.
-Run S14 is `.ci/run` on a clean clone of the same design (see CPU time).
+Runs S14 and S15 are `.ci/run` on clean clones of the same design, and
+gave F3's figures (see CPU time).
 Earlier runs named below were made on earlier designs: S3 and S4 before the
 filtered reference, where the longer records below still come from, and F1,
 F2, T3, S6, S11 and S12 with the first start-up window (design notes,
@@ -439,7 +440,11 @@ of wall and 10860 s (181 min) of CPU, a minute over the budget. The fault
 `window_opens_at_enable` then reran settle at the four corners and both end
 codes, about 1400 s of run time in S14; it now reruns the crossing's two
 short runs (49 s of wall in a `signoff run signoff/crossing.toml`, where nf
-was 197 and 199 mV off nb).
+was 197 and 199 mV off nb). Run S15 is the same `.ci/run` at the commit that
+moves it, cc570e2: it exited 0 with 157 tests passed, the core and the
+crossing SIGNOFF PASS (the fault caught there), the cell SIGNOFF OPEN with
+only the listed rows failing and its four faults caught, every figure equal
+to F3's, and printed 2203 s of wall and 9561 s (159 min) of CPU on 8 cores.
 
 `.ci/run` prints its wall and CPU time at its end, the CPU time taken from
 the shell's own count of its finished children. Run S5 is `.ci/run` on a
