@@ -11,8 +11,8 @@ stiltstack tx: whole cell from enable at the top power code
 .param vtune_mid={vdd/2} vmod_mid=1.05
 
 * trim=1 moves the carrier onto 2.44 GHz with vtune at the chosen code before the transmit run.
-* vtune holds vtune_hold, and in the trim's own run steps every 200 ns from 600 ns through
-* vtune_span below it, half of it below, half of it above and all of it above
+* vtune holds vtune_hold; in the trim's own run it starts vtune_span below it and rises by half
+* of vtune_span every 200 ns from 600 ns
 .param trim=0
 .csparam with_trim={trim}
 .csparam vtune_centre={vtune_mid}
@@ -39,8 +39,8 @@ vd1 d1_s 0 {vdd*(floor(div/2)-2*floor(div/4))}
 rd1 d1_s div1 1k
 vd2 d2_s 0 {vdd*floor(div/4)}
 rd2 d2_s div2 1k
-vtn vt_s 0 pwl(0 {vtune_hold} 600n {vtune_hold} 600.1n {vtune_hold-vtune_span}
-+ 800n {vtune_hold-vtune_span} 800.1n {vtune_hold-vtune_span/2} 1000n {vtune_hold-vtune_span/2}
+vtn vt_s 0 pwl(0 {vtune_hold-vtune_span} 600n {vtune_hold-vtune_span} 600.1n {vtune_hold-vtune_span/2}
++ 800n {vtune_hold-vtune_span/2} 800.1n {vtune_hold} 1000n {vtune_hold}
 + 1000.1n {vtune_hold+vtune_span/2} 1200n {vtune_hold+vtune_span/2} 1200.1n {vtune_hold+vtune_span})
 rtn vt_s vtune 1k
 vmd vm_s 0 {vmod_mid}
@@ -132,10 +132,11 @@ set chosen = $&best
 destroy all
 
 * vtune trim at the chosen code: the carrier at mid vtune and at 0.125 V and 0.25 V either
-* side, each read over 40 ns near the end of its hold, then vtune from a quadratic through the
-* reading nearest 2.44 GHz and its neighbours, as a function of the carrier, within the pin's
-* range. The varactor gates take some 30 ns to settle after a vtune step, and the trim runs at
-* the transmit run's 10 ps, because a 20 ps step reads the carrier some 3 MHz low.
+* side, from the lowest up, each read over 40 ns near the end of its hold, then vtune from a
+* quadratic through the reading nearest 2.44 GHz and its neighbours, as a function of the
+* carrier, within the pin's range. The varactor gates take some 30 ns to settle after a vtune
+* step, and the trim runs at the transmit run's 10 ps, because a 20 ps step reads the carrier
+* some 3 MHz low.
 set trimmed = $&vtune_centre
 if with_trim > 0
   alterparam search=0
@@ -146,22 +147,16 @@ if with_trim > 0
   tran 10p 1400n 0 10p
   let tank = v(xcell.xc.tp) - v(xcell.xc.tn)
   let levels = vtune_centre + 0.125*(vector(5) - 2)
-  let starts = vector(5)
-  let starts[0] = 750e-9
-  let starts[1] = 950e-9
-  let starts[2] = 550e-9
-  let starts[3] = 1150e-9
-  let starts[4] = 1350e-9
   let carriers = vector(5)
   let n = length(tank)
+  let i = 1
   let k = 0
   while k < 5
-    let from = starts[k]
+    let from = 550e-9 + 200e-9*k
     let to = from + 40e-9
     let count = 0
     let first = 0
     let last = 0
-    let i = 1
     while i < n
       if time[i] > to
         break

@@ -216,7 +216,7 @@ read the waveforms that a deck writes and use the measurement scripts in
 
 | bench | run | figures |
 |---|---|---|
-| tx | Enable at 10 ns, then every bank code in turn at mid vtune, 100 ns each, and the code whose carrier is nearest 2.44 GHz is kept; a code whose tank shows no oscillation in its hold is skipped and counted. With `trim=1` a run from enable at that code holds vtune at mid range and then at 0.125 V and 0.25 V either side, 200 ns each at 10 ps, and vtune for 2.44 GHz comes from a quadratic through the reading nearest 2.44 GHz and its neighbours. A last transient in the same ngspice run starts from enable again at that code and vtune and lasts 1 us. Power, frequency, efficiency and feedthrough come from 600 ns to 1 us. | pout_dbm, fout_ghz, eff_pct, pdc_mw, ft_dbc, and bank_code, search_skipped, vtune_v, tank_amp_v, pair_vds_min_v, ct_v, pa_vds_max_v, tail_min_v, i2f_ratio |
+| tx | Enable at 10 ns, then every bank code in turn at mid vtune, 100 ns each, and the code whose carrier is nearest 2.44 GHz is kept; a code whose tank shows no oscillation in its hold is skipped and counted. With `trim=1` a run from enable at that code, at 10 ps, holds vtune 0.25 V below mid range for 600 ns and then raises it by 0.125 V every 200 ns up to 0.25 V above, and vtune for 2.44 GHz comes from a quadratic through the reading nearest 2.44 GHz and its neighbours. A last transient in the same ngspice run starts from enable again at that code and vtune and lasts 1 us. Power, frequency, efficiency and feedthrough come from 600 ns to 1 us. | pout_dbm, fout_ghz, eff_pct, pdc_mw, ft_dbc, and bank_code, search_skipped, vtune_v, tank_amp_v, pair_vds_min_v, ct_v, pa_vds_max_v, tail_min_v, i2f_ratio |
 | settle | An AC run of the tail node with the cell disabled gives Ctail for the power code. Then enable at 10 ns with a 1 fC kick into tp and no initial condition, at bank code 8 and power code `{pcode}`; a 3 uA step into vg at 2050 ns and a 1 uA step into vgpa at 2550 ns; 3.05 us in all. `iref_scale` scales the bench's reference, and the rows `settle_reference_low` and `settle_reference_high` run it at 0.8 and 1.2 with `steps=0`, which ends the run at 2050 ns, before the loop steps. | filter_error_mv, window_open_ns, err_pct, fout_ghz, tank_amp_v, ctail_pf, class_c_ratio, tail_step_mv, vg_overshoot_pct, vg_ring_pct, ct_step_mv, vgpa_overshoot_pct, vgpa_ring_pct, ripple_pct |
 | tune | Enable at 10 ns and 1 us of start-up at code 0, then all 16 bank codes at both vtune ends, 250 ns each, at power code `{pcode}`; after every step but the start-up the tank's swing, one tank period at a time, is read against the swing settled at the end of its hold. | fmin_ghz, fmax_ghz, overlap_mhz, step_overshoot_pct, step_least_pct, step_error_pct |
 | gfsk (outside CI, as no row uses it) | Enable at 10 ns at bank code 9 and mid vtune; after 1.2 us vmod steps from 1.05 V to 1.25 V, 0.85 V and back, 300 ns each, and the frequency is read over the last 150 ns of each hold. | fout_ghz, drift_khz, dev_up_khz, dev_down_khz, kmod_mhz_per_v |
