@@ -994,9 +994,10 @@ The filter then held the error for tens of microseconds with the stack
 current about 3 % low. With an ideal source the same crossing read 1.28 mV,
 already over the row.
 
-Three attempts, each a ``signoff sim`` run of settle, tx or a probe deck of
-settle's first microsecond at that crossing in a scratch copy whose bias
-netlist was edited by hand:
+Every run in this note simulates the extracted core with the OTAs and the
+bias cell as schematics. Three attempts, each a ``signoff sim`` run of
+settle, tx or a probe deck of settle's first microsecond at that crossing
+in a scratch copy whose bias netlist was edited by hand:
 
 - Run W1, two more inverters after the timer, so that win falls in a few
   nanoseconds: nf within 0.30 mV with an ideal source, but 1.2 mV with
@@ -1023,8 +1024,8 @@ nb.
 tx's vtune trim
 ---------------
 
-The first trim for the crossing's row read the carrier at mid vtune and
-0.25 V either side, 100 ns each at 20 ps, and interpolated between the two
+The first trim for the crossing's row (tx on the extracted core) read the
+carrier at mid vtune and 0.25 V either side, 100 ns each at 20 ps, and interpolated between the two
 readings that bracket 2.44 GHz. The transmit run then landed 3 MHz high. A
 20 ps step reads the carrier about 3 MHz lower than the transmit run's
 10 ps, and after each vtune step the varactor gates settle through their

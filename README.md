@@ -324,7 +324,8 @@ gives every share of M3.
 
 The rows `settle_reference_low` and `settle_reference_high` run settle with
 the bench's reference 20 % low and high at both end power codes and every
-corner, in runs that end at 2050 ns at 30 ps. In run F3 every case settles
+corner, in runs that end at 2050 ns at 30 ps. In run F3 (extracted core)
+every case settles
 within 0.43 % (low) and 0.77 % (high) at 500 ns, and the filter node is
 within 0.46 mV of nb (tt, top power code, reference 20 % low). Run I3, on
 the design with the first start-up window, gave the same settling errors
@@ -339,7 +340,8 @@ mirror's gate on the diode's own node) and its probe runs.
 Run X3 is `make crossings` on the design described here: `signoff sim
 crossings/stiltstack.toml BENCH --samples 0` for tx, settle, tune and loops
 at the four corners and the three crossings of the specification's ranges
-that are not corners of the sign-off, outside CI, with an ideal source on
+that are not corners of the sign-off, outside CI, on the extracted core with
+the OTAs and the bias cell as schematics, with an ideal source on
 iref and tx's carrier not trimmed. Every bench ran at every crossing, and
 the four corners gave run F3's figures. Run X4 is `signoff sim` of the
 crossing configuration's tx, with the carrier trimmed and 0.5 pF on iref,
