@@ -78,7 +78,10 @@ Pins
      - 1.71 to 1.89 V rail and ground
    * - iref
      - in
-     - 10 uA reference current, sunk by the cell
+     - 10 uA reference current, sunk by the cell; iref takes an on-chip
+       source with little capacitance of its own on the pin (the benches use
+       an ideal source); a few picofarads on iref, as a pad and board trace
+       add, leave the output unsettled 500 ns after enable
    * - en
      - in
      - enable, CMOS level; low pulls nb, vg and vgpa to ground
@@ -88,8 +91,8 @@ Pins
    * - bank0 to bank3
      - in
      - coarse tuning code, binary, bank0 the smallest step; a step that
-       switches several bits at once stops the tank for tens of
-       nanoseconds (see Limitations)
+       turns on bank1, bank2 or bank3, alone or with other bits, stops the
+       tank for tens of nanoseconds at every corner (see Limitations)
    * - div0 to div2
      - in
      - PA divider code; each bit adds 0.1, 0.2 or 0.4 pF of shunt
@@ -115,7 +118,11 @@ Start-up
 
 1. Bring vdd up and the 10 uA reference on, with en low. The reference is
    then sunk to ground inside the bias cell, the OTAs and the tail mirror
-   draw no current, and nb, vg and vgpa are held at ground.
+   draw no current, and nb, vg and vgpa are held at ground. Keep en low
+   until vdd and the reference have been steady for some microseconds; the
+   reference string's filter capacitors charge after power-up, and en
+   raised a few hundred nanoseconds after a fast supply ramp leaves the
+   output unsettled 500 ns after enable.
 2. Set the power code, the divider code of that power code (table below) and
    the bank code.
 3. Raise en. A detector in the bias cell speeds nb up until it is within
@@ -132,8 +139,9 @@ Start-up
    enable at both end power codes and every corner (worst 0.58 % at
    slow_cold, lowest power code, run F3).
 5. The PLL's coarse tuning then chooses the bank code. A step of the bank
-   code disturbs the tank, and a step that switches several bits at once
-   stops it for tens of nanoseconds (see Limitations).
+   code disturbs the tank, and a step that turns on bank1, bank2 or bank3,
+   alone or with other bits, stops the tank for tens of nanoseconds at every
+   corner (see Limitations).
 
 Power code
 ~~~~~~~~~~
@@ -307,9 +315,11 @@ with vmod at 1.05 V and then 0.2 V above and below it (run G1):
      - +104
      - −0.62
 
-A deviation of ±250 kHz (modulation index 0.5 at 1 Mb/s) therefore needs
-about ±0.35 V on vmod at tt, and the gain falls by about 14 % at the cold
-corners, where the curve is also less symmetric.
+Within its range of ±0.2 V, vmod gives about ±140 kHz at tt (run G1,
+extracted core), short of the ±250 kHz of modulation index 0.5 at 1 Mb/s,
+and a wider swing falls short as well, because the gain falls away from
+1.05 V. The gain falls by about 14 % at the cold corners, where the curve is
+also less symmetric.
 
 The divider code shifts the frequency through its shunt capacitance at the
 PA gates. At tt, bank code 9, top power code (``make sweep-divider``, run D1):
@@ -849,19 +859,17 @@ The make target exited 0.
 Limitations
 -----------
 
-- A step of the bank code that switches several bits at once (into codes
-  2, 4, 8 and 12) stops the tank at every corner, for 60 to 80 ns at
-  fast_cold (run B2), and it restarts 31 to 54 % above its settled swing
-  (run S11). At fast_cold a step that switches one bit, and every vtune
-  step, keeps at least 88 % of the swing (run B1). All three runs are of
-  the extracted core. The recovery rows
-  ``step_alive`` and ``step_overshoot`` are listed as not met. Within
-  150 ns of every step the swing is within 2.6 % of its settled value (run
-  S11, extracted core), so a
-  PLL's coarse tuning should allow 150 ns after a bank step before it counts
-  cycles, and should prefer single-bit steps while the cell is enabled. A
-  thermometer-coded bank, one unit a step, is the mend found (see the
-  design notes).
+- A step of the bank code that turns on bank1, bank2 or bank3, alone or
+  with other bits, stops the tank for tens of nanoseconds at every corner:
+  60 to 80 ns at fast_cold after the step from code 7 to 8 (run B2), and
+  it restarts 31 to 54 % above its settled swing (run S11). At fast_cold a
+  step that turns bank0 on, and every vtune step, keeps at least 88 % of
+  the swing (run B1). All three runs are of the extracted core. The
+  recovery rows ``step_alive`` and ``step_overshoot`` are listed as not
+  met. Within 150 ns of every step the swing is within 2.6 % of its settled
+  value (run S11, extracted core), so a PLL's coarse tuning should allow
+  150 ns after a bank step before it counts cycles. A thermometer-coded
+  bank, one unit a step, is the mend found (see the design notes).
 - The model estimates the phase noise at −112.0 dBc/Hz at 2.5 MHz (run F3),
   against the specification's −120 dBc/Hz (see Phase noise estimate). The
   two OTAs' own noise sets it.

@@ -242,6 +242,13 @@ Cases from a second reading of the plan
      - Sharp window edge, wind-up clamp, ten-unit follower and sink, long
        supply switch.
      - ``signoff/crossing.toml`` (run F3).
+   * - C5
+     - major
+     - Documents called one-bit bank steps safe, gave no wait before en or
+       limit on iref's capacitance, and put ±250 kHz at ±0.35 V on vmod.
+     - Documents corrected; ``gfsk_deviation`` listed.
+     - Runs B1, B2 and G1; the wait and iref's capacitance have no recorded
+       run.
 
 Review of the partly PTAT reference
 -----------------------------------

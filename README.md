@@ -124,8 +124,8 @@ every 10 MHz above it) and 0.5 pF of the reference source's own on iref,
 which the cell grounds while disabled and recharges at enable. The crossing
 with slow devices in its place has less margin still and runs outside CI
 (see Crossings). The bank-step recovery has rows of its own, read from
-tune; the tank still stops after the steps that switch several bank bits at
-once, and those rows are listed.
+tune; a step that turns on bank1, bank2 or bank3, alone or with other bits,
+still stops the tank, and those rows are listed.
 
 Operating point from tx in run F3, for the design review:
 
@@ -145,10 +145,10 @@ Operating point from tx in run F3, for the design review:
 | pin | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V rail and ground |
-| iref | in | 10 uA reference current, sunk by the cell |
+| iref | in | 10 uA reference current, sunk by the cell; iref takes an on-chip source with little capacitance of its own on the pin (the benches use an ideal source); a few picofarads on iref, as a pad and board trace add, leave the output unsettled 500 ns after enable |
 | en | in | enable, CMOS level; low pulls nb, vg and vgpa to ground |
 | pwr0, pwr1 | in | power code, CMOS levels |
-| bank0 to bank3 | in | coarse tuning code, binary, bank0 the smallest step (about 1.3 % in frequency at tt, tune in run S3, extracted); a step that switches several bits at once stops the tank for tens of nanoseconds at every corner (run S11) |
+| bank0 to bank3 | in | coarse tuning code, binary, bank0 the smallest step (about 1.3 % in frequency at tt, tune in run S3, extracted); a step that turns on bank1, bank2 or bank3, alone or with other bits, stops the tank for tens of nanoseconds at every corner (run S11) |
 | div0 to div2 | in | PA divider code; each bit adds 0.1, 0.2 or 0.4 pF of shunt capacitance at both PA gates; code 0 for every power code (`spice/codes.spice`) |
 | vtune | in | channel varactor control, 0.3 V to vdd − 0.3 V |
 | vmod | in | GFSK varactor control, held at 1.05 V (its steepest point at tt) ± 0.2 V |
@@ -210,9 +210,11 @@ The test command, which CI runs after installing what it needs, is
 Each bench is a plain ngspice deck in `benches/` that instantiates the whole
 cell with its real loads: 50 ohm at rfout, an ideal 10 uA into iref from vdd
 (with `iref_pf` of capacitance on the pin, 0.5 pF in the crossing's rows and
-none elsewhere), and every control pin through 1 kohm with 100 ps edges. Python post scripts
-read the waveforms that a deck writes and use the measurement scripts in
-`scripts/`.
+none elsewhere), and every control pin through 1 kohm with 100 ps edges.
+In use, iref takes an on-chip source with little capacitance of its own on
+the pin; a few picofarads on iref, as a pad and board trace add, leave the
+output unsettled 500 ns after enable. Python post scripts read the waveforms
+that a deck writes and use the measurement scripts in `scripts/`.
 
 | bench | run | figures |
 |---|---|---|
