@@ -1025,8 +1025,8 @@ tx's vtune trim
 ---------------
 
 The first trim for the crossing's row (tx on the extracted core) read the
-carrier at mid vtune and 0.25 V either side, 100 ns each at 20 ps, and interpolated between the two
-readings that bracket 2.44 GHz. The transmit run then landed 3 MHz high. A
+carrier at mid vtune and 0.25 V either side, 100 ns each at 20 ps, and
+interpolated between the two readings that bracket 2.44 GHz. The transmit run then landed 3 MHz high. A
 20 ps step reads the carrier about 3 MHz lower than the transmit run's
 10 ps, and after each vtune step the varactor gates settle through their
 7 kohm bias resistors for some 30 ns, so holds read 40 ns after a step are

@@ -449,6 +449,9 @@ moves it, cc570e2: it exited 0 with 157 tests passed, the core and the
 crossing SIGNOFF PASS (the fault caught there), the cell SIGNOFF OPEN with
 only the listed rows failing and its four faults caught, every figure equal
 to F3's, and printed 2203 s of wall and 9561 s (159 min) of CPU on 8 cores.
+Run S18, the same `.ci/run` at 4f479a2, after the trim's holds were put in
+time order and with changes to the documents, exited 0 with the same
+verdicts and figures and printed 2012 s of wall and 8962 s (149 min) of CPU.
 
 `.ci/run` prints its wall and CPU time at its end, the CPU time taken from
 the shell's own count of its finished children. Run S5 is `.ci/run` on a
